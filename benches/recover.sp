@@ -1,0 +1,22 @@
+atrial-front power-up, then a lasting 0.5 V upward step of the body
+
+.include fixtures.spice
+.include ../cells/af_preamp.spice
+
+VDD VDD 0 dc {vdd} PWL(0 0 100u {vdd})
+VA VA 0 {vdd}
+VBODY BODY 0 PWL(0 0.9 3m 0.9 3.01m 1.4)
+VSP CP BODY 0
+VSN CN BODY 0
+XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
+
+.control
+tran 2u 10m 0 5u
+set wr_singlescale
+set wr_vecnames
+let ocm = (v(outp) + v(outn)) / 2
+let gcm = (v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2
+let fs = v(xbench.xdut.xcore.fs)
+wrdata recover.dat ocm gcm fs
+.endc
+.end

@@ -1,0 +1,31 @@
+atrial-front operating point, then power-up from 0 V
+
+.include fixtures.spice
+.include ../cells/af_preamp.spice
+
+* .op takes the dc value; the transient ramps from 0 V
+VDD VDD 0 dc {vdd} PWL(0 0 100u {vdd})
+VA VA 0 {vdd}
+VBODY BODY 0 0.9
+VSP CP BODY 0
+VSN CN BODY 0
+XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
+
+.control
+op
+let vocm_v = (v(outp) + v(outn)) / 2
+let gate_offset_mv = 1000 * ((v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2 - vocm_v)
+let vref_v = v(xbench.xdut.xcore.vref)
+let idd_op_ua = -1e6 * i(v.xbench.vidd)
+print vocm_v gate_offset_mv vref_v idd_op_ua
+
+tran 2u 5m 0 5u
+set wr_singlescale
+set wr_vecnames
+let ocm = (v(outp) + v(outn)) / 2
+let gcm = (v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2
+let idd = -i(v.xbench.vidd)
+let supply = v(vdd)
+wrdata startup.dat ocm gcm idd supply
+.endc
+.end

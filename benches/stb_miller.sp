@@ -1,0 +1,31 @@
+atrial-front outer Miller loop, double injection between the Miller branch and the stage-1 output
+
+.include fixtures.spice
+.include ../cells/af_preamp.spice
+
+VDD VDD 0 {vdd}
+VA VA 0 {vdd}
+VBODY BODY 0 0.9
+VSP CP BODY 0
+VSN CN BODY 0
+XBENCH VDD VA CP CN OUTP OUTN OUTP OUTN YP YN XP XN VLOOP VLOOP HOLDP HOLDN af_bench_core
+
+* probes: Miller branch end XP/XN drives the stage-1 output YP/YN
+VINJP YP XP dc 0 ac 1
+VINJN YN XN dc 0 ac -1
+IINJP 0 YP dc 0 ac 0
+IINJN 0 YN dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 0.1 100meg
+wrdata miller_v.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = -1
+ac dec 20 0.1 100meg
+wrdata miller_i.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
+.endc
+.end

@@ -1,0 +1,21 @@
+atrial-front 4 mV, 20 Hz differential sine through the ADC's sampling load
+
+.include fixtures.spice
+.include ../cells/af_preamp.spice
+
+VDD VDD 0 {vdd}
+VA VA 0 {vdd}
+VBODY BODY 0 0.9
+VSP CP BODY SIN(0 2m 20)
+VSN CN BODY SIN(0 -2m 20)
+XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
+
+.control
+tran 5u 100m 0 10u
+set wr_singlescale
+set wr_vecnames
+let vdm = v(outp) - v(outn)
+let hdm = v(holdp) - v(holdn)
+wrdata tran.dat vdm hdm
+.endc
+.end
