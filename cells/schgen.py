@@ -51,7 +51,14 @@ def parse(text):
                 raise CellError(f"line {number}: {instance} needs {count} nets")
             if not all(re.fullmatch(r"\w+=\S+", p) for p in params):
                 raise CellError(f"line {number}: garbled parameters")
-            groups[-1][1].append((instance, model, nets, dict(p.split("=", 1) for p in params), comment.strip()))
+            values = dict(p.split("=", 1) for p in params)
+            copies = values.pop("copies", "1")
+            if not copies.isdigit() or int(copies) < 1:
+                raise CellError(f"line {number}: copies must be a whole number")
+            # repeated instances, each with its own mismatch draw (no m= on a device)
+            for k in range(int(copies)):
+                label = instance if copies == "1" else f"{instance}_{k + 1}"
+                groups[-1][1].append((label, model, nets, values, comment.strip() if k == 0 else ""))
     if name is None or not pins:
         raise CellError("no cell name or no pins")
     return name, pins, groups
