@@ -5,10 +5,15 @@ CELLS := af_bias af_vref af_settle af_ota af_cmfb af_fbnet
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists clean
+.SECONDARY:
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# each schematic is typed out from its device list
+cells/%.sch: cells/%.cell cells/schgen.py
+	python3 cells/schgen.py $< $@
 
 # xschem needs a writable ~/.xschem, which an empty HOME lacks.
 build/%.spice: cells/%.sch

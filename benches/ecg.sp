@@ -11,6 +11,9 @@ XBEAT CP CN BODY af_ecg_beat
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
 .control
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
+* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
+optran 1 0 0 2u 4m 100u
 tran 10u 800m 0 20u
 set wr_singlescale
 set wr_vecnames

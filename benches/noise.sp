@@ -12,6 +12,9 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
 * keep the default sparse solver: KLU breaks .noise
 .control
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
+* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
+optran 1 0 0 2u 4m 100u
 noise v(outp, outn) vsp dec 50 0.5 100 1
 setplot noise2
 let vn_in_uvrms = inoise_total * 1e6

@@ -12,11 +12,14 @@ VSN CN BODY 0
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
 .control
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
+* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
+optran 1 0 0 2u 4m 100u
 op
 let vocm_v = (v(outp) + v(outn)) / 2
 let gate_offset_mv = 1000 * ((v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2 - vocm_v)
 let vref_v = v(xbench.xdut.xcore.vref)
-let idd_op_ua = -1e6 * i(v.xbench.vidd)
+let idd_op_ua = 1e6 * i(v.xbench.vidd)
 print vocm_v gate_offset_mv vref_v idd_op_ua
 
 tran 2u 5m 0 5u
@@ -24,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 let ocm = (v(outp) + v(outn)) / 2
 let gcm = (v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2
-let idd = -i(v.xbench.vidd)
+let idd = i(v.xbench.vidd)
 let supply = v(vdd)
 wrdata startup.dat ocm gcm idd supply
 .endc

@@ -17,6 +17,9 @@ IINJP 0 YP dc 0 ac 0
 IINJN 0 YN dc 0 ac 0
 
 .control
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
+* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
+optran 1 0 0 2u 4m 100u
 set wr_singlescale
 set wr_vecnames
 ac dec 20 0.1 100meg

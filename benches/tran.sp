@@ -11,6 +11,9 @@ VSN CN BODY SIN(0 -2m 20)
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
 .control
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
+* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
+optran 1 0 0 2u 4m 100u
 tran 5u 100m 0 10u
 set wr_singlescale
 set wr_vecnames

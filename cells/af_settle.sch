@@ -76,12 +76,12 @@ C {lab_pin.sym} 1000 -30 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1000 30 0 0 {name=l46 lab=CT}
 T {4.3 pF from VDD, so CT starts high with the supply and 10 nA takes about 0.5 ms to the low threshold} 1090 -10 0 0 0.2 0.2 {}
 T {latch-up detector} 1440 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MDET W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MDET W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l47 lab=X}
 C {lab_pin.sym} 1480 0 0 1 {name=l48 lab=OCM}
 C {lab_pin.sym} 1520 -30 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1520 0 0 0 {name=l50 lab=VDD}
-T {off only when the output common mode is within about a threshold of VDD} 1590 -10 0 0 0.2 0.2 {}
+T {lvt, so it is on hard at 0.8 V and off only within about 0.5 V of VDD} 1590 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 220 0 0 {name=MRST W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 250 0 0 {name=l51 lab=CT}
 C {lab_pin.sym} 1480 220 0 1 {name=l52 lab=X}
