@@ -3,8 +3,8 @@ atrial-front operating point, then power-up from 0 V
 .include fixtures.spice
 .include ../cells/af_preamp.spice
 
-* .op takes the dc value; the transient ramps from 0 V
-VDD VDD 0 dc {vdd} PWL(0 0 100u {vdd})
+* steady for the operating point; the control block turns it into a ramp from 0 V
+VDD VDD 0 dc {vdd}
 VA VA 0 {vdd}
 VBODY BODY 0 0.9
 VSP CP BODY 0
@@ -22,6 +22,8 @@ let vref_v = v(xbench.xdut.xcore.vref)
 let idd_op_ua = 1e6 * i(v.xbench.vidd)
 print vocm_v gate_offset_mv vref_v idd_op_ua
 
+let vsup = v(va)
+alter @vdd[pwl] = [ 0 0 100u $&vsup ]
 tran 2u 5m 0 5u
 set wr_singlescale
 set wr_vecnames

@@ -19,15 +19,22 @@ IINJN 0 YN dc 0 ac 0
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
 * so the operating point comes from a 4 ms power-up, the way the circuit finds it.
-optran 1 0 0 2u 4m 100u
+* A second power-up in one session finds no state, so each further run starts from reset.
 set wr_singlescale
 set wr_vecnames
+alter @vinjp[acmag] = 1
+alter @vinjn[acmag] = -1
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+optran 1 0 0 2u 4m 100u
 ac dec 20 0.1 100meg
 wrdata miller_v.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
+reset
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = -1
+optran 1 0 0 2u 4m 100u
 ac dec 20 0.1 100meg
 wrdata miller_i.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
 .endc

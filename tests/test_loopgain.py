@@ -66,6 +66,24 @@ class MarginTest(unittest.TestCase):
         self.assertGreater(margin, 15)
         self.assertLess(margin, 25)
 
+    def test_band_pass_loop_margin(self):
+        # T = 1e4 (s/w0) / ((1 + s/w0)^2 (1 + s/w2)): a zero at DC, as in a loop closed through a capacitor
+        w0, w2 = 10.0, 1e5
+        def band(w):
+            s = 1j * w
+            return 1e4 * (s / w0) / ((1 + s / w0) ** 2 * (1 + s / w2))
+        freq = np.logspace(-1, 7, 8001)
+        fine = np.logspace(4, 6, 400001)
+        w_unity = fine[np.argmin(np.abs(np.abs(band(fine)) - 1))]
+        expected = 180 + 90 - np.degrees(2 * np.arctan(w_unity / w0) + np.arctan(w_unity / w2))
+        ugf, margin = loopgain.worst_margin(freq, band(freq))
+        self.assertAlmostEqual(ugf / w_unity, 1, delta=0.01)
+        self.assertAlmostEqual(margin, expected, delta=0.2)
+        self.assertGreater(margin, 40)
+        self.assertLess(margin, 60)
+        # the same loop inverted has no margin
+        self.assertLess(loopgain.worst_margin(freq, -band(freq))[1], 0)
+
     def test_inverted_loop_has_no_margin(self):
         freq = np.logspace(-2, 5, 701)
         ugf, margin = loopgain.worst_margin(freq, -two_pole(freq, 1000.0, 1.0, 100.0))

@@ -26,8 +26,11 @@ def unity_crossings(freq, gain):
     """Phase margin at every unity-gain crossing of the return ratio."""
     magnitude = np.abs(gain)
     phase = np.unwrap(np.angle(gain))
-    # start in [-270, 90) deg, so a loop that is positive feedback at low frequency reads as having no margin
-    phase -= phase[0] - ((phase[0] + 1.5 * np.pi) % (2 * np.pi) - 1.5 * np.pi)
+    # The phase where the loop gain is largest is taken in [-225, 135) deg, so a loop that is
+    # positive feedback there (180 deg) reads as having no margin. A loop that passes through a capacitor
+    # (the outer Miller loop) has its largest gain in mid band, not at the lowest frequency.
+    peak = int(np.argmax(magnitude))
+    phase -= phase[peak] - ((phase[peak] + 1.25 * np.pi) % (2 * np.pi) - 1.25 * np.pi)
     crossings = []
     for k in range(len(freq) - 1):
         above, below = magnitude[k] - 1, magnitude[k + 1] - 1
