@@ -23,10 +23,11 @@ XITRKB TRK VSS VSS VA VA TRKB sky130_fd_sc_hd__inv_2
 XIRST NRST VSS VSS VA VA RST sky130_fd_sc_hd__inv_2
 .ends
 
-* ADC sampling load of one output: transmission gate, 2 pF, reset switch
+* ADC sampling load of one output: transmission gate, 2 pF, reset switch.
+* The switch is the kit's smallest; its channel charge, and so the held error, scales with its size.
 .subckt af_adc_load IN HOLD TRK TRKB RST VA VSS
-XMN IN TRK HOLD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XMP IN TRKB HOLD VA sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+XMN IN TRK HOLD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+XMP IN TRKB HOLD VA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 XMR HOLD RST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XCS HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=31.2 L=31.2 MF=1 m=1
 .ends
