@@ -65,30 +65,44 @@ def mode_vectors(waves, mode, path):
     return out
 
 
+def margin_of(mode, voltage_path, current_path):
+    voltage_waves = read_wrdata(voltage_path)
+    current_waves = read_wrdata(current_path)
+    freq = need(voltage_waves, "frequency", voltage_path).real
+    if not np.array_equal(freq, need(current_waves, "frequency", current_path).real):
+        raise WaveError("the two runs have different frequencies")
+    voltage_run = mode_vectors(voltage_waves, mode, voltage_path)
+    current_run = mode_vectors(current_waves, mode, current_path)
+    # each side's current source carries ac 1 with its sign, so the half-sum or half-difference is 1
+    tv, ti = return_ratios(voltage_run, current_run, 1.0)
+    gain = loop_gain(tv, ti)
+    ugf, margin = worst_margin(freq, gain)
+    return margin, ugf, 20 * np.log10(abs(gain[0]))
+
+
+USAGE = "usage: loopgain.py dm|cm|se VOLTAGE_RUN CURRENT_RUN, or dm|cm|se NAME VOLTAGE_RUN CURRENT_RUN ..."
+
+
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit("usage: loopgain.py dm|cm|se VOLTAGE_RUN CURRENT_RUN")
+    """One pair of runs prints pm_deg; named triples print NAME_pm_deg for each."""
+    if len(argv) == 4:
+        groups = [("", argv[2], argv[3])]
+    elif len(argv) >= 5 and (len(argv) - 2) % 3 == 0:
+        groups = [(argv[k] + "_", argv[k + 1], argv[k + 2]) for k in range(2, len(argv), 3)]
+    else:
+        print(USAGE, file=sys.stderr)
+        return 1
     mode = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    voltage_path, current_path = (os.path.join(folder, name) for name in argv[2:])
+    lines = []
     try:
-        voltage_waves = read_wrdata(voltage_path)
-        current_waves = read_wrdata(current_path)
-        freq = need(voltage_waves, "frequency", voltage_path).real
-        if not np.array_equal(freq, need(current_waves, "frequency", current_path).real):
-            raise WaveError("the two runs have different frequencies")
-        voltage_run = mode_vectors(voltage_waves, mode, voltage_path)
-        current_run = mode_vectors(current_waves, mode, current_path)
-        # each side's current source carries ac 1 with its sign, so the half-sum or half-difference is 1
-        tv, ti = return_ratios(voltage_run, current_run, 1.0)
-        gain = loop_gain(tv, ti)
-        ugf, margin = worst_margin(freq, gain)
+        for prefix, voltage_name, current_name in groups:
+            margin, ugf, dc_gain = margin_of(mode, os.path.join(folder, voltage_name), os.path.join(folder, current_name))
+            lines += [f"{prefix}pm_deg = {margin:.2f}", f"{prefix}ugf_hz = {ugf:.4g}", f"{prefix}dc_loop_gain_db = {dc_gain:.2f}"]
     except WaveError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
-    print(f"pm_deg = {margin:.2f}")
-    print(f"ugf_hz = {ugf:.4g}")
-    print(f"dc_loop_gain_db = {20 * np.log10(abs(gain[0])):.2f}")
+    print("\n".join(lines))
     return 0
 
 
