@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := af_bias af_vref af_settle af_ota af_cmfb af_fbnet
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists tt test clean
 .SECONDARY:
 
 all: netlists
@@ -21,6 +21,16 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/$*.xschem.log; echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 	@! grep -i 'not found\|error' build/$*.xschem.log || { rm -f $@; exit 1; }
+
+# every bench at the typical corner, then its table
+BENCHES := ac noise cmrr stb_dm stb_cm stb_miller stb_vref ota_ol pr_iv startup recover tran ecg
+space := $(subst ,, )
+tt: netlists
+	signoff sim signoff/atrial_front.toml $(BENCHES) --corner tt
+	cat build/signoff/atrial_front.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
+
+test:
+	python3 -m unittest discover -s tests
 
 clean:
 	rm -rf build spec

@@ -71,10 +71,10 @@ C {lab_pin.sym} 480 2200 0 1 {name=l42 lab=IB_SET}
 C {lab_pin.sym} 520 2230 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 520 2200 0 0 {name=l44 lab=VSS}
 T {timing capacitor} 940 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CT W=46 L=46 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CT W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1000 30 0 0 {name=l46 lab=CT}
-T {4.3 pF from VDD, so CT starts high with the supply and 10 nA takes about 0.5 ms to the low threshold} 1090 -10 0 0 0.2 0.2 {}
+T {3.2 pF from VDD, so CT starts high with the supply and 10 nA takes about 0.4 ms to the low threshold} 1090 -10 0 0 0.2 0.2 {}
 T {latch-up detector} 1440 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MDET W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l47 lab=X}
