@@ -1,0 +1,29 @@
+# Design failures
+
+Each note gives what went wrong, its cause and the fix. All runs are on the schematic.
+
+## Gates left at 0.62 V after power-up
+
+The first power-up at tt released FS with the gates at 0.62 V instead of 0.8 V, so the pair ran 180 mV away from its intended common mode. The reset switches were standard pfet_01v8 devices with 0.8 V of gate drive, and a single device (W/L = 4/0.5) carried only 75 nA at tt and 9 nA at ss_cold. Charging 100 pF of input capacitance through them took longer than the one-shot. The switches are now pfet_01v8_lvt (W/L = 1/0.5), which pass microamperes at every corner, and the gates reach VREF within a few microseconds.
+
+The same run showed that the standard pfet_01v8 threshold is near 1 V here. The latch-up detector in af_settle compares a pfet against a 10 nA load with about 1 V of drive, so it also became an lvt device.
+
+## Newton cannot find the operating point
+
+With FS low, every `.op` failed through gmin and source stepping, and ngspice silently fell back to a transient operating point with the supply ramp at 0 V. The gate nodes are held only by the pseudo-resistors, whose current at tt is a few femtoamperes, far below the solver's current tolerance, so Newton steps on the gate voltage diverge. With the gates tied to a source the operating point converged at once. Every bench now takes its operating point from a 4 ms power-up (`optran`), which is how the circuit itself reaches it. The start-up bench holds the supply steady for that step and turns it into a ramp with `alter` before its transient.
+
+## A second power-up in one session finds a dead circuit
+
+The loop benches run the voltage and the current injection one after the other. The second `optran` in an ngspice session returned an operating point with every node near 0 V, so the current run read the loads alone and the loop gain never crossed unity. Each further run now starts with `reset`, which keeps the mismatch draw of the run.
+
+## Phase margin of the outer Miller loop read as -283 deg
+
+The outer Miller loop passes through a capacitor, so its gain rises from DC, peaks in mid band and crosses unity near 3 MHz. The margin script took its phase reference at the lowest frequency, where the phase is +90 deg, and wrapped it to -270 deg. It now takes the reference where the loop gain is largest, and a test with a band-pass loop of known margin covers it. The loop reads 77 deg at tt.
+
+## Held samples 0.2% away from the output
+
+The sine bench showed held samples up to 0.8 mV away from v(OUTP, OUTN) at the opening instants, with the sign jumping from sample to sample. A smaller ADC switch did not change it. The trapezoidal rule rang at every clock edge with 10 us steps. Gear integration with 5 us steps brings the error to 0.018% at tt.
+
+## Start-up bench read the supply current with the wrong sign
+
+The bench printed -12.6 uA, because ngspice's branch current flows from the positive node through the source. The sign was fixed in the deck.
