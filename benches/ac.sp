@@ -17,6 +17,9 @@ optran 1 0 0 2u 4m 100u
 ac dec 50 0.01 100k
 let gain = db(v(outp) - v(outn))
 let phase = 180 / pi * cph(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain phase
 meas ac gain_20hz_db find gain at=20
 meas ac phase_20hz_deg find phase at=20
 meas ac gain_max_db max gain from=1 to=100

@@ -20,6 +20,7 @@ tran 10u 800m 0 20u
 set wr_singlescale
 set wr_vecnames
 let hdm = v(holdp) - v(holdn)
-wrdata ecg.dat hdm
+let vin = v(cp) - v(cn)
+wrdata ecg.dat hdm vin
 .endc
 .end

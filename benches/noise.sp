@@ -16,6 +16,10 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 * so the operating point comes from a 4 ms power-up, the way the circuit finds it.
 optran 1 0 0 2u 4m 100u
 noise v(outp, outn) vsp dec 50 0.5 100 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
 setplot noise2
 let vn_in_uvrms = inoise_total * 1e6
 let vn_out_uvrms = onoise_total * 1e6

@@ -240,17 +240,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=C3 W=107 L=107 MF=1 model=cap
 C {lab_pin.sym} 4000 -30 0 0 {name=l133 lab=OUTP}
 C {lab_pin.sym} 4000 30 0 0 {name=l134 lab=Z1P}
 T {outer Miller, 23 pF sets the GBW} 4090 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4000 220 0 0 {name=R3 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4000 220 0 0 {name=R3 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 190 0 0 {name=l135 lab=Z1P}
 C {lab_pin.sym} 4000 250 0 0 {name=l136 lab=MP}
 C {lab_pin.sym} 3980 220 0 1 {name=l137 lab=VSS}
-T {outer nulling resistor, about 50 kOhm} 4090 210 0 0 0.2 0.2 {}
+T {outer nulling resistor, about 200 kOhm, zero near 35 kHz; best Miller-loop margin of 50k to 200k} 4090 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 440 0 0 {name=C4 W=107 L=107 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 4000 410 0 0 {name=l138 lab=OUTN}
 C {lab_pin.sym} 4000 470 0 0 {name=l139 lab=Z1N}
 T {outer Miller, 23 pF sets the GBW} 4090 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4000 660 0 0 {name=R4 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4000 660 0 0 {name=R4 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 630 0 0 {name=l140 lab=Z1N}
 C {lab_pin.sym} 4000 690 0 0 {name=l141 lab=MN}
 C {lab_pin.sym} 3980 660 0 1 {name=l142 lab=VSS}
-T {outer nulling resistor, about 50 kOhm} 4090 650 0 0 0.2 0.2 {}
+T {outer nulling resistor, about 200 kOhm} 4090 650 0 0 0.2 0.2 {}
