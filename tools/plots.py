@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Datasheet curves from a sign-off run: python3 tools/plots.py RUN_SPEC_DIR OUT_DIR."""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
+from waves import need, read_wrdata  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def figure():
+    fig, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    axis.grid(True, which="both", alpha=0.3)
+    return fig, axis
+
+
+def gain(spec, out):
+    fig, axis = figure()
+    for corner in CORNERS:
+        waves = read_wrdata(spec / "ac" / corner / "ac.dat")
+        axis.semilogx(need(waves, "frequency").real, need(waves, "gain").real, label=corner)
+    axis.set(xlabel="Frequency (Hz)", ylabel="v(OUTP, OUTN) / v(INP, INN) (dB)", ylim=(20, 45), xlim=(1e-5, 1e5))
+    axis.legend()
+    fig.tight_layout()
+    fig.savefig(out / "gain.png")
+
+
+def noise(spec, out):
+    fig, axis = figure()
+    for corner in CORNERS:
+        waves = read_wrdata(spec / "noise" / corner / "noise.dat")
+        axis.loglog(need(waves, "frequency").real, 1e9 * need(waves, "inoise_spectrum").real, label=corner)
+    axis.set(xlabel="Frequency (Hz)", ylabel="Input-referred noise (nV/rtHz)")
+    axis.legend()
+    fig.tight_layout()
+    fig.savefig(out / "noise.png")
+
+
+def startup(spec, out):
+    fig, axis = figure()
+    for corner in CORNERS:
+        waves = read_wrdata(spec / "startup" / corner / "startup.dat")
+        time = 1e3 * need(waves, "time")
+        line, = axis.plot(time, need(waves, "ocm"), label=f"output CM, {corner}", lw=0.8)
+        axis.plot(time, need(waves, "gcm"), ls="--", color=line.get_color(), label=f"gate CM, {corner}", lw=0.8)
+    axis.set(xlabel="Time from the start of the supply ramp (ms)", ylabel="Common mode (V)", xlim=(0, 2), ylim=(0, 1.9))
+    axis.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(out / "startup.png")
+
+
+def ecg(spec, out):
+    fig, axis = figure()
+    waves = read_wrdata(spec / "ecg" / "tt" / "ecg.dat")
+    time, held, source = need(waves, "time"), need(waves, "hdm"), need(waves, "vin")
+    instants = np.arange(0.51e-3, time[-1], 1e-3)
+    axis.plot(1e3 * time, 100 * 1e3 * source, lw=0.8, label="100 x electrode difference")
+    axis.plot(1e3 * instants, 1e3 * np.interp(instants, time, held), ".", ms=2, label="held ADC samples")
+    axis.set(xlabel="Time (ms)", ylabel="Differential (mV)")
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "ecg.png")
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: plots.py RUN_SPEC_DIR OUT_DIR")
+    spec, out = Path(argv[1]), Path(argv[2])
+    for plot in (gain, noise, startup, ecg):
+        plot(spec, out)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -26,6 +26,31 @@ atrial-front is a fully differential, capacitively coupled ECG preamplifier for 
 ## Results
 
 <!-- results: typed in by tools/readme_table.py -->
+From the CI run (.ci/run) of commit 98c6fe6 on 2026-12-24. Every figure is from the schematic (no block is drawn yet).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Midband gain at 20 Hz | at least 39.5, at most 40.5 | 39.99 | dB | ss_cold | 39.99 | 39.993 | met on the schematic |
+| Largest gain deviation from the 20 Hz gain, 1 Hz to 100 Hz | at most 1 | 0.16186 | dB | ss_cold | 0.13134 | 0.16186 | met on the schematic |
+| Input-referred noise, 0.5 Hz to 100 Hz, from .noise with the electrode model in place | at most 5 | 1.9712 | uVrms | ff_hot | 1.8405 | 1.9712 | met on the schematic |
+| Phase margin of the differential loop | at least 60 | 90.77 | deg | ff_hot | 90.77 | 91.07 | met on the schematic |
+| Phase margin of the common-mode loop | at least 60 | 84.99 | deg | ff_hot | 84.99 | 85.33 | met on the schematic |
+| CMRR at 50 Hz, worst of the fixed-seed mismatch run at typical, untrimmed | at least 50 | 97.155 | dB | tt sample 19 | 97.155 | 145.25 | met on the schematic |
+| Output common mode at the operating point | at least 0.77, at most 0.83 | 0.80411 | V | ff_hot | 0.80047 | 0.80411 | met on the schematic |
+| Time from the start of the supply ramp until bias and output common mode have settled | at most 2000 | 1500 | us | tt | 500 | 1500 | met on the schematic |
+| Supply current, idle, from a transient | at most 40 | 12.613 | uA | tt | 12.613 | 12.613 | met on the schematic |
+| Gain of a 4 mV, 20 Hz differential sine at the ADC's held samples | at least 39.5, at most 40.5 | 39.992 | dB | ss_cold | 39.992 | 39.995 | met on the schematic |
+| R-wave gain of a synthetic ECG at the ADC's held samples | at least 39.5, at most 40.5 | 39.989 | dB | tt | 39.989 | 39.989 | met on the schematic |
+| Model's upper -3 dB corner against the transistors' at the same corner | at most 10 |  | % |  |  |  | not measured |
+| Lower -3 dB corner, on the model | at most 0.1 |  | Hz |  |  |  | not measured (stretch) |
+| THD of a 4 mV, 10 Hz input, on the model | at most -60 |  | dB |  |  |  | not measured (stretch) |
+| Phase margin of the outer Miller loop, broken in its branch | at least 60 | 76.06 | deg | ff_hot | 76.06 | 83.31 | met on the schematic |
+| Phase margin of af_vref's loop, broken between its error amplifier and its mirror gates, FS low | at least 60 | 89.83 | deg | tt | 89.83 | 90.5 | met on the schematic |
+| Phase margin of af_vref's loop while FS holds the gates on VREF | at least 60 | 89.53 | deg | ss_cold | 89.53 | 90.46 | met on the schematic |
+| Pseudo-resistor stack at 0 V, gmin 1e-15 against gmin 1e-18 | at most 5 | 0.63025 | % | ss_cold | 0.11921 | 0.63025 | met on the schematic |
+| Output common mode back within 0.8 V +- 30 mV after a lasting 0.5 V upward body step | at most 3000 | 500 | us | tt | 500 | 500 | met on the schematic |
+| Gate common mode minus output common mode at the operating point | at least -5, at most 5 | -2.9073 | mV | ff_hot | -2.9073 | -1.1122 | met on the schematic |
+| Held ADC samples against v(OUTP,OUTN) at the opening instants, share of the output amplitude | at most 0.1 | 0.017806 | % | tt | 0.017806 | 0.017806 | met on the schematic |
 <!-- end of results -->
 
 ## Use
@@ -42,6 +67,12 @@ Run the tests (the command that CI runs):
 
 `.ci/run` builds the netlists, runs the tests and runs `signoff run` on every configuration in `signoff/`.
 
+## What is open
+
+The pending list in `signoff/pending` holds what is not built yet: the Verilog-A model and its rows, the layout of af_ota, and the three planted faults. Every transistor row of the specification is met on the schematic at every corner it names.
+
+The datasheet is in `doc/datasheet.md`, the review findings with the runs that cover them in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -51,4 +82,5 @@ Run the tests (the command that CI runs):
 | cells/af_preamp.spice | the top level, connecting the leaves |
 | benches/ | ngspice testbenches, fixtures and the measurement scripts in benches/post |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review table and the failures met on the way |
+| doc/ | datasheet with its curves, design review, failures |
+| tools/ | datasheet curves and the README's results table from a sign-off run |
