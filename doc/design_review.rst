@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of atrial-front was reviewed before any circuit existed, and every fix below was carried into the circuit. This table keeps the findings with the run that now covers each. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit 98c6fe6, on the schematic at tt, ss_cold and ff_hot. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
+The plan of atrial-front was reviewed before any circuit existed, and every fix below was carried into the circuit. This table keeps the findings with the run that now covers each. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit 1c0da92, on the schematic at tt, ss_cold and ff_hot. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
 
 .. list-table::
    :header-rows: 1

@@ -20,11 +20,16 @@ def figure():
     return fig, axis
 
 
+def corner_curves(spec, bench, vector, scale, plot):
+    """One curve a corner of a frequency sweep, drawn by plot (an axis method)."""
+    for corner in CORNERS:
+        waves = read_wrdata(spec / bench / corner / f"{bench}.dat")
+        plot(need(waves, "frequency").real, scale * need(waves, vector).real, label=corner)
+
+
 def gain(spec, out):
     fig, axis = figure()
-    for corner in CORNERS:
-        waves = read_wrdata(spec / "ac" / corner / "ac.dat")
-        axis.semilogx(need(waves, "frequency").real, need(waves, "gain").real, label=corner)
+    corner_curves(spec, "ac", "gain", 1, axis.semilogx)
     axis.set(xlabel="Frequency (Hz)", ylabel="v(OUTP, OUTN) / v(INP, INN) (dB)", ylim=(20, 45), xlim=(1e-5, 1e5))
     axis.legend()
     fig.tight_layout()
@@ -33,9 +38,7 @@ def gain(spec, out):
 
 def noise(spec, out):
     fig, axis = figure()
-    for corner in CORNERS:
-        waves = read_wrdata(spec / "noise" / corner / "noise.dat")
-        axis.loglog(need(waves, "frequency").real, 1e9 * need(waves, "inoise_spectrum").real, label=corner)
+    corner_curves(spec, "noise", "inoise_spectrum", 1e9, axis.loglog)
     axis.set(xlabel="Frequency (Hz)", ylabel="Input-referred noise (nV/rtHz)")
     axis.legend()
     fig.tight_layout()

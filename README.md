@@ -3,30 +3,22 @@
 atrial-front is a fully differential, capacitively coupled ECG preamplifier for SKY130. It takes two electrodes through 50 pF input capacitors, gives 40 dB from a capacitor ratio, and drives the chip's 1 kS/s SAR ADC (2 pF per side). It runs from 1.7 V to 1.9 V over 0 C to 70 C on a 1 uA reference current and draws about 13 uA.
 
 ```
- INP --||-- g+ --+-------------+                +--> OUTP
-      Cin        |  +-------+  |   +--------+   |
-                 +--| Cf,PR |--+---|+      -|---+
-                    +-------+  |   | af_ota |
- INN --||-- g- --+-------------+---|-      +|---+--> OUTN
-      Cin        |  +-------+      +--------+   |
-                 +--| Cf,PR |-------------------+
-                    +-------+
- Cf and the pseudo-resistors (PR) cross: g+ feeds back from OUTN, g- from OUTP.
- af_cmfb holds the outputs at af_vref's 0.8 V; af_settle resets gates and outputs at power-up.
- af_bias feeds every block from IBIAS.
-```
+            Cin                    +-----------+
+ INP o-----||-----+---- g+ --------| +       + |--------+-----o OUTP
+                  |                |  af_ota   |        |
+ INN o-----||-----|--+-- g- -------| -       - |----+---|-----o OUTN
+            Cin   |  |             +-----------+    |   |
+                  |  +------[ Cf || PR ]------------|---+
+                  +---------[ Cf || PR ]------------+
 
-| Pin | Direction | Description |
-|---|---|---|
-| INP, INN | input | electrodes, AC coupled |
-| OUTP, OUTN | output | to the ADC, 0.8 V common mode |
-| IBIAS | input | 1 uA into the pin |
-| VDD, VSS | supply | 1.7 V to 1.9 V, ground |
+ af_bias (IBIAS in) feeds every block. af_cmfb senses OUTP and OUTN and holds
+ them at af_vref's 0.8 V. af_settle resets the gates and outputs at power-up.
+```
 
 ## Results
 
 <!-- results: typed in by tools/readme_table.py -->
-From the CI run (.ci/run) of commit 98c6fe6 on 2026-12-24. Every figure is from the schematic (no block is drawn yet).
+From the CI run (.ci/run) of commit 1c0da92 on 2026-12-24. Every figure is from the schematic (no block is drawn yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,6 +44,15 @@ From the CI run (.ci/run) of commit 98c6fe6 on 2026-12-24. Every figure is from 
 | Gate common mode minus output common mode at the operating point | at least -5, at most 5 | -2.9073 | mV | ff_hot | -2.9073 | -1.1122 | met on the schematic |
 | Held ADC samples against v(OUTP,OUTN) at the opening instants, share of the output amplitude | at most 0.1 | 0.017806 | % | tt | 0.017806 | 0.017806 | met on the schematic |
 <!-- end of results -->
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| INP, INN | input | electrodes, AC coupled |
+| OUTP, OUTN | output | to the ADC, 0.8 V common mode |
+| IBIAS | input | 1 uA into the pin |
+| VDD, VSS | supply | 1.7 V to 1.9 V, ground |
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 atrial-front amplifies the difference of two ECG electrodes by 100 (40 dB) and drives a 2 pF, 1 kS/s sampling ADC with a 0.8 V output common mode. The inputs are AC coupled through 50 pF, so electrode offsets of a few hundred millivolts never reach the amplifier. It needs a 1 uA reference current and nothing else from the chip.
 
-Every figure here is from the schematic, in the CI run (`.ci/run`) of commit 98c6fe6. No block is drawn yet.
+Every figure here is from the schematic, in the CI run (`.ci/run`) of commit 1c0da92. No block is drawn yet.
 
 ## Pins
 

@@ -27,3 +27,11 @@ The sine bench showed held samples up to 0.8 mV away from v(OUTP, OUTN) at the o
 ## Start-up bench read the supply current with the wrong sign
 
 The bench printed -12.6 uA, because ngspice's branch current flows from the positive node through the source. The sign was fixed in the deck.
+
+## Thin margin of the outer Miller loop at ss_cold
+
+With a 50 kOhm outer nulling resistor, pm_miller was 62 deg at ss_cold, 2 deg above its limit. Below 50 kOhm the margin fell further (59 deg with the resistor shorted). At 200 kOhm the zero moves down to about 35 kHz and the worst margin over the corners is 76 deg, so the resistor is now 200 kOhm.
+
+## Lower corner not found by the ac bench
+
+The ac sweep started at 10 mHz, and the lower -3 dB corner lies near 1 mHz at tt and near 65 uHz at ss_cold, so its measure failed there. The sweep now starts at 10 uHz.
