@@ -13,23 +13,23 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=IB_OTA_P}
 C {opin.sym} -400 200 0 0 {name=p6 lab=IB_CMFB}
 C {opin.sym} -400 240 0 0 {name=p7 lab=IB_SET}
 T {NMOS input diode} 440 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNU1 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNU1_1 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l1 lab=NC1}
 C {lab_pin.sym} 480 0 0 1 {name=l2 lab=NG}
 C {lab_pin.sym} 520 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 520 0 0 0 {name=l4 lab=VSS}
-T {unit 0.25 uA, moderate inversion} 590 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 220 0 0 {name=MNU2 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {four units of 0.25 uA, moderate inversion} 590 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 220 0 0 {name=MNU1_2 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 190 0 0 {name=l5 lab=NC1}
 C {lab_pin.sym} 480 220 0 1 {name=l6 lab=NG}
 C {lab_pin.sym} 520 250 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 520 220 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 440 0 0 {name=MNU3 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 440 0 0 {name=MNU1_3 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 410 0 0 {name=l9 lab=NC1}
 C {lab_pin.sym} 480 440 0 1 {name=l10 lab=NG}
 C {lab_pin.sym} 520 470 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 520 440 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 660 0 0 {name=MNU4 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 660 0 0 {name=MNU1_4 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 630 0 0 {name=l13 lab=NC1}
 C {lab_pin.sym} 480 660 0 1 {name=l14 lab=NG}
 C {lab_pin.sym} 520 690 0 0 {name=l15 lab=VSS}
@@ -40,23 +40,23 @@ C {lab_pin.sym} 480 880 0 1 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 520 910 0 0 {name=l19 lab=NC1}
 C {lab_pin.sym} 520 880 0 0 {name=l20 lab=VSS}
 T {cascode, short L for low Vgs} 590 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 1100 0 0 {name=RN1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 1100 0 0 {name=RN_1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1070 0 0 {name=l21 lab=IBIAS}
-C {lab_pin.sym} 500 1130 0 0 {name=l22 lab=NR}
+C {lab_pin.sym} 500 1130 0 0 {name=l22 lab=RN_n1}
 C {lab_pin.sym} 480 1100 0 1 {name=l23 lab=VSS}
-T {0.2 V cascode margin at 1 uA} 590 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 1320 0 0 {name=RN2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 1290 0 0 {name=l24 lab=NR}
+T {186 kOhm, 0.19 V cascode margin at 1 uA} 590 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 1320 0 0 {name=RN_2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 500 1290 0 0 {name=l24 lab=RN_n1}
 C {lab_pin.sym} 500 1350 0 0 {name=l25 lab=NG}
 C {lab_pin.sym} 480 1320 0 1 {name=l26 lab=VSS}
 T {NMOS outputs} 940 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNU5 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNU5_1 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l27 lab=NC2}
 C {lab_pin.sym} 980 0 0 1 {name=l28 lab=NG}
 C {lab_pin.sym} 1020 30 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l30 lab=VSS}
-T {0.5 uA} 1090 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=MNU6 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two units, 0.5 uA} 1090 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=MNU5_2 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 190 0 0 {name=l31 lab=NC2}
 C {lab_pin.sym} 980 220 0 1 {name=l32 lab=NG}
 C {lab_pin.sym} 1020 250 0 0 {name=l33 lab=VSS}
@@ -66,40 +66,42 @@ C {lab_pin.sym} 1020 410 0 0 {name=l35 lab=IB_OTA_N}
 C {lab_pin.sym} 980 440 0 1 {name=l36 lab=IBIAS}
 C {lab_pin.sym} 1020 470 0 0 {name=l37 lab=NC2}
 C {lab_pin.sym} 1020 440 0 0 {name=l38 lab=VSS}
+T {cascode at MN1's current density} 1090 430 0 0 0.2 0.2 {}
 T {PMOS diode} 1440 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MNU7 W=1 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l39 lab=NC3}
 C {lab_pin.sym} 1480 0 0 1 {name=l40 lab=NG}
 C {lab_pin.sym} 1520 30 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 1520 0 0 0 {name=l42 lab=VSS}
-T {0.25 uA into the PMOS diode} 1590 -10 0 0 0.2 0.2 {}
+T {one unit, 0.25 uA into the PMOS diode} 1590 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=MN3 W=2 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 190 0 0 {name=l43 lab=PCAS}
 C {lab_pin.sym} 1480 220 0 1 {name=l44 lab=IBIAS}
 C {lab_pin.sym} 1520 250 0 0 {name=l45 lab=NC3}
 C {lab_pin.sym} 1520 220 0 0 {name=l46 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 440 0 0 {name=MPU8 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode at MN1's current density} 1590 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 440 0 0 {name=MPU8_1 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 0 {name=l47 lab=PC1}
 C {lab_pin.sym} 1480 440 0 1 {name=l48 lab=PG}
 C {lab_pin.sym} 1520 410 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1520 440 0 0 {name=l50 lab=VDD}
-T {unit 0.05 uA; lvt for headroom at 1.7 V} 1590 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 660 0 0 {name=MPU9 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {five units of 0.05 uA, lvt for headroom at 1.7 V} 1590 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 660 0 0 {name=MPU8_2 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 690 0 0 {name=l51 lab=PC1}
 C {lab_pin.sym} 1480 660 0 1 {name=l52 lab=PG}
 C {lab_pin.sym} 1520 630 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1520 660 0 0 {name=l54 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 880 0 0 {name=MPU10 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 880 0 0 {name=MPU8_3 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 910 0 0 {name=l55 lab=PC1}
 C {lab_pin.sym} 1480 880 0 1 {name=l56 lab=PG}
 C {lab_pin.sym} 1520 850 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1520 880 0 0 {name=l58 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1100 0 0 {name=MPU11 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1100 0 0 {name=MPU8_4 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1130 0 0 {name=l59 lab=PC1}
 C {lab_pin.sym} 1480 1100 0 1 {name=l60 lab=PG}
 C {lab_pin.sym} 1520 1070 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1520 1100 0 0 {name=l62 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1320 0 0 {name=MPU12 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1320 0 0 {name=MPU8_5 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1350 0 0 {name=l63 lab=PC1}
 C {lab_pin.sym} 1480 1320 0 1 {name=l64 lab=PG}
 C {lab_pin.sym} 1520 1290 0 0 {name=l65 lab=VDD}
@@ -110,79 +112,79 @@ C {lab_pin.sym} 1480 1540 0 1 {name=l68 lab=PCAS}
 C {lab_pin.sym} 1520 1510 0 0 {name=l69 lab=PC1}
 C {lab_pin.sym} 1520 1540 0 0 {name=l70 lab=VDD}
 T {cascode} 1590 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 1760 0 0 {name=RP1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 1760 0 0 {name=RP_1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1730 0 0 {name=l71 lab=PG}
-C {lab_pin.sym} 1500 1790 0 0 {name=l72 lab=PR1}
+C {lab_pin.sym} 1500 1790 0 0 {name=l72 lab=RP_n1}
 C {lab_pin.sym} 1480 1760 0 1 {name=l73 lab=VSS}
-T {0.15 V cascode margin at 0.25 uA} 1590 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 1980 0 0 {name=RP2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1950 0 0 {name=l74 lab=PR1}
-C {lab_pin.sym} 1500 2010 0 0 {name=l75 lab=PR2}
+T {557 kOhm, 0.14 V cascode margin at 0.25 uA} 1590 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1980 0 0 {name=RP_2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1950 0 0 {name=l74 lab=RP_n1}
+C {lab_pin.sym} 1500 2010 0 0 {name=l75 lab=RP_n2}
 C {lab_pin.sym} 1480 1980 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 2200 0 0 {name=RP3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 2170 0 0 {name=l77 lab=PR2}
-C {lab_pin.sym} 1500 2230 0 0 {name=l78 lab=PR3}
+C {sky130_fd_pr/res_high_po.sym} 1500 2200 0 0 {name=RP_3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2170 0 0 {name=l77 lab=RP_n2}
+C {lab_pin.sym} 1500 2230 0 0 {name=l78 lab=RP_n3}
 C {lab_pin.sym} 1480 2200 0 1 {name=l79 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 2420 0 0 {name=RP4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 2390 0 0 {name=l80 lab=PR3}
-C {lab_pin.sym} 1500 2450 0 0 {name=l81 lab=PR4}
+C {sky130_fd_pr/res_high_po.sym} 1500 2420 0 0 {name=RP_4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2390 0 0 {name=l80 lab=RP_n3}
+C {lab_pin.sym} 1500 2450 0 0 {name=l81 lab=RP_n4}
 C {lab_pin.sym} 1480 2420 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 2640 0 0 {name=RP5 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 2610 0 0 {name=l83 lab=PR4}
-C {lab_pin.sym} 1500 2670 0 0 {name=l84 lab=PR5}
+C {sky130_fd_pr/res_high_po.sym} 1500 2640 0 0 {name=RP_5 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2610 0 0 {name=l83 lab=RP_n4}
+C {lab_pin.sym} 1500 2670 0 0 {name=l84 lab=RP_n5}
 C {lab_pin.sym} 1480 2640 0 1 {name=l85 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 2860 0 0 {name=RP6 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 2830 0 0 {name=l86 lab=PR5}
+C {sky130_fd_pr/res_high_po.sym} 1500 2860 0 0 {name=RP_6 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2830 0 0 {name=l86 lab=RP_n5}
 C {lab_pin.sym} 1500 2890 0 0 {name=l87 lab=PCAS}
 C {lab_pin.sym} 1480 2860 0 1 {name=l88 lab=VSS}
 T {PMOS outputs} 1940 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MPU13 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MPU13_1 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l89 lab=PC2}
 C {lab_pin.sym} 1980 0 0 1 {name=l90 lab=PG}
 C {lab_pin.sym} 2020 -30 0 0 {name=l91 lab=VDD}
 C {lab_pin.sym} 2020 0 0 0 {name=l92 lab=VDD}
-T {0.5 uA} 2090 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 220 0 0 {name=MPU14 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {ten units, 0.5 uA for the OTA} 2090 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 220 0 0 {name=MPU13_2 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 250 0 0 {name=l93 lab=PC2}
 C {lab_pin.sym} 1980 220 0 1 {name=l94 lab=PG}
 C {lab_pin.sym} 2020 190 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 2020 220 0 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 440 0 0 {name=MPU15 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 440 0 0 {name=MPU13_3 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 470 0 0 {name=l97 lab=PC2}
 C {lab_pin.sym} 1980 440 0 1 {name=l98 lab=PG}
 C {lab_pin.sym} 2020 410 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 2020 440 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 660 0 0 {name=MPU16 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 660 0 0 {name=MPU13_4 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 690 0 0 {name=l101 lab=PC2}
 C {lab_pin.sym} 1980 660 0 1 {name=l102 lab=PG}
 C {lab_pin.sym} 2020 630 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 2020 660 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 880 0 0 {name=MPU17 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 880 0 0 {name=MPU13_5 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 910 0 0 {name=l105 lab=PC2}
 C {lab_pin.sym} 1980 880 0 1 {name=l106 lab=PG}
 C {lab_pin.sym} 2020 850 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 2020 880 0 0 {name=l108 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1100 0 0 {name=MPU18 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1100 0 0 {name=MPU13_6 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1130 0 0 {name=l109 lab=PC2}
 C {lab_pin.sym} 1980 1100 0 1 {name=l110 lab=PG}
 C {lab_pin.sym} 2020 1070 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 2020 1100 0 0 {name=l112 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1320 0 0 {name=MPU19 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1320 0 0 {name=MPU13_7 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1350 0 0 {name=l113 lab=PC2}
 C {lab_pin.sym} 1980 1320 0 1 {name=l114 lab=PG}
 C {lab_pin.sym} 2020 1290 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 2020 1320 0 0 {name=l116 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1540 0 0 {name=MPU20 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1540 0 0 {name=MPU13_8 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1570 0 0 {name=l117 lab=PC2}
 C {lab_pin.sym} 1980 1540 0 1 {name=l118 lab=PG}
 C {lab_pin.sym} 2020 1510 0 0 {name=l119 lab=VDD}
 C {lab_pin.sym} 2020 1540 0 0 {name=l120 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1760 0 0 {name=MPU21 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1760 0 0 {name=MPU13_9 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1790 0 0 {name=l121 lab=PC2}
 C {lab_pin.sym} 1980 1760 0 1 {name=l122 lab=PG}
 C {lab_pin.sym} 2020 1730 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 2020 1760 0 0 {name=l124 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1980 0 0 {name=MPU22 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1980 0 0 {name=MPU13_10 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 2010 0 0 {name=l125 lab=PC2}
 C {lab_pin.sym} 1980 1980 0 1 {name=l126 lab=PG}
 C {lab_pin.sym} 2020 1950 0 0 {name=l127 lab=VDD}
@@ -192,53 +194,54 @@ C {lab_pin.sym} 2020 2230 0 0 {name=l129 lab=IB_OTA_P}
 C {lab_pin.sym} 1980 2200 0 1 {name=l130 lab=PCAS}
 C {lab_pin.sym} 2020 2170 0 0 {name=l131 lab=PC2}
 C {lab_pin.sym} 2020 2200 0 0 {name=l132 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2420 0 0 {name=MPU23 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode at MP1's current density} 2090 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2420 0 0 {name=MPU23_1 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 2450 0 0 {name=l133 lab=PC3}
 C {lab_pin.sym} 1980 2420 0 1 {name=l134 lab=PG}
 C {lab_pin.sym} 2020 2390 0 0 {name=l135 lab=VDD}
 C {lab_pin.sym} 2020 2420 0 0 {name=l136 lab=VDD}
-T {0.5 uA} 2090 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2640 0 0 {name=MPU24 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {ten units, 0.5 uA for the CMFB} 2090 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2640 0 0 {name=MPU23_2 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 2670 0 0 {name=l137 lab=PC3}
 C {lab_pin.sym} 1980 2640 0 1 {name=l138 lab=PG}
 C {lab_pin.sym} 2020 2610 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 2020 2640 0 0 {name=l140 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2860 0 0 {name=MPU25 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2860 0 0 {name=MPU23_3 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 2890 0 0 {name=l141 lab=PC3}
 C {lab_pin.sym} 1980 2860 0 1 {name=l142 lab=PG}
 C {lab_pin.sym} 2020 2830 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 2020 2860 0 0 {name=l144 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3080 0 0 {name=MPU26 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3080 0 0 {name=MPU23_4 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 3110 0 0 {name=l145 lab=PC3}
 C {lab_pin.sym} 1980 3080 0 1 {name=l146 lab=PG}
 C {lab_pin.sym} 2020 3050 0 0 {name=l147 lab=VDD}
 C {lab_pin.sym} 2020 3080 0 0 {name=l148 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3300 0 0 {name=MPU27 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3300 0 0 {name=MPU23_5 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 3330 0 0 {name=l149 lab=PC3}
 C {lab_pin.sym} 1980 3300 0 1 {name=l150 lab=PG}
 C {lab_pin.sym} 2020 3270 0 0 {name=l151 lab=VDD}
 C {lab_pin.sym} 2020 3300 0 0 {name=l152 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3520 0 0 {name=MPU28 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3520 0 0 {name=MPU23_6 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 3550 0 0 {name=l153 lab=PC3}
 C {lab_pin.sym} 1980 3520 0 1 {name=l154 lab=PG}
 C {lab_pin.sym} 2020 3490 0 0 {name=l155 lab=VDD}
 C {lab_pin.sym} 2020 3520 0 0 {name=l156 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3740 0 0 {name=MPU29 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3740 0 0 {name=MPU23_7 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 3770 0 0 {name=l157 lab=PC3}
 C {lab_pin.sym} 1980 3740 0 1 {name=l158 lab=PG}
 C {lab_pin.sym} 2020 3710 0 0 {name=l159 lab=VDD}
 C {lab_pin.sym} 2020 3740 0 0 {name=l160 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3960 0 0 {name=MPU30 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3960 0 0 {name=MPU23_8 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 3990 0 0 {name=l161 lab=PC3}
 C {lab_pin.sym} 1980 3960 0 1 {name=l162 lab=PG}
 C {lab_pin.sym} 2020 3930 0 0 {name=l163 lab=VDD}
 C {lab_pin.sym} 2020 3960 0 0 {name=l164 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4180 0 0 {name=MPU31 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4180 0 0 {name=MPU23_9 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 4210 0 0 {name=l165 lab=PC3}
 C {lab_pin.sym} 1980 4180 0 1 {name=l166 lab=PG}
 C {lab_pin.sym} 2020 4150 0 0 {name=l167 lab=VDD}
 C {lab_pin.sym} 2020 4180 0 0 {name=l168 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4400 0 0 {name=MPU32 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4400 0 0 {name=MPU23_10 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 4430 0 0 {name=l169 lab=PC3}
 C {lab_pin.sym} 1980 4400 0 1 {name=l170 lab=PG}
 C {lab_pin.sym} 2020 4370 0 0 {name=l171 lab=VDD}
@@ -248,17 +251,19 @@ C {lab_pin.sym} 2020 4650 0 0 {name=l173 lab=IB_CMFB}
 C {lab_pin.sym} 1980 4620 0 1 {name=l174 lab=PCAS}
 C {lab_pin.sym} 2020 4590 0 0 {name=l175 lab=PC3}
 C {lab_pin.sym} 2020 4620 0 0 {name=l176 lab=VDD}
+T {cascode at MP1's current density} 2090 4610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4840 0 0 {name=MPU33 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 4870 0 0 {name=l177 lab=PC4}
 C {lab_pin.sym} 1980 4840 0 1 {name=l178 lab=PG}
 C {lab_pin.sym} 2020 4810 0 0 {name=l179 lab=VDD}
 C {lab_pin.sym} 2020 4840 0 0 {name=l180 lab=VDD}
-T {0.05 uA} 2090 4830 0 0 0.2 0.2 {}
+T {one unit, 0.05 uA for af_settle} 2090 4830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 5060 0 0 {name=MP4 W=2 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 5090 0 0 {name=l181 lab=IB_SET}
 C {lab_pin.sym} 1980 5060 0 1 {name=l182 lab=PCAS}
 C {lab_pin.sym} 2020 5030 0 0 {name=l183 lab=PC4}
 C {lab_pin.sym} 2020 5060 0 0 {name=l184 lab=VDD}
+T {cascode at MP1's current density} 2090 5050 0 0 0.2 0.2 {}
 T {wire loads} 2440 -120 0 0 0.4 0.4 {}
 C {capa.sym} 2500 0 0 0 {name=CW1 m=1 value=5f}
 C {lab_pin.sym} 2500 -30 0 0 {name=l185 lab=NG}

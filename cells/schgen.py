@@ -15,6 +15,9 @@ SYMBOLS = {
     "pnp_05v5_W3p40L3p40": ("sky130_fd_pr/pnp_05v5.sym", [("C", 20, 30), ("B", -20, 0), ("E", 20, -30)]),
     "capa": ("capa.sym", [("p", 0, -30), ("m", 0, 30)]),
 }
+# the two pins along which series units are chained
+CHAIN = {"nfet_01v8": (0, 2), "nfet_01v8_lvt": (0, 2), "pfet_01v8": (0, 2), "pfet_01v8_lvt": (0, 2),
+         "res_high_po": (0, 1), "cap_mim_m3_1": (0, 1)}
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}
 
 
@@ -52,13 +55,27 @@ def parse(text):
             if not all(re.fullmatch(r"\w+=\S+", p) for p in params):
                 raise CellError(f"line {number}: garbled parameters")
             values = dict(p.split("=", 1) for p in params)
-            copies = values.pop("copies", "1")
-            if not copies.isdigit() or int(copies) < 1:
-                raise CellError(f"line {number}: copies must be a whole number")
+            copies, series = values.pop("copies", "1"), values.pop("series", "1")
+            for word, value in (("copies", copies), ("series", series)):
+                if not value.isdigit() or int(value) < 1:
+                    raise CellError(f"line {number}: {word} must be a whole number")
+            if copies != "1" and series != "1":
+                raise CellError(f"line {number}: copies and series together")
+            if series != "1" and model not in CHAIN:
+                raise CellError(f"line {number}: {model} cannot be put in series")
             # repeated instances, each with its own mismatch draw (no m= on a device)
             for k in range(int(copies)):
                 label = instance if copies == "1" else f"{instance}_{k + 1}"
                 groups[-1][1].append((label, model, nets, values, comment.strip() if k == 0 else ""))
+            # series: the chain runs from the first net to the last, through nets INSTANCE_n1 ...
+            if series != "1":
+                groups[-1][1].pop()
+                first, last = CHAIN[model]
+                links = [nets[first]] + [f"{instance}_n{k + 1}" for k in range(int(series) - 1)] + [nets[last]]
+                for k in range(int(series)):
+                    unit = list(nets)
+                    unit[first], unit[last] = links[k], links[k + 1]
+                    groups[-1][1].append((f"{instance}_{k + 1}", model, unit, values, comment.strip() if k == 0 else ""))
     if name is None or not pins:
         raise CellError("no cell name or no pins")
     return name, pins, groups

@@ -26,6 +26,21 @@ class ParseTest(unittest.TestCase):
         self.assertNotIn("copies", groups[0][1][1][3])
         self.assertIn("name=C1_3 W=10 L=10", schgen.render(name, pins, groups))
 
+    def test_series_chain(self):
+        name, pins, groups = schgen.parse(CELL + "R1 res_high_po A B VSS W=0.35 L=100 series=3 ; chain\n"
+                                          "M2 nfet_01v8 B A VSS VSS W=1 L=4 series=2\n")
+        devices = {device[0]: device[2] for device in groups[0][1]}
+        self.assertEqual(devices["R1_1"], ["A", "R1_n1", "VSS"])
+        self.assertEqual(devices["R1_2"], ["R1_n1", "R1_n2", "VSS"])
+        self.assertEqual(devices["R1_3"], ["R1_n2", "B", "VSS"])
+        self.assertEqual(devices["M2_1"], ["B", "A", "M2_n1", "VSS"])
+        self.assertEqual(devices["M2_2"], ["M2_n1", "A", "VSS", "VSS"])
+        self.assertNotIn("R1", devices)
+
+    def test_series_of_a_bipolar_fails(self):
+        with self.assertRaises(schgen.CellError):
+            schgen.parse(CELL + "Q1 pnp_05v5_W3p40L3p40 VSS VSS A series=2\n")
+
     def test_mosfet_attributes(self):
         name, pins, groups = schgen.parse(CELL)
         text = schgen.render(name, pins, groups)
