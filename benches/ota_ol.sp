@@ -25,7 +25,6 @@ EGP GP VREF VOL='0.5*(V(OFSF)+V(AC))'
 EGN GN VREF VOL='-0.5*(V(OFSF)+V(AC))'
 
 .control
-set num_threads=1
 op
 print v(OUTP) v(OUTN) v(OCM) v(O1P) i(VDD)
 
