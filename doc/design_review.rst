@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of atrial-front was reviewed before any circuit existed, and every fix below was carried into the circuit. This table keeps the findings with the run that now covers each. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit 1c0da92, on the schematic at tt, ss_cold and ff_hot. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
+The plan of atrial-front was reviewed before any circuit existed, and every fix below was carried into the circuit. This table keeps the findings with the run that now covers each. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit 9e22546, on the schematic at tt, ss_cold and ff_hot. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of atrial-front was reviewed before any circuit existed, and every fix 
      - A shorted outer nulling resistor cannot fail pm_dm, and the output break never opens the outer Miller loop.
      - blocking (for the fault)
      - A third split pin in the outer Miller branch and the stb_miller bench with the pm_miller row (60 deg).
-     - stb_dm and stb_miller at tt, below. The planted fault is not written yet. In a scratch copy with the resistors shorted, pm_miller read 58.9 deg at ss_cold and 89 deg at tt, so the fault is caught at ss_cold only. It stays pending.
+     - stb_dm and stb_miller at tt, below. The planted fault is not written yet. In a scratch copy of commit 9bb2621 with the resistors shorted, pm_miller read 58.9 deg at ss_cold and 89 deg at tt, so the fault is caught at ss_cold only. It stays pending.
    * - 5
      - The ADC fixture destroyed its own samples and idd was read on a reset spike.
      - serious
@@ -92,11 +92,11 @@ Pseudo-resistor I-V (finding 3). ``signoff run`` ran pr_iv, which sweeps one gat
 
 At +100 mV the gate's reset-switch junction to its well on VREF is forward biased, so the resistance falls to 0.17 TOhm at ff_hot. The gate sits within 3 mV of the output common mode in operation.
 
-Loops at tt (finding 4). stb_dm printed ``pm_deg = 90.94, ugf_hz = 530.4``, and stb_miller printed ``pm_deg = 83.31, ugf_hz = 1.517e+06``. With the outer nulling resistor at 50 kOhm, pm_miller was 62.2 deg at ss_cold. We swept the resistor in scratch copies with ``signoff sim signoff/atrial_front.toml stb_miller --corner C``. At ss_cold, 0, 13 and 25 kOhm gave 58.9, 56.6 and 57.7 deg. Over all three corners, 100 kOhm gave 71.0 deg at worst and 200 kOhm gave 76.1 deg, so the cell now uses 200 kOhm. With the resistors shorted the same command printed ``pm_deg=58.9`` at ss_cold and ``pm_deg=89.35`` at tt.
+Loops at tt (finding 4). stb_dm printed ``pm_deg = 90.94, ugf_hz = 530.4``, and stb_miller printed ``pm_deg = 83.31, ugf_hz = 1.517e+06``. With the outer nulling resistor at 50 kOhm, pm_miller was 62.2 deg at ss_cold. We swept the resistor in scratch copies of commit 9bb2621 with ``signoff sim signoff/atrial_front.toml stb_miller --corner C``. At ss_cold, 0, 13 and 25 kOhm gave 58.9, 56.6 and 57.7 deg. Over all three corners, 100 kOhm gave 71.0 deg at worst and 200 kOhm gave 76.1 deg, so the cell now uses 200 kOhm. With the resistors shorted the same command printed ``pm_deg=58.9`` at ss_cold and ``pm_deg=89.35`` at tt.
 
 Held samples (finding 5). tran at tt printed ``gain_db = 39.9931, samples = 50, hold_error_pct = 0.017806``.
 
-Common-mode loop and af_ota alone (finding 7). stb_cm printed ``pm_deg = 85.27, ugf_hz = 3175`` (tt), ``85.33, 2700`` (ss_cold) and ``84.99, 3728`` (ff_hot). ``signoff sim signoff/atrial_front.toml ota_ol --corner C`` printed:
+Common-mode loop and af_ota alone (finding 7). stb_cm printed ``pm_deg = 85.27, ugf_hz = 3175`` (tt), ``85.33, 2700`` (ss_cold) and ``84.99, 3728`` (ff_hot). ``signoff sim signoff/atrial_front.toml ota_ol --corner C``, run on commit 98c6fe6 (the same af_ota and af_cmfb), printed:
 
 .. code-block:: text
 

@@ -18,7 +18,7 @@ atrial-front is a fully differential, capacitively coupled ECG preamplifier for 
 ## Results
 
 <!-- results: typed in by tools/readme_table.py -->
-From the CI run (.ci/run) of commit 1c0da92 on 2026-12-24. Every figure is from the schematic (no block is drawn yet).
+From the CI run (.ci/run) of commit 9e22546 on 2026-12-24. Every figure is from the schematic (no block is drawn yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -1,8 +1,8 @@
 # atrial-front datasheet
 
-atrial-front amplifies the difference of two ECG electrodes by 100 (40 dB) and drives a 2 pF, 1 kS/s sampling ADC with a 0.8 V output common mode. The inputs are AC coupled through 50 pF, so electrode offsets of a few hundred millivolts never reach the amplifier. It needs a 1 uA reference current and nothing else from the chip.
+atrial-front amplifies the difference of two ECG electrodes by 100 (40 dB) and drives a 2 pF, 1 kS/s sampling ADC with a 0.8 V output common mode. The inputs are AC coupled through 50 pF, so the electrodes' DC offset is blocked. No bench applies an offset yet (every run here uses 0 V half-cell sources). It needs a 1 uA reference current and nothing else from the chip.
 
-Every figure here is from the schematic, in the CI run (`.ci/run`) of commit 1c0da92. No block is drawn yet.
+Every figure here is from the schematic, in the CI run (`.ci/run`) of commit 9e22546. No block is drawn yet.
 
 ## Pins
 
