@@ -1,5 +1,6 @@
 # atrial-front build: xschem leaf cells to SPICE netlists under build/
 
+SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := af_bias af_vref af_settle af_ota af_cmfb af_fbnet
 NETLISTS := $(CELLS:%=build/%.spice)
@@ -15,19 +16,22 @@ netlists: $(NETLISTS)
 cells/%.sch: cells/%.cell cells/schgen.py
 	python3 cells/schgen.py $< $@
 
-# xschem needs a writable ~/.xschem, which an empty HOME lacks.
+# xschem writes ~/.xschem, so it gets a home inside build/ rather than the caller's
 build/%.spice: cells/%.sch
-	@mkdir -p build "$$HOME/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build -N $*.spice $< > build/$*.xschem.log 2>&1
+	@mkdir -p build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/$*.xschem.log; echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
-	@! grep -i 'not found\|error' build/$*.xschem.log || { rm -f $@; exit 1; }
+	@! grep -i 'not found\|error' build/$*.xschem.log | grep -v '^Fontconfig' || { rm -f $@; exit 1; }
 
-# every bench at the typical corner, then its table
-BENCHES := ac noise cmrr stb_dm stb_cm stb_miller stb_vref ota_ol pr_iv startup recover tran ecg
-space := $(subst ,, )
-tt: netlists
-	signoff sim signoff/atrial_front.toml $(BENCHES) --corner tt
-	cat build/signoff/atrial_front.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
+# Every bench that a typical-corner row reads, then the table. pr_iv is left out
+# because its only row is judged at ss_cold and ff_hot.
+TT_BENCHES := ac noise cmrr stb_dm stb_cm stb_miller stb_vref startup recover tran ecg
+tt: all
+	@set -o pipefail; status=0; \
+	signoff sim signoff/atrial_front.toml $(TT_BENCHES) --corner tt | tee build/tt.log || status=$$?; \
+	folder=$$(sed -n 's/.*runs in \(.*\)$$/\1/p' build/tt.log | tail -n 1); \
+	test -f "$$folder/table.md" || { echo "no table from signoff sim"; exit 1; }; \
+	echo; cat "$$folder/table.md"; exit $$status
 
 test:
 	python3 -m unittest discover -s tests

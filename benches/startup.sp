@@ -20,7 +20,8 @@ let vocm_v = (v(outp) + v(outn)) / 2
 let gate_offset_mv = 1000 * ((v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2 - vocm_v)
 let vref_v = v(xbench.xdut.xcore.vref)
 let idd_op_ua = 1e6 * i(v.xbench.vidd)
-print vocm_v gate_offset_mv vref_v idd_op_ua
+let vout_dm_mv = 1000 * (v(outp) - v(outn))
+print vocm_v gate_offset_mv vref_v idd_op_ua vout_dm_mv
 
 let vsup = v(va)
 alter @vdd[pwl] = [ 0 0 100u $&vsup ]

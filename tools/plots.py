@@ -75,6 +75,7 @@ def main(argv):
     if len(argv) != 3:
         sys.exit("usage: plots.py RUN_SPEC_DIR OUT_DIR")
     spec, out = Path(argv[1]), Path(argv[2])
+    out.mkdir(parents=True, exist_ok=True)
     for plot in (gain, noise, startup, ecg):
         plot(spec, out)
 
