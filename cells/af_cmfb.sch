@@ -62,61 +62,51 @@ T {0.5 uA tail} 1090 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 440 0 0 {name=M3 W=10 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 410 0 0 {name=l27 lab=DA}
 C {lab_pin.sym} 980 440 0 1 {name=l28 lab=OCM}
-C {lab_pin.sym} 1020 470 0 0 {name=l29 lab=SA}
+C {lab_pin.sym} 1020 470 0 0 {name=l29 lab=TAIL}
 C {lab_pin.sym} 1020 440 0 0 {name=l30 lab=VSS}
-T {low threshold for headroom at 0.8 V} 1090 430 0 0 0.2 0.2 {}
+T {low threshold for headroom at 0.8 V; undegenerated, as its gm divides the stage-1 current mismatch into the output CM offset} 1090 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 660 0 0 {name=M4 W=10 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 630 0 0 {name=l31 lab=DB}
 C {lab_pin.sym} 980 660 0 1 {name=l32 lab=VREF}
-C {lab_pin.sym} 1020 690 0 0 {name=l33 lab=SB}
+C {lab_pin.sym} 1020 690 0 0 {name=l33 lab=TAIL}
 C {lab_pin.sym} 1020 660 0 0 {name=l34 lab=VSS}
-T {low threshold for headroom at 0.8 V} 1090 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 880 0 0 {name=R5 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 850 0 0 {name=l35 lab=SA}
-C {lab_pin.sym} 1000 910 0 0 {name=l36 lab=TAIL}
-C {lab_pin.sym} 980 880 0 1 {name=l37 lab=VSS}
-T {200 kOhm degeneration sets the CM loop gain} 1090 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1100 0 0 {name=R6 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 1070 0 0 {name=l38 lab=SB}
-C {lab_pin.sym} 1000 1130 0 0 {name=l39 lab=TAIL}
-C {lab_pin.sym} 980 1100 0 1 {name=l40 lab=VSS}
-T {200 kOhm degeneration sets the CM loop gain} 1090 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1320 0 0 {name=M5 W=4 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1350 0 0 {name=l41 lab=DA}
-C {lab_pin.sym} 980 1320 0 1 {name=l42 lab=DA}
-C {lab_pin.sym} 1020 1290 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 1020 1320 0 0 {name=l44 lab=VDD}
-T {pair load} 1090 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1540 0 0 {name=M6 W=4 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1570 0 0 {name=l45 lab=DB}
-C {lab_pin.sym} 980 1540 0 1 {name=l46 lab=DB}
-C {lab_pin.sym} 1020 1510 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 1020 1540 0 0 {name=l48 lab=VDD}
-T {pair load} 1090 1530 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1760 0 0 {name=CW2 m=1 value=3f}
-C {lab_pin.sym} 1000 1730 0 0 {name=l49 lab=DB}
-C {lab_pin.sym} 1000 1790 0 0 {name=l50 lab=VSS}
-T {wire} 1090 1750 0 0 0.2 0.2 {}
+T {same as M3} 1090 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 880 0 0 {name=M5 W=4 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 910 0 0 {name=l35 lab=DA}
+C {lab_pin.sym} 980 880 0 1 {name=l36 lab=DA}
+C {lab_pin.sym} 1020 850 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} 1020 880 0 0 {name=l38 lab=VDD}
+T {pair load} 1090 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=M6 W=4 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1130 0 0 {name=l39 lab=DB}
+C {lab_pin.sym} 980 1100 0 1 {name=l40 lab=DB}
+C {lab_pin.sym} 1020 1070 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1020 1100 0 0 {name=l42 lab=VDD}
+T {pair load} 1090 1090 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1320 0 0 {name=CW2 m=1 value=3f}
+C {lab_pin.sym} 1000 1290 0 0 {name=l43 lab=DB}
+C {lab_pin.sym} 1000 1350 0 0 {name=l44 lab=VSS}
+T {wire} 1090 1310 0 0 0.2 0.2 {}
 T {control output} 1440 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M7 W=4 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l51 lab=CMC}
-C {lab_pin.sym} 1480 0 0 1 {name=l52 lab=DB}
-C {lab_pin.sym} 1520 -30 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 1520 0 0 0 {name=l54 lab=VDD}
+C {lab_pin.sym} 1520 30 0 0 {name=l45 lab=CMC}
+C {lab_pin.sym} 1480 0 0 1 {name=l46 lab=DB}
+C {lab_pin.sym} 1520 -30 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 1520 0 0 0 {name=l48 lab=VDD}
 T {copies the VREF side current} 1590 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=M8 W=40 L=20 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 190 0 0 {name=l55 lab=CMC}
-C {lab_pin.sym} 1480 220 0 1 {name=l56 lab=CMC}
-C {lab_pin.sym} 1520 250 0 0 {name=l57 lab=CD}
-C {lab_pin.sym} 1520 220 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 1520 190 0 0 {name=l49 lab=CMC}
+C {lab_pin.sym} 1480 220 0 1 {name=l50 lab=CMC}
+C {lab_pin.sym} 1520 250 0 0 {name=l51 lab=CD}
+C {lab_pin.sym} 1520 220 0 0 {name=l52 lab=VSS}
 T {control diode, same fingers as the OTA share} 1590 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 440 0 0 {name=M9 W=40 L=20 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 410 0 0 {name=l59 lab=CD}
-C {lab_pin.sym} 1480 440 0 1 {name=l60 lab=CMC}
-C {lab_pin.sym} 1520 470 0 0 {name=l61 lab=VSS}
-C {lab_pin.sym} 1520 440 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 1520 410 0 0 {name=l53 lab=CD}
+C {lab_pin.sym} 1480 440 0 1 {name=l54 lab=CMC}
+C {lab_pin.sym} 1520 470 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 1520 440 0 0 {name=l56 lab=VSS}
 T {lower half of a 40 um long stack} 1590 430 0 0 0.2 0.2 {}
 C {capa.sym} 1500 660 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 1500 630 0 0 {name=l63 lab=CMC}
-C {lab_pin.sym} 1500 690 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 1500 630 0 0 {name=l57 lab=CMC}
+C {lab_pin.sym} 1500 690 0 0 {name=l58 lab=VSS}
 T {wire} 1590 650 0 0 0.2 0.2 {}
