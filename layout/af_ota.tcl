@@ -1,0 +1,309 @@
+# af_ota layout, every device from Magic's own SKY130 generators, wired with straight metal and vias
+
+# units: name, device, side, column, row
+set placement {
+    {M22 M22 - 0 0} {M10 M10 - 1 0} {M11 M11 - 2 0} {M14 M14 - 3 0} {M15 M15 - 4 0} {M20 M20 - 5 0} {M21 M21 - 6 0}
+    {M2 M2 - 0 1}
+    {D2L DN dummy 0 2} {M25_1 M25 A 1 2} {M26_1 M26 B 2 2} {M26_2 M26 B 3 2} {M25_2 M25 A 4 2} {D2R DN dummy 5 2}
+    {D3L DN dummy 0 3} {M8_1 M8 A 1 3} {M9_1 M9 B 2 3} {M9_2 M9 B 3 3} {M8_2 M8 A 4 3} {D3R DN dummy 5 3}
+    {D4L DN dummy 0 4} {M23_1 M23 A 1 4} {M24_1 M24 B 2 4} {M24_2 M24 B 3 4} {M23_2 M23 A 4 4} {D4R DN dummy 5 4}
+    {D5L DN dummy 0 5} {M6_1 M6 A 1 5} {M7_1 M7 B 2 5} {M7_2 M7 B 3 5} {M6_2 M6 A 4 5} {D5R DN dummy 5 5}
+    {D6L DP dummy 0 6} {M4_1 M4 A 1 6} {M5_1 M5 B 2 6} {M5_2 M5 B 3 6} {M4_2 M4 A 4 6} {D6R DP dummy 5 6}
+    {D7L DP dummy 0 7} {M5_3 M5 B 1 7} {M4_3 M4 A 2 7} {M4_4 M4 A 3 7} {M5_4 M5 B 4 7} {D7R DP dummy 5 7}
+    {M1 M1 - 0 8} {M3 M3 - 1 8} {M12 M12 - 2 8} {M13 M13 - 3 8} {M16 M16 - 4 8} {M17 M17 - 5 8} {M18 M18 - 6 8} {M19 M19 - 7 8}
+    {R3_1 R3 A 0 10} {R4_1 R4 B 1 10} {R4_2 R4 B 2 10} {R3_2 R3 A 3 10}
+    {R1_1 R1 A 4 10} {R2_1 R2 B 5 10} {R2_2 R2 B 6 10} {R1_2 R1 A 7 10}
+    {C1_1 C1 A 0 20} {C2_1 C2 B 1 20} {C2_2 C2 B 2 20} {C1_2 C1 A 3 20}
+    {C1_3 C1 A 0 21} {C2_3 C2 B 1 21} {C2_4 C2 B 2 21} {C1_4 C1 A 3 21}
+    {C3_1 C3 A 0 30} {C4_1 C4 B 1 30} {C4_2 C4 B 2 30} {C3_2 C3 A 3 30} {C3_3 C3 A 4 30} {C4_3 C4 B 5 30} {C4_4 C4 B 6 30} {C3_4 C3 A 7 30}
+    {C3_5 C3 A 0 31} {C4_5 C4 B 1 31} {C4_6 C4 B 2 31} {C3_6 C3 A 3 31} {C3_7 C3 A 4 31} {C4_7 C4 B 5 31} {C4_8 C4 B 6 31} {C3_8 C3 A 7 31}
+    {C3_9 C3 A 0 32} {C4_9 C4 B 1 32} {C4_10 C4 B 2 32} {C3_10 C3 A 3 32} {C3_11 C3 A 4 32} {C4_11 C4 B 5 32} {C4_12 C4 B 6 32} {C3_12 C3 A 7 32}
+    {C3_13 C3 A 0 33} {C4_13 C4 B 1 33} {C4_14 C4 B 2 33} {C3_14 C3 A 3 33} {C3_15 C3 A 4 33} {C4_15 C4 B 5 33} {C4_16 C4 B 6 33} {C3_16 C3 A 7 33}
+}
+
+# devices: generator, unit parameters, then drain gate source body, or top bottom for a MIM,
+# or first last for a resistor chain
+set devices {
+    M1  {pfet_01v8 {w 2 l 4 nf 5} IB_N IB_N VDD VDD}
+    M2  {nfet_01v8 {w 8 l 20 nf 10} IB_P IB_P NB VSS}
+    M22 {nfet_01v8 {w 8 l 20 nf 10} NB IB_P VSS VSS}
+    M3  {pfet_01v8 {w 2 l 4 nf 8} TAIL IB_N VDD VDD}
+    M4  {pfet_01v8_lvt {w 20 l 5 nf 5} O1P GP TAIL TAIL}
+    M5  {pfet_01v8_lvt {w 20 l 5 nf 5} O1N GN TAIL TAIL}
+    DP  {pfet_01v8_lvt {w 20 l 5 nf 1} TAIL TAIL TAIL TAIL}
+    M6  {nfet_01v8 {w 8 l 20 nf 3} O1P IB_P LP VSS}
+    M7  {nfet_01v8 {w 8 l 20 nf 3} O1N IB_P LN VSS}
+    M23 {nfet_01v8 {w 8 l 20 nf 3} LP IB_P VSS VSS}
+    M24 {nfet_01v8 {w 8 l 20 nf 3} LN IB_P VSS VSS}
+    M8  {nfet_01v8 {w 8 l 20 nf 1} O1P CMC CP VSS}
+    M9  {nfet_01v8 {w 8 l 20 nf 1} O1N CMC CN VSS}
+    M25 {nfet_01v8 {w 8 l 20 nf 1} CP CMC VSS VSS}
+    M26 {nfet_01v8 {w 8 l 20 nf 1} CN CMC VSS VSS}
+    DN  {nfet_01v8 {w 8 l 20 nf 1} VSS VSS VSS VSS}
+    M10 {nfet_01v8 {w 2 l 1 nf 2} O2P O1P VSS VSS}
+    M11 {nfet_01v8 {w 2 l 1 nf 2} O2N O1N VSS VSS}
+    M12 {pfet_01v8 {w 2 l 4 nf 8} O2P IB_N VDD VDD}
+    M13 {pfet_01v8 {w 2 l 4 nf 8} O2N IB_N VDD VDD}
+    M14 {nfet_01v8 {w 2 l 1 nf 1} UP_P O2P VSS VSS}
+    M15 {nfet_01v8 {w 2 l 1 nf 1} UP_N O2N VSS VSS}
+    M16 {pfet_01v8 {w 2 l 1 nf 1} UP_P UP_P VDD VDD}
+    M17 {pfet_01v8 {w 2 l 1 nf 1} UP_N UP_N VDD VDD}
+    M18 {pfet_01v8 {w 2 l 1 nf 4} OUTP UP_P VDD VDD}
+    M19 {pfet_01v8 {w 2 l 1 nf 4} OUTN UP_N VDD VDD}
+    M20 {nfet_01v8 {w 2 l 1 nf 5} OUTP O1P VSS VSS}
+    M21 {nfet_01v8 {w 2 l 1 nf 5} OUTN O1N VSS VSS}
+    R1  {res_high_po_0p35 {w 0.35 l 107.5} Z2P O2P}
+    R2  {res_high_po_0p35 {w 0.35 l 107.5} Z2N O2N}
+    R3  {res_high_po_0p35 {w 0.35 l 107.5} Z1P MP}
+    R4  {res_high_po_0p35 {w 0.35 l 107.5} Z1N MN}
+    C1  {cap_mim_m3_1 {w 15.5 l 15.5} O1P Z2P}
+    C2  {cap_mim_m3_1 {w 15.5 l 15.5} O1N Z2N}
+    C3  {cap_mim_m3_1 {w 26.75 l 26.75} OUTP Z1P}
+    C4  {cap_mim_m3_1 {w 26.75 l 26.75} OUTN Z1N}
+}
+
+set ports {VDD VSS GP GN OUTP OUTN O1P O1N MP MN CMC IB_N IB_P}
+
+# track and spine pitch, gaps around the passives
+set track 0.9
+set spine_pitch 2.0
+set cap_gap_x 2.0
+set cap_gap_y 3.0
+set res_pitch 3.5
+
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# the kit's via procs paint the cut and its enclosures around the box
+proc via {level x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
+    box [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+    sky130::via${level}_draw
+}
+
+# a generated unit with its lower left corner at x, y; returns its box in um
+proc unit {name generator parameters x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$generator $name {*}$parameters
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [grid $x]um [grid $y]um
+    select clear
+    return [list $x $y [expr {$x + ($x2 - $x1) * 0.005}] [expr {$y + ($y2 - $y1) * 0.005}]]
+}
+
+# a wire end that the net's track or spine picks up
+proc attach {net layer x y} {
+    global taps
+    dict lappend taps $net [list $layer [grid $x] [grid $y]]
+}
+
+# stubs from a row of units to its channel tracks, m1 up or down to a via1 on the track
+proc channel {stubs tracks} {
+    foreach stub $stubs {
+        lassign $stub net x y
+        set track_y [dict get $tracks $net]
+        rect metal1 [expr {$x - 0.115}] [expr {min($y, $track_y)}] [expr {$x + 0.115}] [expr {max($y, $track_y)}]
+        via 1 $x $track_y
+        attach $net metal2 $x $track_y
+    }
+}
+
+proc stack_tracks {nets start step} {
+    global track
+    set tracks [dict create]
+    set y $start
+    foreach net $nets {
+        set y [expr {$y + $step * $track}]
+        dict set tracks $net $y
+    }
+    return $tracks
+}
+
+load af_ota
+snap internal
+set taps [dict create]
+
+# MOS rows, bottom up: gate channel, units, drain and source channel
+set y 0.0
+for {set row 0} {$row <= 8} {incr row} {
+    set units [lsort -integer -index 3 [lsearch -all -inline -index 4 -exact $placement $row]]
+    set sd_nets {}
+    set gate_nets {}
+    foreach entry $units {
+        lassign [dict get $devices [lindex $entry 1]] generator parameters drain gate source body
+        if {[lindex $entry 2] ne "dummy"} {
+            lappend gate_nets $gate
+            lappend sd_nets $drain $source
+        }
+        lappend sd_nets $body
+    }
+    set gate_tracks [stack_tracks [lsort -unique $gate_nets] $y 1]
+    set bottom [expr {$y + [dict size $gate_tracks] * $track + 1.0}]
+    set x 0.0
+    set top $bottom
+    set up {}
+    set down {}
+    foreach entry $units {
+        lassign $entry name device side
+        lassign [dict get $devices $device] generator parameters drain gate source body
+        dict with parameters {}
+        lassign [unit $name $generator [concat $parameters {topc 0 botc 1 viagl 100}] $x $bottom] x1 y1 x2 y2
+        set x $x2
+        set top [expr {max($top, $y2)}]
+
+        # offsets of the generator's contacts from the unit's centre
+        if {[string match p* $generator]} {
+            lassign {0.18 0.32} offset strap_gap
+        } else {
+            lassign {0.155 0.275} offset strap_gap
+        }
+        set pitch [expr {$l + 0.29}]
+        set cy [expr {($y1 + $y2) / 2}]
+        set column_bottom [expr {$cy - $w / 2 + $offset}]
+        set strap_y [expr {$column_bottom - $strap_gap}]
+        set x0 [expr {($x1 + $x2) / 2 - $nf / 2.0 * $pitch}]
+
+        # gate fingers joined along the bottom contacts; a dummy's gate goes to its first column
+        rect metal1 [expr {$x0 + 0.165}] [expr {$strap_y - 0.115}] [expr {$x0 + $nf * $pitch - 0.165}] [expr {$strap_y + 0.115}]
+        if {$side eq "dummy"} {
+            rect metal1 [expr {$x0 - 0.115}] [expr {$strap_y - 0.115}] [expr {$x0 + 0.3}] [expr {$column_bottom + 0.1}]
+        } else {
+            lappend down [list $gate [expr {$x0 + $pitch / 2}] $strap_y]
+        }
+
+        # drain on the even columns, where the generator starts
+        for {set i 0} {$i <= $nf} {incr i} {
+            lappend up [list [expr {$i % 2 == 0 ? $drain : $source}] [expr {$x0 + $i * $pitch}] [expr {$column_bottom + $w - 0.1}]]
+        }
+
+        # well or substrate ring, tapped along its left side
+        lappend up [list $body [expr {$x1 + 0.265}] [expr {$y2 - 0.3}]]
+    }
+    set sd_tracks [stack_tracks [lsort -unique $sd_nets] [expr {$top + 1.0}] 1]
+    channel $down $gate_tracks
+    channel $up $sd_tracks
+    set y [expr {$top + 1.0 + [dict size $sd_tracks] * $track + 2.0}]
+}
+set mos_top $y
+
+# nulling resistors: each chain of two units runs from its first net up to a link and back down
+set units [lsort -integer -index 3 [lsearch -all -inline -index 4 -exact $placement 10]]
+set bottom_tracks [stack_tracks {MN MP O2N O2P VSS Z1N Z1P Z2N Z2P} $mos_top 1]
+set bottom [expr {$mos_top + 10 * $track + 1.0}]
+set up {}
+set down {}
+foreach entry $units {
+    lassign $entry name device
+    lassign [dict get $devices $device] generator parameters first last
+    set l [dict get $parameters l]
+    set x [expr {[lindex $entry 3] * $res_pitch}]
+    lassign [unit $name $generator [concat $parameters {viagl 100}] $x $bottom] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2}]
+    set cy [expr {($y1 + $y2) / 2}]
+    lappend down [list [expr {[string match *_1 $name] ? $first : $last}] $cx [expr {$cy - $l / 2 - 1.9}]]
+    lappend down [list VSS [expr {$cx - 0.74}] [expr {$cy - $l / 2 - 2.5}]]
+    lappend up [list ${device}_link $cx [expr {$cy + $l / 2 + 1.9}]]
+}
+channel $down $bottom_tracks
+channel $up [stack_tracks {R1_link R2_link R3_link R4_link} [expr {$y2 + 1.0}] 1]
+
+# Miller capacitors in columns of one side each: side A joins above its array, side B below
+proc cap_array {first second x0 y0 drop} {
+    global placement devices cap_gap_x cap_gap_y
+    set entries [lsearch -all -inline -regexp -index 1 $placement "^($first|$second)\$"]
+    set row0 [lindex [lsort -integer -index 4 $entries] 0 4]
+    set rows [llength [lsort -unique [lmap entry $entries {lindex $entry 4}]]]
+    set right $x0
+    set columns [dict create]
+    foreach entry $entries {
+        lassign $entry name device side column row
+        lassign [dict get $devices $device] generator parameters top_net bottom_net
+        set w [dict get $parameters w]
+        set pitch_x [expr {$w + 1.86 + $cap_gap_x}]
+        set pitch_y [expr {$w + 0.4 + $cap_gap_y}]
+        lassign [unit $name $generator $parameters [expr {$x0 + $column * $pitch_x}] [expr {$y0 + ($row - $row0) * $pitch_y}]] x1 y1 x2 y2
+        set right [expr {max($right, $x2)}]
+        dict set columns $column [list $side $top_net $bottom_net [expr {($x1 + $x2) / 2}]]
+    }
+    set top [expr {$y0 + $rows * $pitch_y - $cap_gap_y}]
+
+    # plates joined down each column, then to a bus of each plate
+    dict for {column info} $columns {
+        lassign $info side top_net bottom_net cx
+        set plate_x [expr {$cx - 0.73}]
+        if {$side eq "A"} {
+            set m3_y [expr {$top + 2.0}]
+            set m4_y [expr {$top + 4.5}]
+            rect metal3 [expr {$cx - 2}] [expr {$y0 + 5}] [expr {$cx + 2}] [expr {$m3_y + 0.5}]
+            rect metal4 [expr {$plate_x - 2}] [expr {$y0 + 5}] [expr {$plate_x + 2}] [expr {$m4_y + 0.5}]
+        } else {
+            set m3_y [expr {$y0 - 2.0 - $drop}]
+            set m4_y [expr {$y0 - 4.5 - $drop}]
+            rect metal3 [expr {$cx - 2}] [expr {$m3_y - 0.5}] [expr {$cx + 2}] [expr {$top - 5}]
+            rect metal4 [expr {$plate_x - 2}] [expr {$m4_y - 0.5}] [expr {$plate_x + 2}] [expr {$top - 5}]
+        }
+        rect metal3 [expr {$x0 - 3.5}] [expr {$m3_y - 0.5}] [expr {$cx + 2}] [expr {$m3_y + 0.5}]
+        via 3 [expr {$x0 - 3.0}] $m3_y
+        attach $bottom_net metal4 [expr {$x0 - 3.0}] $m3_y
+        attach $top_net metal4 [expr {$plate_x + 2}] $m4_y
+    }
+    return $right
+}
+
+set cap_y [expr {$mos_top + 14.0}]
+set inner_x [expr {8 * $res_pitch + 6.0}]
+set outer_x [expr {[cap_array C1 C2 $inner_x $cap_y 0.0] + 8.0}]
+cap_array C3 C4 $outer_x $cap_y 5.0
+
+# one vertical metal3 spine, left of everything, for each net that leaves its channel
+set spines [dict create]
+foreach net [lsort [dict keys $taps]] {
+    set heights [lsort -unique [lmap tap [dict get $taps $net] {lindex $tap 2}]]
+    if {[llength $heights] > 1 || $net in $ports} {
+        dict set spines $net [expr {-4.0 - [dict size $spines] * $spine_pitch}]
+    }
+}
+
+# every height of a net is one horizontal wire, from its spine or between its ends
+dict for {net points} $taps {
+    set heights [lsort -unique -real [lmap tap $points {lindex $tap 2}]]
+    foreach height $heights {
+        set here [lsearch -all -inline -index 2 -real $points $height]
+        set layer [lindex $here 0 0]
+        set xs [lsort -real [lmap tap $here {lindex $tap 1}]]
+        set half [expr {$layer eq "metal2" ? 0.18 : 0.5}]
+        if {[dict exists $spines $net]} {
+            set spine_x [dict get $spines $net]
+            rect $layer [expr {$spine_x - 0.3}] [expr {$height - $half}] [expr {[lindex $xs end] + 0.13}] [expr {$height + $half}]
+            via [expr {$layer eq "metal2" ? 2 : 3}] $spine_x $height
+        } else {
+            rect $layer [expr {[lindex $xs 0] - 0.13}] [expr {$height - $half}] [expr {[lindex $xs end] + 0.13}] [expr {$height + $half}]
+        }
+    }
+    if {[dict exists $spines $net]} {
+        set spine_x [dict get $spines $net]
+        rect metal3 [expr {$spine_x - 0.3}] [expr {[lindex $heights 0] - 0.5}] [expr {$spine_x + 0.3}] [expr {[lindex $heights end] + 0.5}]
+    }
+}
+
+# ports labelled on their spines
+foreach net $ports {
+    set spine_x [dict get $spines $net]
+    set height [lindex [lsort -real [lmap tap [dict get $taps $net] {lindex $tap 2}]] 0]
+    box [grid [expr {$spine_x - 0.3}]]um [grid [expr {$height - 0.5}]]um [grid [expr {$spine_x + 0.3}]]um [grid $height]um
+    label $net c metal3
+    port make
+}
+
+select top cell
+puts "af_ota size [box width] x [box height]"
+file mkdir build
+gds write build/af_ota.gds
+quit -noprompt
