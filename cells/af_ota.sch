@@ -297,54 +297,54 @@ C {lab_pin.sym} 3520 220 0 0 {name=l188 lab=VSS}
 T {feedforward pull-down, 2.5x stage 2} 3590 210 0 0 0.2 0.2 {}
 T {outer Miller} 3940 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=C3_1 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 -30 0 0 {name=l189 lab=OUTP}
-C {lab_pin.sym} 4000 30 0 0 {name=l190 lab=Z1P}
-T {outer Miller, 23 pF sets the GBW; sixteen units, as the generator draws at most 30 um a side} 4090 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4000 -30 0 0 {name=l189 lab=Z1P}
+C {lab_pin.sym} 4000 30 0 0 {name=l190 lab=OUTP}
+T {outer Miller, 23 pF sets the GBW; bottom plate on the output, away from the 200 kOhm node; sixteen units, as the generator draws at most 30 um a side} 4090 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 220 0 0 {name=C3_2 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 190 0 0 {name=l191 lab=OUTP}
-C {lab_pin.sym} 4000 250 0 0 {name=l192 lab=Z1P}
+C {lab_pin.sym} 4000 190 0 0 {name=l191 lab=Z1P}
+C {lab_pin.sym} 4000 250 0 0 {name=l192 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 440 0 0 {name=C3_3 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 410 0 0 {name=l193 lab=OUTP}
-C {lab_pin.sym} 4000 470 0 0 {name=l194 lab=Z1P}
+C {lab_pin.sym} 4000 410 0 0 {name=l193 lab=Z1P}
+C {lab_pin.sym} 4000 470 0 0 {name=l194 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 660 0 0 {name=C3_4 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 630 0 0 {name=l195 lab=OUTP}
-C {lab_pin.sym} 4000 690 0 0 {name=l196 lab=Z1P}
+C {lab_pin.sym} 4000 630 0 0 {name=l195 lab=Z1P}
+C {lab_pin.sym} 4000 690 0 0 {name=l196 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 880 0 0 {name=C3_5 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 850 0 0 {name=l197 lab=OUTP}
-C {lab_pin.sym} 4000 910 0 0 {name=l198 lab=Z1P}
+C {lab_pin.sym} 4000 850 0 0 {name=l197 lab=Z1P}
+C {lab_pin.sym} 4000 910 0 0 {name=l198 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 1100 0 0 {name=C3_6 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 1070 0 0 {name=l199 lab=OUTP}
-C {lab_pin.sym} 4000 1130 0 0 {name=l200 lab=Z1P}
+C {lab_pin.sym} 4000 1070 0 0 {name=l199 lab=Z1P}
+C {lab_pin.sym} 4000 1130 0 0 {name=l200 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 1320 0 0 {name=C3_7 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 1290 0 0 {name=l201 lab=OUTP}
-C {lab_pin.sym} 4000 1350 0 0 {name=l202 lab=Z1P}
+C {lab_pin.sym} 4000 1290 0 0 {name=l201 lab=Z1P}
+C {lab_pin.sym} 4000 1350 0 0 {name=l202 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 1540 0 0 {name=C3_8 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 1510 0 0 {name=l203 lab=OUTP}
-C {lab_pin.sym} 4000 1570 0 0 {name=l204 lab=Z1P}
+C {lab_pin.sym} 4000 1510 0 0 {name=l203 lab=Z1P}
+C {lab_pin.sym} 4000 1570 0 0 {name=l204 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 1760 0 0 {name=C3_9 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 1730 0 0 {name=l205 lab=OUTP}
-C {lab_pin.sym} 4000 1790 0 0 {name=l206 lab=Z1P}
+C {lab_pin.sym} 4000 1730 0 0 {name=l205 lab=Z1P}
+C {lab_pin.sym} 4000 1790 0 0 {name=l206 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 1980 0 0 {name=C3_10 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 1950 0 0 {name=l207 lab=OUTP}
-C {lab_pin.sym} 4000 2010 0 0 {name=l208 lab=Z1P}
+C {lab_pin.sym} 4000 1950 0 0 {name=l207 lab=Z1P}
+C {lab_pin.sym} 4000 2010 0 0 {name=l208 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 2200 0 0 {name=C3_11 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 2170 0 0 {name=l209 lab=OUTP}
-C {lab_pin.sym} 4000 2230 0 0 {name=l210 lab=Z1P}
+C {lab_pin.sym} 4000 2170 0 0 {name=l209 lab=Z1P}
+C {lab_pin.sym} 4000 2230 0 0 {name=l210 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 2420 0 0 {name=C3_12 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 2390 0 0 {name=l211 lab=OUTP}
-C {lab_pin.sym} 4000 2450 0 0 {name=l212 lab=Z1P}
+C {lab_pin.sym} 4000 2390 0 0 {name=l211 lab=Z1P}
+C {lab_pin.sym} 4000 2450 0 0 {name=l212 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 2640 0 0 {name=C3_13 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 2610 0 0 {name=l213 lab=OUTP}
-C {lab_pin.sym} 4000 2670 0 0 {name=l214 lab=Z1P}
+C {lab_pin.sym} 4000 2610 0 0 {name=l213 lab=Z1P}
+C {lab_pin.sym} 4000 2670 0 0 {name=l214 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 2860 0 0 {name=C3_14 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 2830 0 0 {name=l215 lab=OUTP}
-C {lab_pin.sym} 4000 2890 0 0 {name=l216 lab=Z1P}
+C {lab_pin.sym} 4000 2830 0 0 {name=l215 lab=Z1P}
+C {lab_pin.sym} 4000 2890 0 0 {name=l216 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 3080 0 0 {name=C3_15 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 3050 0 0 {name=l217 lab=OUTP}
-C {lab_pin.sym} 4000 3110 0 0 {name=l218 lab=Z1P}
+C {lab_pin.sym} 4000 3050 0 0 {name=l217 lab=Z1P}
+C {lab_pin.sym} 4000 3110 0 0 {name=l218 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 3300 0 0 {name=C3_16 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 3270 0 0 {name=l219 lab=OUTP}
-C {lab_pin.sym} 4000 3330 0 0 {name=l220 lab=Z1P}
+C {lab_pin.sym} 4000 3270 0 0 {name=l219 lab=Z1P}
+C {lab_pin.sym} 4000 3330 0 0 {name=l220 lab=OUTP}
 C {sky130_fd_pr/res_high_po.sym} 4000 3520 0 0 {name=R3_1 W=0.35 L=107.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 3490 0 0 {name=l221 lab=Z1P}
 C {lab_pin.sym} 4000 3550 0 0 {name=l222 lab=R3_n1}
@@ -355,54 +355,54 @@ C {lab_pin.sym} 4000 3710 0 0 {name=l224 lab=R3_n1}
 C {lab_pin.sym} 4000 3770 0 0 {name=l225 lab=MP}
 C {lab_pin.sym} 3980 3740 0 1 {name=l226 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 3960 0 0 {name=C4_1 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 3930 0 0 {name=l227 lab=OUTN}
-C {lab_pin.sym} 4000 3990 0 0 {name=l228 lab=Z1N}
-T {outer Miller, 23 pF sets the GBW; sixteen units, as the generator draws at most 30 um a side} 4090 3950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4000 3930 0 0 {name=l227 lab=Z1N}
+C {lab_pin.sym} 4000 3990 0 0 {name=l228 lab=OUTN}
+T {outer Miller, 23 pF sets the GBW; bottom plate on the output, away from the 200 kOhm node; sixteen units, as the generator draws at most 30 um a side} 4090 3950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 4180 0 0 {name=C4_2 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 4150 0 0 {name=l229 lab=OUTN}
-C {lab_pin.sym} 4000 4210 0 0 {name=l230 lab=Z1N}
+C {lab_pin.sym} 4000 4150 0 0 {name=l229 lab=Z1N}
+C {lab_pin.sym} 4000 4210 0 0 {name=l230 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 4400 0 0 {name=C4_3 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 4370 0 0 {name=l231 lab=OUTN}
-C {lab_pin.sym} 4000 4430 0 0 {name=l232 lab=Z1N}
+C {lab_pin.sym} 4000 4370 0 0 {name=l231 lab=Z1N}
+C {lab_pin.sym} 4000 4430 0 0 {name=l232 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 4620 0 0 {name=C4_4 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 4590 0 0 {name=l233 lab=OUTN}
-C {lab_pin.sym} 4000 4650 0 0 {name=l234 lab=Z1N}
+C {lab_pin.sym} 4000 4590 0 0 {name=l233 lab=Z1N}
+C {lab_pin.sym} 4000 4650 0 0 {name=l234 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 4840 0 0 {name=C4_5 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 4810 0 0 {name=l235 lab=OUTN}
-C {lab_pin.sym} 4000 4870 0 0 {name=l236 lab=Z1N}
+C {lab_pin.sym} 4000 4810 0 0 {name=l235 lab=Z1N}
+C {lab_pin.sym} 4000 4870 0 0 {name=l236 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 5060 0 0 {name=C4_6 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 5030 0 0 {name=l237 lab=OUTN}
-C {lab_pin.sym} 4000 5090 0 0 {name=l238 lab=Z1N}
+C {lab_pin.sym} 4000 5030 0 0 {name=l237 lab=Z1N}
+C {lab_pin.sym} 4000 5090 0 0 {name=l238 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 5280 0 0 {name=C4_7 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 5250 0 0 {name=l239 lab=OUTN}
-C {lab_pin.sym} 4000 5310 0 0 {name=l240 lab=Z1N}
+C {lab_pin.sym} 4000 5250 0 0 {name=l239 lab=Z1N}
+C {lab_pin.sym} 4000 5310 0 0 {name=l240 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 5500 0 0 {name=C4_8 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 5470 0 0 {name=l241 lab=OUTN}
-C {lab_pin.sym} 4000 5530 0 0 {name=l242 lab=Z1N}
+C {lab_pin.sym} 4000 5470 0 0 {name=l241 lab=Z1N}
+C {lab_pin.sym} 4000 5530 0 0 {name=l242 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 5720 0 0 {name=C4_9 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 5690 0 0 {name=l243 lab=OUTN}
-C {lab_pin.sym} 4000 5750 0 0 {name=l244 lab=Z1N}
+C {lab_pin.sym} 4000 5690 0 0 {name=l243 lab=Z1N}
+C {lab_pin.sym} 4000 5750 0 0 {name=l244 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 5940 0 0 {name=C4_10 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 5910 0 0 {name=l245 lab=OUTN}
-C {lab_pin.sym} 4000 5970 0 0 {name=l246 lab=Z1N}
+C {lab_pin.sym} 4000 5910 0 0 {name=l245 lab=Z1N}
+C {lab_pin.sym} 4000 5970 0 0 {name=l246 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 6160 0 0 {name=C4_11 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 6130 0 0 {name=l247 lab=OUTN}
-C {lab_pin.sym} 4000 6190 0 0 {name=l248 lab=Z1N}
+C {lab_pin.sym} 4000 6130 0 0 {name=l247 lab=Z1N}
+C {lab_pin.sym} 4000 6190 0 0 {name=l248 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 6380 0 0 {name=C4_12 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 6350 0 0 {name=l249 lab=OUTN}
-C {lab_pin.sym} 4000 6410 0 0 {name=l250 lab=Z1N}
+C {lab_pin.sym} 4000 6350 0 0 {name=l249 lab=Z1N}
+C {lab_pin.sym} 4000 6410 0 0 {name=l250 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 6600 0 0 {name=C4_13 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 6570 0 0 {name=l251 lab=OUTN}
-C {lab_pin.sym} 4000 6630 0 0 {name=l252 lab=Z1N}
+C {lab_pin.sym} 4000 6570 0 0 {name=l251 lab=Z1N}
+C {lab_pin.sym} 4000 6630 0 0 {name=l252 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 6820 0 0 {name=C4_14 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 6790 0 0 {name=l253 lab=OUTN}
-C {lab_pin.sym} 4000 6850 0 0 {name=l254 lab=Z1N}
+C {lab_pin.sym} 4000 6790 0 0 {name=l253 lab=Z1N}
+C {lab_pin.sym} 4000 6850 0 0 {name=l254 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 7040 0 0 {name=C4_15 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 7010 0 0 {name=l255 lab=OUTN}
-C {lab_pin.sym} 4000 7070 0 0 {name=l256 lab=Z1N}
+C {lab_pin.sym} 4000 7010 0 0 {name=l255 lab=Z1N}
+C {lab_pin.sym} 4000 7070 0 0 {name=l256 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 7260 0 0 {name=C4_16 W=26.75 L=26.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4000 7230 0 0 {name=l257 lab=OUTN}
-C {lab_pin.sym} 4000 7290 0 0 {name=l258 lab=Z1N}
+C {lab_pin.sym} 4000 7230 0 0 {name=l257 lab=Z1N}
+C {lab_pin.sym} 4000 7290 0 0 {name=l258 lab=OUTN}
 C {sky130_fd_pr/res_high_po.sym} 4000 7480 0 0 {name=R4_1 W=0.35 L=107.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 7450 0 0 {name=l259 lab=Z1N}
 C {lab_pin.sym} 4000 7510 0 0 {name=l260 lab=R4_n1}

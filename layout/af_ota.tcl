@@ -58,8 +58,8 @@ set devices {
     R4  {res_high_po_0p35 {w 0.35 l 107.5} Z1N MN}
     C1  {cap_mim_m3_1 {w 15.5 l 15.5} O1P Z2P}
     C2  {cap_mim_m3_1 {w 15.5 l 15.5} O1N Z2N}
-    C3  {cap_mim_m3_1 {w 26.75 l 26.75} OUTP Z1P}
-    C4  {cap_mim_m3_1 {w 26.75 l 26.75} OUTN Z1N}
+    C3  {cap_mim_m3_1 {w 26.75 l 26.75} Z1P OUTP}
+    C4  {cap_mim_m3_1 {w 26.75 l 26.75} Z1N OUTN}
 }
 
 set ports {VDD VSS GP GN OUTP OUTN O1P O1N MP MN CMC IB_N IB_P}
