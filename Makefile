@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := af_bias af_vref af_settle af_ota af_cmfb af_fbnet
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists tt test clean
+.PHONY: all netlists tt test clean layout
 .SECONDARY:
 
 all: netlists
@@ -21,6 +21,15 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/$*.xschem.log; echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 	@! grep -i 'not found\|error' build/$*.xschem.log || { rm -f $@; exit 1; }
+
+# the OTA's layout from its Magic script, and a small picture of it
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/af_ota.tcl < /dev/null > build/af_ota.magic.log 2>&1
+	@grep -q '^af_ota size' build/af_ota.magic.log || { cat build/af_ota.magic.log; echo "Magic wrote no af_ota layout"; exit 1; }
+	$(PYTHON_EXE) tools/layout_png.py build/af_ota.gds doc/af_ota_layout.png
 
 # every bench at the typical corner, then its table
 BENCHES := ac noise cmrr stb_dm stb_cm stb_miller stb_vref ota_ol pr_iv startup recover tran ecg

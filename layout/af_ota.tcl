@@ -2,7 +2,7 @@
 
 # units: name, device, side, column, row
 set placement {
-    {M22 M22 - 0 0} {M10 M10 - 1 0} {M11 M11 - 2 0} {M14 M14 - 3 0} {M15 M15 - 4 0} {M20 M20 - 5 0} {M21 M21 - 6 0}
+    {M10 M10 - 0 0} {M11 M11 - 1 0} {M14 M14 - 2 0} {M15 M15 - 3 0} {M20 M20 - 4 0} {M21 M21 - 5 0} {M22 M22 - 6 0}
     {M2 M2 - 0 1}
     {D2L DN dummy 0 2} {M25_1 M25 A 1 2} {M26_1 M26 B 2 2} {M26_2 M26 B 3 2} {M25_2 M25 A 4 2} {D2R DN dummy 5 2}
     {D3L DN dummy 0 3} {M8_1 M8 A 1 3} {M9_1 M9 B 2 3} {M9_2 M9 B 3 3} {M8_2 M8 A 4 3} {D3R DN dummy 5 3}
@@ -10,7 +10,7 @@ set placement {
     {D5L DN dummy 0 5} {M6_1 M6 A 1 5} {M7_1 M7 B 2 5} {M7_2 M7 B 3 5} {M6_2 M6 A 4 5} {D5R DN dummy 5 5}
     {D6L DP dummy 0 6} {M4_1 M4 A 1 6} {M5_1 M5 B 2 6} {M5_2 M5 B 3 6} {M4_2 M4 A 4 6} {D6R DP dummy 5 6}
     {D7L DP dummy 0 7} {M5_3 M5 B 1 7} {M4_3 M4 A 2 7} {M4_4 M4 A 3 7} {M5_4 M5 B 4 7} {D7R DP dummy 5 7}
-    {M1 M1 - 0 8} {M3 M3 - 1 8} {M12 M12 - 2 8} {M13 M13 - 3 8} {M16 M16 - 4 8} {M17 M17 - 5 8} {M18 M18 - 6 8} {M19 M19 - 7 8}
+    {M16 M16 - 0 8} {M17 M17 - 1 8} {M18 M18 - 2 8} {M19 M19 - 3 8} {M12 M12 - 4 8} {M13 M13 - 5 8} {M3 M3 - 6 8} {M1 M1 - 7 8}
     {R3_1 R3 A 0 10} {R4_1 R4 B 1 10} {R4_2 R4 B 2 10} {R3_2 R3 A 3 10}
     {R1_1 R1 A 4 10} {R2_1 R2 B 5 10} {R2_2 R2 B 6 10} {R1_2 R1 A 7 10}
     {C1_1 C1 A 0 20} {C2_1 C2 B 1 20} {C2_2 C2 B 2 20} {C1_2 C1 A 3 20}
@@ -64,9 +64,15 @@ set devices {
 
 set ports {VDD VSS GP GN OUTP OUTN O1P O1N MP MN CMC IB_N IB_P}
 
+# Spines from left to right. Each net that carries the differential signal has a quiet net or a
+# grounded shield (-) on either side, since long parallel runs of two such nets at minimum pitch
+# added tens of fF across stages and cost the outer Miller loop about 25 deg.
+set order {VDD IB_N GP - GN TAIL O1P - O1N IB_P MP - MN NB O2P - O2N CMC UP_P - UP_N LP OUTP - OUTN LN Z1P - Z1N CP Z2P - Z2N CN VSS}
+set signals {GP GN O1P O1N MP MN O2P O2N UP_P UP_N OUTP OUTN Z1P Z1N Z2P Z2N}
+
 # track and spine pitch, gaps around the passives
-set track 0.9
-set spine_pitch 2.0
+set track 1.2
+set spine_pitch 2.5
 set cap_gap_x 2.0
 set cap_gap_y 3.0
 set res_pitch 3.5
@@ -115,20 +121,41 @@ proc channel {stubs tracks} {
     }
 }
 
-proc stack_tracks {nets start step} {
-    global track
+# channel tracks in spine order, with a VSS shield between two signal tracks
+proc stack_tracks {nets start} {
+    global track order signals shields
+    set ordered [lsort -command {apply {{a b} {
+        global order
+        expr {[lsearch $order $a] - [lsearch $order $b]}
+    }}} [lsort -unique $nets]]
     set tracks [dict create]
     set y $start
-    foreach net $nets {
-        set y [expr {$y + $step * $track}]
+    set previous ""
+    foreach net $ordered {
+        if {$net in $signals && $previous in $signals} {
+            set y [expr {$y + $track}]
+            lappend shields $y
+        }
+        set y [expr {$y + $track}]
         dict set tracks $net $y
+        set previous $net
     }
-    return $tracks
+    return [list $tracks $y]
+}
+
+# shields laid so far run out to the right end of their channel
+proc close_shields {right} {
+    global shields
+    foreach height $shields {
+        attach VSS metal2 $right $height
+    }
+    set shields {}
 }
 
 load af_ota
 snap internal
 set taps [dict create]
+set shields {}
 
 # MOS rows, bottom up: gate channel, units, drain and source channel
 set y 0.0
@@ -144,8 +171,10 @@ for {set row 0} {$row <= 8} {incr row} {
         }
         lappend sd_nets $body
     }
-    set gate_tracks [stack_tracks [lsort -unique $gate_nets] $y 1]
-    set bottom [expr {$y + [dict size $gate_tracks] * $track + 1.0}]
+    lassign [stack_tracks $gate_nets $y] gate_tracks gate_top
+    set gate_shields $shields
+    set shields {}
+    set bottom [expr {$gate_top + 1.0}]
     set x 0.0
     set top $bottom
     set up {}
@@ -186,17 +215,19 @@ for {set row 0} {$row <= 8} {incr row} {
         # well or substrate ring, tapped along its left side
         lappend up [list $body [expr {$x1 + 0.265}] [expr {$y2 - 0.3}]]
     }
-    set sd_tracks [stack_tracks [lsort -unique $sd_nets] [expr {$top + 1.0}] 1]
+    lassign [stack_tracks $sd_nets [expr {$top + 1.0}]] sd_tracks sd_top
+    lappend shields {*}$gate_shields
+    close_shields $x
     channel $down $gate_tracks
     channel $up $sd_tracks
-    set y [expr {$top + 1.0 + [dict size $sd_tracks] * $track + 2.0}]
+    set y [expr {$sd_top + 2.0}]
 }
 set mos_top $y
 
 # nulling resistors: each chain of two units runs from its first net up to a link and back down
 set units [lsort -integer -index 3 [lsearch -all -inline -index 4 -exact $placement 10]]
-set bottom_tracks [stack_tracks {MN MP O2N O2P VSS Z1N Z1P Z2N Z2P} $mos_top 1]
-set bottom [expr {$mos_top + 10 * $track + 1.0}]
+lassign [stack_tracks {MN MP O2N O2P VSS Z1N Z1P Z2N Z2P} $mos_top] bottom_tracks bottom
+set bottom [expr {$bottom + 1.0}]
 set up {}
 set down {}
 foreach entry $units {
@@ -211,8 +242,9 @@ foreach entry $units {
     lappend down [list VSS [expr {$cx - 0.74}] [expr {$cy - $l / 2 - 2.5}]]
     lappend up [list ${device}_link $cx [expr {$cy + $l / 2 + 1.9}]]
 }
+close_shields $x2
 channel $down $bottom_tracks
-channel $up [stack_tracks {R1_link R2_link R3_link R4_link} [expr {$y2 + 1.0}] 1]
+channel $up [lindex [stack_tracks {R1_link R2_link R3_link R4_link} [expr {$y2 + 1.0}]] 0]
 
 # Miller capacitors in columns of one side each: side A joins above its array, side B below
 proc cap_array {first second x0 y0 drop} {
@@ -264,11 +296,24 @@ cap_array C3 C4 $outer_x $cap_y 5.0
 
 # one vertical metal3 spine, left of everything, for each net that leaves its channel
 set spines [dict create]
-foreach net [lsort [dict keys $taps]] {
-    set heights [lsort -unique [lmap tap [dict get $taps $net] {lindex $tap 2}]]
-    if {[llength $heights] > 1 || $net in $ports} {
-        dict set spines $net [expr {-4.0 - [dict size $spines] * $spine_pitch}]
+set shield_spines {}
+set x -4.0
+foreach net [lreverse $order] {
+    if {$net eq "-"} {
+        lappend shield_spines $x
+    } elseif {[dict exists $taps $net]} {
+        dict set spines $net $x
+    } else {
+        continue
     }
+    set x [expr {$x - $spine_pitch}]
+}
+
+# shield spines tied to VSS by a strap below the rows
+set strap_y -2.0
+foreach shield_x $shield_spines {
+    via 2 $shield_x $strap_y
+    attach VSS metal2 $shield_x $strap_y
 }
 
 # every height of a net is one horizontal wire, from its spine or between its ends
@@ -281,7 +326,7 @@ dict for {net points} $taps {
         set half [expr {$layer eq "metal2" ? 0.18 : 0.5}]
         if {[dict exists $spines $net]} {
             set spine_x [dict get $spines $net]
-            rect $layer [expr {$spine_x - 0.3}] [expr {$height - $half}] [expr {[lindex $xs end] + 0.13}] [expr {$height + $half}]
+            rect $layer [expr {min($spine_x, [lindex $xs 0]) - 0.3}] [expr {$height - $half}] [expr {max($spine_x, [lindex $xs end]) + 0.13}] [expr {$height + $half}]
             via [expr {$layer eq "metal2" ? 2 : 3}] $spine_x $height
         } else {
             rect $layer [expr {[lindex $xs 0] - 0.13}] [expr {$height - $half}] [expr {[lindex $xs end] + 0.13}] [expr {$height + $half}]
@@ -291,6 +336,12 @@ dict for {net points} $taps {
         set spine_x [dict get $spines $net]
         rect metal3 [expr {$spine_x - 0.3}] [expr {[lindex $heights 0] - 0.5}] [expr {$spine_x + 0.3}] [expr {[lindex $heights end] + 0.5}]
     }
+}
+
+# shield spines over the whole height
+set highest [tcl::mathfunc::max {*}[lmap tap [concat {*}[dict values $taps]] {lindex $tap 2}]]
+foreach shield_x $shield_spines {
+    rect metal3 [expr {$shield_x - 0.3}] [expr {$strap_y - 0.5}] [expr {$shield_x + 0.3}] [expr {$highest + 0.5}]
 }
 
 # ports labelled on their spines
