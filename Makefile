@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 .PHONY: all netlists tt test clean layout
 .SECONDARY:
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
