@@ -65,8 +65,8 @@ set devices {
 set ports {VDD VSS GP GN OUTP OUTN O1P O1N MP MN CMC IB_N IB_P}
 
 # Spines from left to right. Each net that carries the differential signal has a quiet net or a
-# grounded shield (-) on either side, since long parallel runs of two such nets at minimum pitch
-# added tens of fF across stages and cost the outer Miller loop about 25 deg.
+# grounded shield (-) on either side. Side by side, such spines coupled 20 to 50 fF across stages,
+# and the outer Miller loop's margin at ss_cold was 54 deg in place of 66.
 set order {VDD IB_N GP - GN TAIL O1P - O1N IB_P MP - MN NB O2P - O2N CMC UP_P - UP_N LP OUTP - OUTN LN Z1P - Z1N CP Z2P - Z2N CN VSS}
 set signals {GP GN O1P O1N MP MN O2P O2N UP_P UP_N OUTP OUTN Z1P Z1N Z2P Z2N}
 
