@@ -153,6 +153,7 @@ proc close_shields {right} {
 }
 
 load af_ota
+units internal
 snap internal
 set taps [dict create]
 set shields {}
