@@ -2,7 +2,7 @@
 
 # units: name, device, side, column, row
 set placement {
-    {M10 M10 - 0 0} {M11 M11 - 1 0} {M14 M14 - 2 0} {M15 M15 - 3 0} {M20 M20 - 4 0} {M21 M21 - 5 0} {M22 M22 - 6 0}
+    {M22 M22 - 0 0}
     {M2 M2 - 0 1}
     {D2L DN dummy 0 2} {M25_1 M25 A 1 2} {M26_1 M26 B 2 2} {M26_2 M26 B 3 2} {M25_2 M25 A 4 2} {D2R DN dummy 5 2}
     {D3L DN dummy 0 3} {M8_1 M8 A 1 3} {M9_1 M9 B 2 3} {M9_2 M9 B 3 3} {M8_2 M8 A 4 3} {D3R DN dummy 5 3}
@@ -10,7 +10,8 @@ set placement {
     {D5L DN dummy 0 5} {M6_1 M6 A 1 5} {M7_1 M7 B 2 5} {M7_2 M7 B 3 5} {M6_2 M6 A 4 5} {D5R DN dummy 5 5}
     {D6L DP dummy 0 6} {M4_1 M4 A 1 6} {M5_1 M5 B 2 6} {M5_2 M5 B 3 6} {M4_2 M4 A 4 6} {D6R DP dummy 5 6}
     {D7L DP dummy 0 7} {M5_3 M5 B 1 7} {M4_3 M4 A 2 7} {M4_4 M4 A 3 7} {M5_4 M5 B 4 7} {D7R DP dummy 5 7}
-    {M16 M16 - 0 8} {M17 M17 - 1 8} {M18 M18 - 2 8} {M19 M19 - 3 8} {M12 M12 - 4 8} {M13 M13 - 5 8} {M3 M3 - 6 8} {M1 M1 - 7 8}
+    {M10 M10 - 0 8} {M11 M11 - 1 8} {M14 M14 - 2 8} {M15 M15 - 3 8} {M20 M20 - 4 8} {M21 M21 - 5 8}
+    {M16 M16 - 0 9} {M17 M17 - 1 9} {M18 M18 - 2 9} {M19 M19 - 3 9} {M12 M12 - 4 9} {M13 M13 - 5 9} {M3 M3 - 6 9} {M1 M1 - 7 9}
     {R3_1 R3 A 0 10} {R4_1 R4 B 1 10} {R4_2 R4 B 2 10} {R3_2 R3 A 3 10}
     {R1_1 R1 A 4 10} {R2_1 R2 B 5 10} {R2_2 R2 B 6 10} {R1_2 R1 A 7 10}
     {C1_1 C1 A 0 20} {C2_1 C2 B 1 20} {C2_2 C2 B 2 20} {C1_2 C1 A 3 20}
@@ -65,9 +66,10 @@ set devices {
 set ports {VDD VSS GP GN OUTP OUTN O1P O1N MP MN CMC IB_N IB_P}
 
 # Spines from left to right. Each net that carries the differential signal has a quiet net or a
-# grounded shield (-) on either side. Side by side, such spines coupled 20 to 50 fF across stages,
-# and the outer Miller loop's margin at ss_cold was 54 deg in place of 66.
-set order {VDD IB_N GP - GN TAIL O1P - O1N IB_P MP - MN NB O2P - O2N CMC UP_P - UP_N LP OUTP - OUTN LN Z1P - Z1N CP Z2P - Z2N CN VSS}
+# grounded shield (-) on either side: side by side, such spines coupled 20 to 50 fF across stages
+# and took 12 deg from the outer Miller loop at ss_cold. The stage 1 and stage 2 outputs sit
+# nearest the rows, where their tracks are shortest.
+set order {VDD IB_N CN Z2P - Z2N CP Z1P - Z1N LN OUTP - OUTN LP MP - MN IB_P GP - GN NB UP_P - UP_N CMC O2P - O2N TAIL O1P - O1N VSS}
 set signals {GP GN O1P O1N MP MN O2P O2N UP_P UP_N OUTP OUTN Z1P Z1N Z2P Z2N}
 
 # track and spine pitch, gaps around the passives
@@ -160,7 +162,7 @@ set shields {}
 
 # MOS rows, bottom up: gate channel, units, drain and source channel
 set y 0.0
-for {set row 0} {$row <= 8} {incr row} {
+for {set row 0} {$row <= 9} {incr row} {
     set units [lsort -integer -index 3 [lsearch -all -inline -index 4 -exact $placement $row]]
     set sd_nets {}
     set gate_nets {}
