@@ -297,7 +297,7 @@ set inner_x [expr {8 * $res_pitch + 6.0}]
 set outer_x [expr {[cap_array C1 C2 $inner_x $cap_y 0.0] + 8.0}]
 cap_array C3 C4 $outer_x $cap_y 5.0
 
-# one vertical metal3 spine, left of everything, for each net that leaves its channel
+# one vertical metal3 spine for each net of the order, left of everything
 set spines [dict create]
 set shield_spines {}
 set x -4.0
@@ -326,7 +326,7 @@ dict for {net points} $taps {
         set here [lsearch -all -inline -index 2 -real $points $height]
         set layer [lindex $here 0 0]
         set xs [lsort -real [lmap tap $here {lindex $tap 1}]]
-        set half [expr {$layer eq "metal2" ? 0.18 : 0.5}]
+        set half [expr {$layer eq "metal2" ? 0.1 : 0.5}]
         if {[dict exists $spines $net]} {
             set spine_x [dict get $spines $net]
             rect $layer [expr {min($spine_x, [lindex $xs 0]) - 0.3}] [expr {$height - $half}] [expr {max($spine_x, [lindex $xs end]) + 0.13}] [expr {$height + $half}]
@@ -357,7 +357,7 @@ foreach net $ports {
 }
 
 select top cell
-puts "af_ota size [box width] x [box height]"
+puts "af_ota size [expr {[box width] * 0.005}] um x [expr {[box height] * 0.005}] um"
 file mkdir build
 gds write build/af_ota.gds
 quit -noprompt
