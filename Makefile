@@ -5,10 +5,10 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := af_bias af_vref af_settle af_ota af_cmfb af_fbnet
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists tt test clean
+.PHONY: all netlists tt test clean layout
 .SECONDARY:
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,15 @@ build/%.spice: cells/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/$*.xschem.log; echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 	@! grep -i 'not found\|error' build/$*.xschem.log | grep -v '^Fontconfig' || { rm -f $@; exit 1; }
+
+# the OTA's layout from its Magic script, and a small picture of it
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/af_ota.tcl < /dev/null > build/af_ota.magic.log 2>&1
+	@grep -q '^af_ota size' build/af_ota.magic.log || { cat build/af_ota.magic.log; echo "Magic wrote no af_ota layout"; exit 1; }
+	$(PYTHON_EXE) tools/layout_png.py build/af_ota.gds doc/af_ota_layout.png
 
 # Every bench that a typical-corner row reads, then the table. pr_iv is left out
 # because its only row is judged at ss_cold and ff_hot.
