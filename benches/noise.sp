@@ -10,20 +10,93 @@ VSP CP BODY dc 0 ac 1
 VSN CN BODY dc 0
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
+* Zero-bias thermal noise of the pseudo-resistor stacks and the off reset switches.
+* The kit's MOS models give no channel noise at zero drain current, so .noise alone
+* leaves these devices silent. Each 1 ohm resistor makes 4kT/(1 ohm) at the run's
+* temperature, and its G element scales that to 4kT/R across the device, with R read
+* from the same run's operating point in the control block. The resistors carry no
+* current, so the operating point is that of the preamplifier alone.
+RZSP ZSP 0 1
+RZSN ZSN 0 1
+RZWP ZWP 0 1
+RZWN ZWN 0 1
+RZWO ZWO 0 1
+GSTACKP xbench.xdut.xcore.gp outn ZSP 0 0
+GSTACKN xbench.xdut.xcore.gn outp ZSN 0 0
+GSWITCHP xbench.xdut.xcore.gp xbench.xdut.xcore.vref ZWP 0 0
+GSWITCHN xbench.xdut.xcore.gn xbench.xdut.xcore.vref ZWN 0 0
+GSHORT outp outn ZWO 0 0
+
 * keep the default sparse solver: KLU breaks .noise
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
 * so the operating point comes from a 4 ms power-up, the way the circuit finds it.
 optran 1 0 0 2u 4m 100u
+
+* small-signal resistance of each stack and switch at the operating point
+op
+set fbnet = xbench.xdut.xcore.xfbnet
+set pch = msky130_fd_pr__pfet_01v8
+set pcl = msky130_fd_pr__pfet_01v8_lvt
+set ncl = msky130_fd_pr__nfet_01v8_lvt
+* Each element device has gate, source and well on its middle node, so its drain
+* junction sits beside its channel. Sixteen devices make each stack.
+let r_stack_p = 0
+let r_stack_n = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let r_stack_p = r_stack_p + 1 / (abs(@m.{$fbnet}.xmrp{$k}.{$pch}[gds]) + abs(@m.{$fbnet}.xmrp{$k}.{$pch}[gbd]))
+  let r_stack_n = r_stack_n + 1 / (abs(@m.{$fbnet}.xmrn{$k}.{$pch}[gds]) + abs(@m.{$fbnet}.xmrn{$k}.{$pch}[gbd]))
+end
+* the gate switches have their well on VREF, their source
+let r_switch_p = 1 / (abs(@m.{$fbnet}.xmsp.{$pcl}[gds]) + abs(@m.{$fbnet}.xmsp.{$pcl}[gbd]))
+let r_switch_n = 1 / (abs(@m.{$fbnet}.xmsn.{$pcl}[gds]) + abs(@m.{$fbnet}.xmsn.{$pcl}[gbd]))
+* the output short's junctions face the rails, so only its channels lie across it
+let r_short = 1 / (abs(@m.{$fbnet}.xmon.{$ncl}[gds]) + abs(@m.{$fbnet}.xmop.{$pcl}[gds]))
+let fs_v = v(xbench.xdut.xcore.fs)
+let r_stack_p_tohm = r_stack_p / 1e12
+let r_stack_n_tohm = r_stack_n / 1e12
+let r_switch_p_tohm = r_switch_p / 1e12
+let r_switch_n_tohm = r_switch_n / 1e12
+let r_short_tohm = r_short / 1e12
+print fs_v r_stack_p_tohm r_stack_n_tohm r_switch_p_tohm r_switch_n_tohm r_short_tohm
+if fs_v > 0.2
+  echo "noise: FS is not low at the operating point"
+  quit 1
+end
+let g_stack_p = 1 / sqrt(r_stack_p)
+let g_stack_n = 1 / sqrt(r_stack_n)
+let g_switch_p = 1 / sqrt(r_switch_p)
+let g_switch_n = 1 / sqrt(r_switch_n)
+let g_short = 1 / sqrt(r_short)
+set gains = ( $&g_stack_p $&g_stack_n $&g_switch_p $&g_switch_n $&g_short )
+
+* A second power-up in one session finds no state, so each noise run starts from reset.
+* the kit's models alone
+reset
+optran 1 0 0 2u 4m 100u
 noise v(outp, outn) vsp dec 50 0.5 100 1
-setplot noise1
+let vn_in_kit_uvrms = inoise_total * 1e6
+let vn_out_kit_uvrms = onoise_total * 1e6
+print vn_in_kit_uvrms vn_out_kit_uvrms
+set kit_in = $&vn_in_kit_uvrms
+
+* with the zero-bias terms
+reset
+alter @gstackp[gain] = $gains[1]
+alter @gstackn[gain] = $gains[2]
+alter @gswitchp[gain] = $gains[3]
+alter @gswitchn[gain] = $gains[4]
+alter @gshort[gain] = $gains[5]
+optran 1 0 0 2u 4m 100u
+noise v(outp, outn) vsp dec 50 0.5 100 1
+let vn_in_uvrms = inoise_total * 1e6
+let vn_out_uvrms = onoise_total * 1e6
+let vn_in_zero_bias_uvrms = sqrt(vn_in_uvrms^2 - $kit_in^2)
+print vn_in_uvrms vn_out_uvrms vn_in_zero_bias_uvrms
+print all > noise_contributions.txt
+setplot noise3
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat inoise_spectrum
-setplot noise2
-let vn_in_uvrms = inoise_total * 1e6
-let vn_out_uvrms = onoise_total * 1e6
-print vn_in_uvrms vn_out_uvrms
-print all > noise_contributions.txt
 .endc
 .end
