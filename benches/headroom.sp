@@ -39,6 +39,7 @@ foreach supply 1.7 1.9
   let vref_mp3 = margin(@m.{$vref}.xmp3.{$pch}[vds], @m.{$vref}.xmp3.{$pch}[vdsat])
   let vref_mp4 = margin(@m.{$vref}.xmp4.{$pch}[vds], @m.{$vref}.xmp4.{$pch}[vdsat])
   let vref_mp5 = margin(@m.{$vref}.xmp5_1.{$pch}[vds], @m.{$vref}.xmp5_1.{$pch}[vdsat])
+  let vref_mt = margin(@m.{$vref}.xmt.{$nch}[vds], @m.{$vref}.xmt.{$nch}[vdsat])
 
   * af_bias
   let bias_mnu1 = margin(@m.{$bias}.xmnu1_1.{$nch}[vds], @m.{$bias}.xmnu1_1.{$nch}[vdsat])
@@ -57,7 +58,7 @@ foreach supply 1.7 1.9
   let bias_mp4 = margin(@m.{$bias}.xmp4.{$pcl}[vds], @m.{$bias}.xmp4.{$pcl}[vdsat])
 
   let least = 1e6
-  foreach device vref_mp1 vref_mp2 vref_mp3 vref_mp4 vref_mp5 bias_mnu1 bias_mn1 bias_mnu5 bias_mn2 bias_mnu7 bias_mn3 bias_mpu8 bias_mp1 bias_mpu13 bias_mp2 bias_mpu23 bias_mp3 bias_mpu33 bias_mp4
+  foreach device vref_mp1 vref_mp2 vref_mp3 vref_mp4 vref_mp5 vref_mt bias_mnu1 bias_mn1 bias_mnu5 bias_mn2 bias_mnu7 bias_mn3 bias_mpu8 bias_mp1 bias_mpu13 bias_mp2 bias_mpu23 bias_mp3 bias_mpu33 bias_mp4
     let value = $device
     echo {$device}_{$tag}_mv = $&value
     if value < least

@@ -11,19 +11,19 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=VREF}
 C {opin.sym} -400 120 0 0 {name=p4 lab=LOOP_D}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=LOOP_L}
 T {core currents} 440 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP1 W=1 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP1 W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 30 0 0 {name=l1 lab=A}
 C {lab_pin.sym} 480 0 0 1 {name=l2 lab=LOOP_L}
 C {lab_pin.sym} 520 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 520 0 0 0 {name=l4 lab=VDD}
-T {0.35 uA per branch, long L so the three branches match} 590 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 220 0 0 {name=MP2 W=1 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {0.35 uA per branch, long L so the branches match, wide so vdsat stays near 0.15 V at ss_cold} 590 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 220 0 0 {name=MP2 W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 250 0 0 {name=l5 lab=B}
 C {lab_pin.sym} 480 220 0 1 {name=l6 lab=LOOP_L}
 C {lab_pin.sym} 520 190 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 520 220 0 0 {name=l8 lab=VDD}
 T {same as MP1} 590 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 440 0 0 {name=MP3 W=1 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 440 0 0 {name=MP3 W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 470 0 0 {name=l9 lab=C}
 C {lab_pin.sym} 480 440 0 1 {name=l10 lab=LOOP_L}
 C {lab_pin.sym} 520 410 0 0 {name=l11 lab=VDD}
@@ -208,184 +208,200 @@ C {sky130_fd_pr/res_high_po.sym} 1500 7260 0 0 {name=R1B_16 W=0.35 L=222.5 model
 C {lab_pin.sym} 1500 7230 0 0 {name=l139 lab=R1B_n15}
 C {lab_pin.sym} 1500 7290 0 0 {name=l140 lab=VSS}
 C {lab_pin.sym} 1480 7260 0 1 {name=l141 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 7480 0 0 {name=R3_1 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 7480 0 0 {name=R3_1 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 7450 0 0 {name=l142 lab=C}
 C {lab_pin.sym} 1500 7510 0 0 {name=l143 lab=R3_n1}
 C {lab_pin.sym} 1480 7480 0 1 {name=l144 lab=VSS}
-T {2.3 MOhm scales the sum to 0.8 V, same units as R1A and R1B} 1590 7470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 7700 0 0 {name=R3_2 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+T {2.3 MOhm scales the sum to 0.8 V, units of R1A's width and 1% shorter, which centres VREF at tt} 1590 7470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 7700 0 0 {name=R3_2 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 7670 0 0 {name=l145 lab=R3_n1}
 C {lab_pin.sym} 1500 7730 0 0 {name=l146 lab=R3_n2}
 C {lab_pin.sym} 1480 7700 0 1 {name=l147 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 7920 0 0 {name=R3_3 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 7920 0 0 {name=R3_3 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 7890 0 0 {name=l148 lab=R3_n2}
 C {lab_pin.sym} 1500 7950 0 0 {name=l149 lab=R3_n3}
 C {lab_pin.sym} 1480 7920 0 1 {name=l150 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 8140 0 0 {name=R3_4 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 8140 0 0 {name=R3_4 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 8110 0 0 {name=l151 lab=R3_n3}
 C {lab_pin.sym} 1500 8170 0 0 {name=l152 lab=R3_n4}
 C {lab_pin.sym} 1480 8140 0 1 {name=l153 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 8360 0 0 {name=R3_5 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 8360 0 0 {name=R3_5 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 8330 0 0 {name=l154 lab=R3_n4}
 C {lab_pin.sym} 1500 8390 0 0 {name=l155 lab=R3_n5}
 C {lab_pin.sym} 1480 8360 0 1 {name=l156 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 8580 0 0 {name=R3_6 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 8580 0 0 {name=R3_6 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 8550 0 0 {name=l157 lab=R3_n5}
 C {lab_pin.sym} 1500 8610 0 0 {name=l158 lab=R3_n6}
 C {lab_pin.sym} 1480 8580 0 1 {name=l159 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 8800 0 0 {name=R3_7 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 8800 0 0 {name=R3_7 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 8770 0 0 {name=l160 lab=R3_n6}
 C {lab_pin.sym} 1500 8830 0 0 {name=l161 lab=R3_n7}
 C {lab_pin.sym} 1480 8800 0 1 {name=l162 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 9020 0 0 {name=R3_8 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 9020 0 0 {name=R3_8 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 8990 0 0 {name=l163 lab=R3_n7}
 C {lab_pin.sym} 1500 9050 0 0 {name=l164 lab=R3_n8}
 C {lab_pin.sym} 1480 9020 0 1 {name=l165 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 9240 0 0 {name=R3_9 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 9240 0 0 {name=R3_9 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 9210 0 0 {name=l166 lab=R3_n8}
 C {lab_pin.sym} 1500 9270 0 0 {name=l167 lab=R3_n9}
 C {lab_pin.sym} 1480 9240 0 1 {name=l168 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 9460 0 0 {name=R3_10 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 9460 0 0 {name=R3_10 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 9430 0 0 {name=l169 lab=R3_n9}
 C {lab_pin.sym} 1500 9490 0 0 {name=l170 lab=R3_n10}
 C {lab_pin.sym} 1480 9460 0 1 {name=l171 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 9680 0 0 {name=R3_11 W=0.35 L=222.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 9680 0 0 {name=R3_11 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 9650 0 0 {name=l172 lab=R3_n10}
 C {lab_pin.sym} 1500 9710 0 0 {name=l173 lab=VSS}
 C {lab_pin.sym} 1480 9680 0 1 {name=l174 lab=VSS}
 T {error amplifier} 1940 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP4 W=1 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=l175 lab=T1}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP4 W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 0 {name=l175 lab=NB}
 C {lab_pin.sym} 1980 0 0 1 {name=l176 lab=LOOP_L}
 C {lab_pin.sym} 2020 -30 0 0 {name=l177 lab=VDD}
 C {lab_pin.sym} 2020 0 0 0 {name=l178 lab=VDD}
-T {tail 0.35 uA, same as MP1} 2090 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 220 0 0 {name=MA1 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 250 0 0 {name=l179 lab=N1}
-C {lab_pin.sym} 1980 220 0 1 {name=l180 lab=B}
-C {lab_pin.sym} 2020 190 0 0 {name=l181 lab=T1}
-C {lab_pin.sym} 2020 220 0 0 {name=l182 lab=VDD}
-T {lvt pair, inputs near 0.65 V} 2090 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 440 0 0 {name=MA2 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 470 0 0 {name=l183 lab=LOOP_D}
-C {lab_pin.sym} 1980 440 0 1 {name=l184 lab=A}
-C {lab_pin.sym} 2020 410 0 0 {name=l185 lab=T1}
-C {lab_pin.sym} 2020 440 0 0 {name=l186 lab=VDD}
-T {same as MA1} 2090 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 660 0 0 {name=MA3 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.35 uA into the tail diode, same as MP1} 2090 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 220 0 0 {name=MT0 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 190 0 0 {name=l179 lab=NB}
+C {lab_pin.sym} 1980 220 0 1 {name=l180 lab=NB}
+C {lab_pin.sym} 2020 250 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 2020 220 0 0 {name=l182 lab=VSS}
+T {tail diode, wide for a low vdsat} 2090 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 440 0 0 {name=MT W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 410 0 0 {name=l183 lab=T1}
+C {lab_pin.sym} 1980 440 0 1 {name=l184 lab=NB}
+C {lab_pin.sym} 2020 470 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 2020 440 0 0 {name=l186 lab=VSS}
+T {tail 0.35 uA, same as MT0} 2090 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 660 0 0 {name=MA1 W=8 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 630 0 0 {name=l187 lab=N1}
-C {lab_pin.sym} 1980 660 0 1 {name=l188 lab=N1}
-C {lab_pin.sym} 2020 690 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 1980 660 0 1 {name=l188 lab=B}
+C {lab_pin.sym} 2020 690 0 0 {name=l189 lab=T1}
 C {lab_pin.sym} 2020 660 0 0 {name=l190 lab=VSS}
-T {long L for gain} 2090 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 880 0 0 {name=MA4 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {lvt pair, so the tail keeps its margin under inputs near 0.55 V at ff_hot} 2090 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 880 0 0 {name=MA2 W=8 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 850 0 0 {name=l191 lab=LOOP_D}
-C {lab_pin.sym} 1980 880 0 1 {name=l192 lab=N1}
-C {lab_pin.sym} 2020 910 0 0 {name=l193 lab=VSS}
+C {lab_pin.sym} 1980 880 0 1 {name=l192 lab=A}
+C {lab_pin.sym} 2020 910 0 0 {name=l193 lab=T1}
 C {lab_pin.sym} 2020 880 0 0 {name=l194 lab=VSS}
-T {same as MA3} 2090 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1100 0 0 {name=CC W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2000 1070 0 0 {name=l195 lab=LOOP_L}
-C {lab_pin.sym} 2000 1130 0 0 {name=l196 lab=VDD}
-T {1.8 pF, dominant pole on the mirror gates} 2090 1090 0 0 0.2 0.2 {}
+T {same as MA1} 2090 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1100 0 0 {name=MA3 W=2 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1130 0 0 {name=l195 lab=N1}
+C {lab_pin.sym} 1980 1100 0 1 {name=l196 lab=N1}
+C {lab_pin.sym} 2020 1070 0 0 {name=l197 lab=VDD}
+C {lab_pin.sym} 2020 1100 0 0 {name=l198 lab=VDD}
+T {load at MP1's current density, so N1 sits where the mirror gates must and moves with VDD as they do} 2090 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1320 0 0 {name=MA4 W=2 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1350 0 0 {name=l199 lab=LOOP_D}
+C {lab_pin.sym} 1980 1320 0 1 {name=l200 lab=N1}
+C {lab_pin.sym} 2020 1290 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 2020 1320 0 0 {name=l202 lab=VDD}
+T {same as MA3} 2090 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1540 0 0 {name=CC W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2000 1510 0 0 {name=l203 lab=LOOP_L}
+C {lab_pin.sym} 2000 1570 0 0 {name=l204 lab=VDD}
+T {3.5 pF, dominant pole on the mirror gates, sized for the wide mirror devices} 2090 1530 0 0 0.2 0.2 {}
 T {start-up} 2440 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MS1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 30 0 0 {name=l197 lab=S}
-C {lab_pin.sym} 2480 0 0 1 {name=l198 lab=C}
-C {lab_pin.sym} 2520 -30 0 0 {name=l199 lab=VDD}
-C {lab_pin.sym} 2520 0 0 0 {name=l200 lab=VDD}
+C {lab_pin.sym} 2520 30 0 0 {name=l205 lab=S}
+C {lab_pin.sym} 2480 0 0 1 {name=l206 lab=C}
+C {lab_pin.sym} 2520 -30 0 0 {name=l207 lab=VDD}
+C {lab_pin.sym} 2520 0 0 0 {name=l208 lab=VDD}
 T {weak, off once C reaches 0.8 V} 2590 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 220 0 0 {name=MS2 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 190 0 0 {name=l201 lab=S}
-C {lab_pin.sym} 2480 220 0 1 {name=l202 lab=C}
-C {lab_pin.sym} 2520 250 0 0 {name=l203 lab=VSS}
-C {lab_pin.sym} 2520 220 0 0 {name=l204 lab=VSS}
+C {lab_pin.sym} 2520 190 0 0 {name=l209 lab=S}
+C {lab_pin.sym} 2480 220 0 1 {name=l210 lab=C}
+C {lab_pin.sym} 2520 250 0 0 {name=l211 lab=VSS}
+C {lab_pin.sym} 2520 220 0 0 {name=l212 lab=VSS}
 T {overpowers MS1 once C is up} 2590 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 440 0 0 {name=MS3 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 410 0 0 {name=l205 lab=LOOP_D}
-C {lab_pin.sym} 2480 440 0 1 {name=l206 lab=S}
-C {lab_pin.sym} 2520 470 0 0 {name=l207 lab=VSS}
-C {lab_pin.sym} 2520 440 0 0 {name=l208 lab=VSS}
+C {lab_pin.sym} 2520 410 0 0 {name=l213 lab=LOOP_D}
+C {lab_pin.sym} 2480 440 0 1 {name=l214 lab=S}
+C {lab_pin.sym} 2520 470 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 2520 440 0 0 {name=l216 lab=VSS}
 T {pulls the mirror gates down while C is low} 2590 430 0 0 0.2 0.2 {}
 T {output buffer} 2940 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP5_1 W=1 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 30 0 0 {name=l209 lab=T2}
-C {lab_pin.sym} 2980 0 0 1 {name=l210 lab=LOOP_L}
-C {lab_pin.sym} 3020 -30 0 0 {name=l211 lab=VDD}
-C {lab_pin.sym} 3020 0 0 0 {name=l212 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP5_1 W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 30 0 0 {name=l217 lab=T2}
+C {lab_pin.sym} 2980 0 0 1 {name=l218 lab=LOOP_L}
+C {lab_pin.sym} 3020 -30 0 0 {name=l219 lab=VDD}
+C {lab_pin.sym} 3020 0 0 0 {name=l220 lab=VDD}
 T {tail 1.05 uA, three of MP1} 3090 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 220 0 0 {name=MP5_2 W=1 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 250 0 0 {name=l213 lab=T2}
-C {lab_pin.sym} 2980 220 0 1 {name=l214 lab=LOOP_L}
-C {lab_pin.sym} 3020 190 0 0 {name=l215 lab=VDD}
-C {lab_pin.sym} 3020 220 0 0 {name=l216 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 440 0 0 {name=MP5_3 W=1 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 470 0 0 {name=l217 lab=T2}
-C {lab_pin.sym} 2980 440 0 1 {name=l218 lab=LOOP_L}
-C {lab_pin.sym} 3020 410 0 0 {name=l219 lab=VDD}
-C {lab_pin.sym} 3020 440 0 0 {name=l220 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 660 0 0 {name=MB1 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3020 690 0 0 {name=l221 lab=N2}
-C {lab_pin.sym} 2980 660 0 1 {name=l222 lab=C}
-C {lab_pin.sym} 3020 630 0 0 {name=l223 lab=T2}
-C {lab_pin.sym} 3020 660 0 0 {name=l224 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 220 0 0 {name=MP5_2 W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 250 0 0 {name=l221 lab=T2}
+C {lab_pin.sym} 2980 220 0 1 {name=l222 lab=LOOP_L}
+C {lab_pin.sym} 3020 190 0 0 {name=l223 lab=VDD}
+C {lab_pin.sym} 3020 220 0 0 {name=l224 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 440 0 0 {name=MP5_3 W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 470 0 0 {name=l225 lab=T2}
+C {lab_pin.sym} 2980 440 0 1 {name=l226 lab=LOOP_L}
+C {lab_pin.sym} 3020 410 0 0 {name=l227 lab=VDD}
+C {lab_pin.sym} 3020 440 0 0 {name=l228 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 660 0 0 {name=MB1 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 690 0 0 {name=l229 lab=N2}
+C {lab_pin.sym} 2980 660 0 1 {name=l230 lab=C}
+C {lab_pin.sym} 3020 630 0 0 {name=l231 lab=T2}
+C {lab_pin.sym} 3020 660 0 0 {name=l232 lab=VDD}
 T {wide lvt pair for tail headroom} 3090 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 880 0 0 {name=MB2 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3020 910 0 0 {name=l225 lab=VREF}
-C {lab_pin.sym} 2980 880 0 1 {name=l226 lab=VREF}
-C {lab_pin.sym} 3020 850 0 0 {name=l227 lab=T2}
-C {lab_pin.sym} 3020 880 0 0 {name=l228 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 880 0 0 {name=MB2 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 910 0 0 {name=l233 lab=VREF}
+C {lab_pin.sym} 2980 880 0 1 {name=l234 lab=VREF}
+C {lab_pin.sym} 3020 850 0 0 {name=l235 lab=T2}
+C {lab_pin.sym} 3020 880 0 0 {name=l236 lab=VDD}
 T {same as MB1} 3090 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1100 0 0 {name=MB3 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1070 0 0 {name=l229 lab=N2}
-C {lab_pin.sym} 2980 1100 0 1 {name=l230 lab=N2}
-C {lab_pin.sym} 3020 1130 0 0 {name=l231 lab=VSS}
-C {lab_pin.sym} 3020 1100 0 0 {name=l232 lab=VSS}
+C {lab_pin.sym} 3020 1070 0 0 {name=l237 lab=N2}
+C {lab_pin.sym} 2980 1100 0 1 {name=l238 lab=N2}
+C {lab_pin.sym} 3020 1130 0 0 {name=l239 lab=VSS}
+C {lab_pin.sym} 3020 1100 0 0 {name=l240 lab=VSS}
 T {mirror load, long L for gain} 3090 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1320 0 0 {name=MB4 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1290 0 0 {name=l233 lab=VREF}
-C {lab_pin.sym} 2980 1320 0 1 {name=l234 lab=N2}
-C {lab_pin.sym} 3020 1350 0 0 {name=l235 lab=VSS}
-C {lab_pin.sym} 3020 1320 0 0 {name=l236 lab=VSS}
+C {lab_pin.sym} 3020 1290 0 0 {name=l241 lab=VREF}
+C {lab_pin.sym} 2980 1320 0 1 {name=l242 lab=N2}
+C {lab_pin.sym} 3020 1350 0 0 {name=l243 lab=VSS}
+C {lab_pin.sym} 3020 1320 0 0 {name=l244 lab=VSS}
 T {same as MB3} 3090 1310 0 0 0.2 0.2 {}
 T {wire loads} 3440 -120 0 0 0.4 0.4 {}
 C {capa.sym} 3500 0 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 3500 -30 0 0 {name=l237 lab=A}
-C {lab_pin.sym} 3500 30 0 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 3500 -30 0 0 {name=l245 lab=A}
+C {lab_pin.sym} 3500 30 0 0 {name=l246 lab=VSS}
 T {wire} 3590 -10 0 0 0.2 0.2 {}
 C {capa.sym} 3500 220 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 3500 190 0 0 {name=l239 lab=B}
-C {lab_pin.sym} 3500 250 0 0 {name=l240 lab=VSS}
+C {lab_pin.sym} 3500 190 0 0 {name=l247 lab=B}
+C {lab_pin.sym} 3500 250 0 0 {name=l248 lab=VSS}
 T {wire} 3590 210 0 0 0.2 0.2 {}
 C {capa.sym} 3500 440 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 3500 410 0 0 {name=l241 lab=C}
-C {lab_pin.sym} 3500 470 0 0 {name=l242 lab=VSS}
+C {lab_pin.sym} 3500 410 0 0 {name=l249 lab=C}
+C {lab_pin.sym} 3500 470 0 0 {name=l250 lab=VSS}
 T {wire} 3590 430 0 0 0.2 0.2 {}
 C {capa.sym} 3500 660 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 3500 630 0 0 {name=l243 lab=LOOP_D}
-C {lab_pin.sym} 3500 690 0 0 {name=l244 lab=VSS}
+C {lab_pin.sym} 3500 630 0 0 {name=l251 lab=LOOP_D}
+C {lab_pin.sym} 3500 690 0 0 {name=l252 lab=VSS}
 T {wire} 3590 650 0 0 0.2 0.2 {}
 C {capa.sym} 3500 880 0 0 {name=CW5 m=1 value=5f}
-C {lab_pin.sym} 3500 850 0 0 {name=l245 lab=LOOP_L}
-C {lab_pin.sym} 3500 910 0 0 {name=l246 lab=VSS}
+C {lab_pin.sym} 3500 850 0 0 {name=l253 lab=LOOP_L}
+C {lab_pin.sym} 3500 910 0 0 {name=l254 lab=VSS}
 T {wire} 3590 870 0 0 0.2 0.2 {}
 C {capa.sym} 3500 1100 0 0 {name=CW6 m=1 value=5f}
-C {lab_pin.sym} 3500 1070 0 0 {name=l247 lab=N1}
-C {lab_pin.sym} 3500 1130 0 0 {name=l248 lab=VSS}
+C {lab_pin.sym} 3500 1070 0 0 {name=l255 lab=N1}
+C {lab_pin.sym} 3500 1130 0 0 {name=l256 lab=VSS}
 T {wire} 3590 1090 0 0 0.2 0.2 {}
 C {capa.sym} 3500 1320 0 0 {name=CW7 m=1 value=5f}
-C {lab_pin.sym} 3500 1290 0 0 {name=l249 lab=T1}
-C {lab_pin.sym} 3500 1350 0 0 {name=l250 lab=VSS}
+C {lab_pin.sym} 3500 1290 0 0 {name=l257 lab=T1}
+C {lab_pin.sym} 3500 1350 0 0 {name=l258 lab=VSS}
 T {wire} 3590 1310 0 0 0.2 0.2 {}
-C {capa.sym} 3500 1540 0 0 {name=CW8 m=1 value=5f}
-C {lab_pin.sym} 3500 1510 0 0 {name=l251 lab=N2}
-C {lab_pin.sym} 3500 1570 0 0 {name=l252 lab=VSS}
+C {capa.sym} 3500 1540 0 0 {name=CW11 m=1 value=5f}
+C {lab_pin.sym} 3500 1510 0 0 {name=l259 lab=NB}
+C {lab_pin.sym} 3500 1570 0 0 {name=l260 lab=VSS}
 T {wire} 3590 1530 0 0 0.2 0.2 {}
-C {capa.sym} 3500 1760 0 0 {name=CW9 m=1 value=5f}
-C {lab_pin.sym} 3500 1730 0 0 {name=l253 lab=T2}
-C {lab_pin.sym} 3500 1790 0 0 {name=l254 lab=VSS}
+C {capa.sym} 3500 1760 0 0 {name=CW8 m=1 value=5f}
+C {lab_pin.sym} 3500 1730 0 0 {name=l261 lab=N2}
+C {lab_pin.sym} 3500 1790 0 0 {name=l262 lab=VSS}
 T {wire} 3590 1750 0 0 0.2 0.2 {}
-C {capa.sym} 3500 1980 0 0 {name=CW10 m=1 value=5f}
-C {lab_pin.sym} 3500 1950 0 0 {name=l255 lab=S}
-C {lab_pin.sym} 3500 2010 0 0 {name=l256 lab=VSS}
+C {capa.sym} 3500 1980 0 0 {name=CW9 m=1 value=5f}
+C {lab_pin.sym} 3500 1950 0 0 {name=l263 lab=T2}
+C {lab_pin.sym} 3500 2010 0 0 {name=l264 lab=VSS}
 T {wire} 3590 1970 0 0 0.2 0.2 {}
+C {capa.sym} 3500 2200 0 0 {name=CW10 m=1 value=5f}
+C {lab_pin.sym} 3500 2170 0 0 {name=l265 lab=S}
+C {lab_pin.sym} 3500 2230 0 0 {name=l266 lab=VSS}
+T {wire} 3590 2190 0 0 0.2 0.2 {}
