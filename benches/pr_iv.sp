@@ -19,6 +19,9 @@ xfb VDD 0 INP INP GP GN OUTP OUTN VREF FS FSB af_fbnet
 * and the output short sit at fixed voltages, so each resistance is read apart.
 * A dc sweep's slope drowns in the solver's tolerance above 100 TOhm, so each resistance is the
 * real part of the admittance from an ac point at 1 uHz, at 0 V and +-100 mV on the gate.
+* Below 70 C the stack's elements pass 100 TOhm each and Newton fails at the lower gmin values.
+* ngspice then takes the operating point from its transient fallback, which leaves the middle
+* nodes a few mV off the outer ones, and the stack's figure there can move by a factor of three.
 foreach g 12 15 18
   option gmin=1e-$g
 

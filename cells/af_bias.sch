@@ -80,28 +80,28 @@ C {lab_pin.sym} 1480 220 0 1 {name=l44 lab=IBIAS}
 C {lab_pin.sym} 1520 250 0 0 {name=l45 lab=NC3}
 C {lab_pin.sym} 1520 220 0 0 {name=l46 lab=VSS}
 T {cascode at MN1's current density} 1590 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 440 0 0 {name=MPU8_1 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 440 0 0 {name=MPU8_1 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 0 {name=l47 lab=PC1}
 C {lab_pin.sym} 1480 440 0 1 {name=l48 lab=PG}
 C {lab_pin.sym} 1520 410 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1520 440 0 0 {name=l50 lab=VDD}
-T {five units of 0.05 uA, lvt for headroom at 1.7 V} 1590 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 660 0 0 {name=MPU8_2 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {five units of 0.05 uA, lvt for headroom at 1.7 V, narrow and long so their Vsg leaves the cascode its margin at ff_hot} 1590 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 660 0 0 {name=MPU8_2 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 690 0 0 {name=l51 lab=PC1}
 C {lab_pin.sym} 1480 660 0 1 {name=l52 lab=PG}
 C {lab_pin.sym} 1520 630 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1520 660 0 0 {name=l54 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 880 0 0 {name=MPU8_3 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 880 0 0 {name=MPU8_3 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 910 0 0 {name=l55 lab=PC1}
 C {lab_pin.sym} 1480 880 0 1 {name=l56 lab=PG}
 C {lab_pin.sym} 1520 850 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1520 880 0 0 {name=l58 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1100 0 0 {name=MPU8_4 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1100 0 0 {name=MPU8_4 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1130 0 0 {name=l59 lab=PC1}
 C {lab_pin.sym} 1480 1100 0 1 {name=l60 lab=PG}
 C {lab_pin.sym} 1520 1070 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1520 1100 0 0 {name=l62 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1320 0 0 {name=MPU8_5 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1320 0 0 {name=MPU8_5 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1350 0 0 {name=l63 lab=PC1}
 C {lab_pin.sym} 1480 1320 0 1 {name=l64 lab=PG}
 C {lab_pin.sym} 1520 1290 0 0 {name=l65 lab=VDD}
@@ -116,156 +116,160 @@ C {sky130_fd_pr/res_high_po.sym} 1500 1760 0 0 {name=RP_1 W=0.35 L=100 model=res
 C {lab_pin.sym} 1500 1730 0 0 {name=l71 lab=PG}
 C {lab_pin.sym} 1500 1790 0 0 {name=l72 lab=RP_n1}
 C {lab_pin.sym} 1480 1760 0 1 {name=l73 lab=VSS}
-T {278 kOhm, 0.07 V cascode margin at 0.25 uA, which splits the headroom between MP1 and its units with res high and low} 1590 1750 0 0 0.2 0.2 {}
+T {371 kOhm, 0.09 V cascode margin at 0.25 uA, which leaves MP1 more than 50 mV with res high} 1590 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 1980 0 0 {name=RP_2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1950 0 0 {name=l74 lab=RP_n1}
 C {lab_pin.sym} 1500 2010 0 0 {name=l75 lab=RP_n2}
 C {lab_pin.sym} 1480 1980 0 1 {name=l76 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 2200 0 0 {name=RP_3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 2170 0 0 {name=l77 lab=RP_n2}
-C {lab_pin.sym} 1500 2230 0 0 {name=l78 lab=PCAS}
+C {lab_pin.sym} 1500 2230 0 0 {name=l78 lab=RP_n3}
 C {lab_pin.sym} 1480 2200 0 1 {name=l79 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 2420 0 0 {name=RP_4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2390 0 0 {name=l80 lab=RP_n3}
+C {lab_pin.sym} 1500 2450 0 0 {name=l81 lab=PCAS}
+C {lab_pin.sym} 1480 2420 0 1 {name=l82 lab=VSS}
 T {PMOS outputs} 1940 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MPU13_1 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=l80 lab=PC2}
-C {lab_pin.sym} 1980 0 0 1 {name=l81 lab=PG}
-C {lab_pin.sym} 2020 -30 0 0 {name=l82 lab=VDD}
-C {lab_pin.sym} 2020 0 0 0 {name=l83 lab=VDD}
-T {ten units, 0.5 uA for the OTA} 2090 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 220 0 0 {name=MPU13_2 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 250 0 0 {name=l84 lab=PC2}
-C {lab_pin.sym} 1980 220 0 1 {name=l85 lab=PG}
-C {lab_pin.sym} 2020 190 0 0 {name=l86 lab=VDD}
-C {lab_pin.sym} 2020 220 0 0 {name=l87 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 440 0 0 {name=MPU13_3 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 470 0 0 {name=l88 lab=PC2}
-C {lab_pin.sym} 1980 440 0 1 {name=l89 lab=PG}
-C {lab_pin.sym} 2020 410 0 0 {name=l90 lab=VDD}
-C {lab_pin.sym} 2020 440 0 0 {name=l91 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 660 0 0 {name=MPU13_4 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 690 0 0 {name=l92 lab=PC2}
-C {lab_pin.sym} 1980 660 0 1 {name=l93 lab=PG}
-C {lab_pin.sym} 2020 630 0 0 {name=l94 lab=VDD}
-C {lab_pin.sym} 2020 660 0 0 {name=l95 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 880 0 0 {name=MPU13_5 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 910 0 0 {name=l96 lab=PC2}
-C {lab_pin.sym} 1980 880 0 1 {name=l97 lab=PG}
-C {lab_pin.sym} 2020 850 0 0 {name=l98 lab=VDD}
-C {lab_pin.sym} 2020 880 0 0 {name=l99 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1100 0 0 {name=MPU13_6 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1130 0 0 {name=l100 lab=PC2}
-C {lab_pin.sym} 1980 1100 0 1 {name=l101 lab=PG}
-C {lab_pin.sym} 2020 1070 0 0 {name=l102 lab=VDD}
-C {lab_pin.sym} 2020 1100 0 0 {name=l103 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1320 0 0 {name=MPU13_7 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1350 0 0 {name=l104 lab=PC2}
-C {lab_pin.sym} 1980 1320 0 1 {name=l105 lab=PG}
-C {lab_pin.sym} 2020 1290 0 0 {name=l106 lab=VDD}
-C {lab_pin.sym} 2020 1320 0 0 {name=l107 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1540 0 0 {name=MPU13_8 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1570 0 0 {name=l108 lab=PC2}
-C {lab_pin.sym} 1980 1540 0 1 {name=l109 lab=PG}
-C {lab_pin.sym} 2020 1510 0 0 {name=l110 lab=VDD}
-C {lab_pin.sym} 2020 1540 0 0 {name=l111 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1760 0 0 {name=MPU13_9 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1790 0 0 {name=l112 lab=PC2}
-C {lab_pin.sym} 1980 1760 0 1 {name=l113 lab=PG}
-C {lab_pin.sym} 2020 1730 0 0 {name=l114 lab=VDD}
-C {lab_pin.sym} 2020 1760 0 0 {name=l115 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1980 0 0 {name=MPU13_10 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 2010 0 0 {name=l116 lab=PC2}
-C {lab_pin.sym} 1980 1980 0 1 {name=l117 lab=PG}
-C {lab_pin.sym} 2020 1950 0 0 {name=l118 lab=VDD}
-C {lab_pin.sym} 2020 1980 0 0 {name=l119 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MPU13_1 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 0 {name=l83 lab=PC2}
+C {lab_pin.sym} 1980 0 0 1 {name=l84 lab=PG}
+C {lab_pin.sym} 2020 -30 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} 2020 0 0 0 {name=l86 lab=VDD}
+T {ten units of MPU8, 0.5 uA for the OTA} 2090 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 220 0 0 {name=MPU13_2 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 250 0 0 {name=l87 lab=PC2}
+C {lab_pin.sym} 1980 220 0 1 {name=l88 lab=PG}
+C {lab_pin.sym} 2020 190 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 2020 220 0 0 {name=l90 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 440 0 0 {name=MPU13_3 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 0 {name=l91 lab=PC2}
+C {lab_pin.sym} 1980 440 0 1 {name=l92 lab=PG}
+C {lab_pin.sym} 2020 410 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 2020 440 0 0 {name=l94 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 660 0 0 {name=MPU13_4 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 690 0 0 {name=l95 lab=PC2}
+C {lab_pin.sym} 1980 660 0 1 {name=l96 lab=PG}
+C {lab_pin.sym} 2020 630 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} 2020 660 0 0 {name=l98 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 880 0 0 {name=MPU13_5 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 910 0 0 {name=l99 lab=PC2}
+C {lab_pin.sym} 1980 880 0 1 {name=l100 lab=PG}
+C {lab_pin.sym} 2020 850 0 0 {name=l101 lab=VDD}
+C {lab_pin.sym} 2020 880 0 0 {name=l102 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1100 0 0 {name=MPU13_6 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1130 0 0 {name=l103 lab=PC2}
+C {lab_pin.sym} 1980 1100 0 1 {name=l104 lab=PG}
+C {lab_pin.sym} 2020 1070 0 0 {name=l105 lab=VDD}
+C {lab_pin.sym} 2020 1100 0 0 {name=l106 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1320 0 0 {name=MPU13_7 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1350 0 0 {name=l107 lab=PC2}
+C {lab_pin.sym} 1980 1320 0 1 {name=l108 lab=PG}
+C {lab_pin.sym} 2020 1290 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 2020 1320 0 0 {name=l110 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1540 0 0 {name=MPU13_8 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1570 0 0 {name=l111 lab=PC2}
+C {lab_pin.sym} 1980 1540 0 1 {name=l112 lab=PG}
+C {lab_pin.sym} 2020 1510 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 2020 1540 0 0 {name=l114 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1760 0 0 {name=MPU13_9 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1790 0 0 {name=l115 lab=PC2}
+C {lab_pin.sym} 1980 1760 0 1 {name=l116 lab=PG}
+C {lab_pin.sym} 2020 1730 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 2020 1760 0 0 {name=l118 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1980 0 0 {name=MPU13_10 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2010 0 0 {name=l119 lab=PC2}
+C {lab_pin.sym} 1980 1980 0 1 {name=l120 lab=PG}
+C {lab_pin.sym} 2020 1950 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 2020 1980 0 0 {name=l122 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2200 0 0 {name=MP2 W=20 L=1 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 2230 0 0 {name=l120 lab=IB_OTA_P}
-C {lab_pin.sym} 1980 2200 0 1 {name=l121 lab=PCAS}
-C {lab_pin.sym} 2020 2170 0 0 {name=l122 lab=PC2}
-C {lab_pin.sym} 2020 2200 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 2020 2230 0 0 {name=l123 lab=IB_OTA_P}
+C {lab_pin.sym} 1980 2200 0 1 {name=l124 lab=PCAS}
+C {lab_pin.sym} 2020 2170 0 0 {name=l125 lab=PC2}
+C {lab_pin.sym} 2020 2200 0 0 {name=l126 lab=VDD}
 T {cascode at MP1's current density} 2090 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2420 0 0 {name=MPU23_1 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 2450 0 0 {name=l124 lab=PC3}
-C {lab_pin.sym} 1980 2420 0 1 {name=l125 lab=PG}
-C {lab_pin.sym} 2020 2390 0 0 {name=l126 lab=VDD}
-C {lab_pin.sym} 2020 2420 0 0 {name=l127 lab=VDD}
-T {ten units, 0.5 uA for the CMFB} 2090 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2640 0 0 {name=MPU23_2 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 2670 0 0 {name=l128 lab=PC3}
-C {lab_pin.sym} 1980 2640 0 1 {name=l129 lab=PG}
-C {lab_pin.sym} 2020 2610 0 0 {name=l130 lab=VDD}
-C {lab_pin.sym} 2020 2640 0 0 {name=l131 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2860 0 0 {name=MPU23_3 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 2890 0 0 {name=l132 lab=PC3}
-C {lab_pin.sym} 1980 2860 0 1 {name=l133 lab=PG}
-C {lab_pin.sym} 2020 2830 0 0 {name=l134 lab=VDD}
-C {lab_pin.sym} 2020 2860 0 0 {name=l135 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3080 0 0 {name=MPU23_4 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 3110 0 0 {name=l136 lab=PC3}
-C {lab_pin.sym} 1980 3080 0 1 {name=l137 lab=PG}
-C {lab_pin.sym} 2020 3050 0 0 {name=l138 lab=VDD}
-C {lab_pin.sym} 2020 3080 0 0 {name=l139 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3300 0 0 {name=MPU23_5 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 3330 0 0 {name=l140 lab=PC3}
-C {lab_pin.sym} 1980 3300 0 1 {name=l141 lab=PG}
-C {lab_pin.sym} 2020 3270 0 0 {name=l142 lab=VDD}
-C {lab_pin.sym} 2020 3300 0 0 {name=l143 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3520 0 0 {name=MPU23_6 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 3550 0 0 {name=l144 lab=PC3}
-C {lab_pin.sym} 1980 3520 0 1 {name=l145 lab=PG}
-C {lab_pin.sym} 2020 3490 0 0 {name=l146 lab=VDD}
-C {lab_pin.sym} 2020 3520 0 0 {name=l147 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3740 0 0 {name=MPU23_7 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 3770 0 0 {name=l148 lab=PC3}
-C {lab_pin.sym} 1980 3740 0 1 {name=l149 lab=PG}
-C {lab_pin.sym} 2020 3710 0 0 {name=l150 lab=VDD}
-C {lab_pin.sym} 2020 3740 0 0 {name=l151 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3960 0 0 {name=MPU23_8 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 3990 0 0 {name=l152 lab=PC3}
-C {lab_pin.sym} 1980 3960 0 1 {name=l153 lab=PG}
-C {lab_pin.sym} 2020 3930 0 0 {name=l154 lab=VDD}
-C {lab_pin.sym} 2020 3960 0 0 {name=l155 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4180 0 0 {name=MPU23_9 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 4210 0 0 {name=l156 lab=PC3}
-C {lab_pin.sym} 1980 4180 0 1 {name=l157 lab=PG}
-C {lab_pin.sym} 2020 4150 0 0 {name=l158 lab=VDD}
-C {lab_pin.sym} 2020 4180 0 0 {name=l159 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4400 0 0 {name=MPU23_10 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 4430 0 0 {name=l160 lab=PC3}
-C {lab_pin.sym} 1980 4400 0 1 {name=l161 lab=PG}
-C {lab_pin.sym} 2020 4370 0 0 {name=l162 lab=VDD}
-C {lab_pin.sym} 2020 4400 0 0 {name=l163 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2420 0 0 {name=MPU23_1 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2450 0 0 {name=l127 lab=PC3}
+C {lab_pin.sym} 1980 2420 0 1 {name=l128 lab=PG}
+C {lab_pin.sym} 2020 2390 0 0 {name=l129 lab=VDD}
+C {lab_pin.sym} 2020 2420 0 0 {name=l130 lab=VDD}
+T {ten units of MPU8, 0.5 uA for the CMFB} 2090 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2640 0 0 {name=MPU23_2 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2670 0 0 {name=l131 lab=PC3}
+C {lab_pin.sym} 1980 2640 0 1 {name=l132 lab=PG}
+C {lab_pin.sym} 2020 2610 0 0 {name=l133 lab=VDD}
+C {lab_pin.sym} 2020 2640 0 0 {name=l134 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2860 0 0 {name=MPU23_3 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2890 0 0 {name=l135 lab=PC3}
+C {lab_pin.sym} 1980 2860 0 1 {name=l136 lab=PG}
+C {lab_pin.sym} 2020 2830 0 0 {name=l137 lab=VDD}
+C {lab_pin.sym} 2020 2860 0 0 {name=l138 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3080 0 0 {name=MPU23_4 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 3110 0 0 {name=l139 lab=PC3}
+C {lab_pin.sym} 1980 3080 0 1 {name=l140 lab=PG}
+C {lab_pin.sym} 2020 3050 0 0 {name=l141 lab=VDD}
+C {lab_pin.sym} 2020 3080 0 0 {name=l142 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3300 0 0 {name=MPU23_5 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 3330 0 0 {name=l143 lab=PC3}
+C {lab_pin.sym} 1980 3300 0 1 {name=l144 lab=PG}
+C {lab_pin.sym} 2020 3270 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} 2020 3300 0 0 {name=l146 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3520 0 0 {name=MPU23_6 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 3550 0 0 {name=l147 lab=PC3}
+C {lab_pin.sym} 1980 3520 0 1 {name=l148 lab=PG}
+C {lab_pin.sym} 2020 3490 0 0 {name=l149 lab=VDD}
+C {lab_pin.sym} 2020 3520 0 0 {name=l150 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3740 0 0 {name=MPU23_7 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 3770 0 0 {name=l151 lab=PC3}
+C {lab_pin.sym} 1980 3740 0 1 {name=l152 lab=PG}
+C {lab_pin.sym} 2020 3710 0 0 {name=l153 lab=VDD}
+C {lab_pin.sym} 2020 3740 0 0 {name=l154 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3960 0 0 {name=MPU23_8 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 3990 0 0 {name=l155 lab=PC3}
+C {lab_pin.sym} 1980 3960 0 1 {name=l156 lab=PG}
+C {lab_pin.sym} 2020 3930 0 0 {name=l157 lab=VDD}
+C {lab_pin.sym} 2020 3960 0 0 {name=l158 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4180 0 0 {name=MPU23_9 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 4210 0 0 {name=l159 lab=PC3}
+C {lab_pin.sym} 1980 4180 0 1 {name=l160 lab=PG}
+C {lab_pin.sym} 2020 4150 0 0 {name=l161 lab=VDD}
+C {lab_pin.sym} 2020 4180 0 0 {name=l162 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4400 0 0 {name=MPU23_10 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 4430 0 0 {name=l163 lab=PC3}
+C {lab_pin.sym} 1980 4400 0 1 {name=l164 lab=PG}
+C {lab_pin.sym} 2020 4370 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} 2020 4400 0 0 {name=l166 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4620 0 0 {name=MP3 W=20 L=1 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 4650 0 0 {name=l164 lab=IB_CMFB}
-C {lab_pin.sym} 1980 4620 0 1 {name=l165 lab=PCAS}
-C {lab_pin.sym} 2020 4590 0 0 {name=l166 lab=PC3}
-C {lab_pin.sym} 2020 4620 0 0 {name=l167 lab=VDD}
+C {lab_pin.sym} 2020 4650 0 0 {name=l167 lab=IB_CMFB}
+C {lab_pin.sym} 1980 4620 0 1 {name=l168 lab=PCAS}
+C {lab_pin.sym} 2020 4590 0 0 {name=l169 lab=PC3}
+C {lab_pin.sym} 2020 4620 0 0 {name=l170 lab=VDD}
 T {cascode at MP1's current density} 2090 4610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4840 0 0 {name=MPU33 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 4870 0 0 {name=l168 lab=PC4}
-C {lab_pin.sym} 1980 4840 0 1 {name=l169 lab=PG}
-C {lab_pin.sym} 2020 4810 0 0 {name=l170 lab=VDD}
-C {lab_pin.sym} 2020 4840 0 0 {name=l171 lab=VDD}
-T {one unit, 0.05 uA for af_settle} 2090 4830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 4840 0 0 {name=MPU33 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 4870 0 0 {name=l171 lab=PC4}
+C {lab_pin.sym} 1980 4840 0 1 {name=l172 lab=PG}
+C {lab_pin.sym} 2020 4810 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 2020 4840 0 0 {name=l174 lab=VDD}
+T {one unit of MPU8, 0.05 uA for af_settle} 2090 4830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 5060 0 0 {name=MP4 W=2 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 5090 0 0 {name=l172 lab=IB_SET}
-C {lab_pin.sym} 1980 5060 0 1 {name=l173 lab=PCAS}
-C {lab_pin.sym} 2020 5030 0 0 {name=l174 lab=PC4}
-C {lab_pin.sym} 2020 5060 0 0 {name=l175 lab=VDD}
+C {lab_pin.sym} 2020 5090 0 0 {name=l175 lab=IB_SET}
+C {lab_pin.sym} 1980 5060 0 1 {name=l176 lab=PCAS}
+C {lab_pin.sym} 2020 5030 0 0 {name=l177 lab=PC4}
+C {lab_pin.sym} 2020 5060 0 0 {name=l178 lab=VDD}
 T {cascode at MP1's current density} 2090 5050 0 0 0.2 0.2 {}
 T {wire loads} 2440 -120 0 0 0.4 0.4 {}
 C {capa.sym} 2500 0 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 2500 -30 0 0 {name=l176 lab=NG}
-C {lab_pin.sym} 2500 30 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 2500 -30 0 0 {name=l179 lab=NG}
+C {lab_pin.sym} 2500 30 0 0 {name=l180 lab=VSS}
 T {wire} 2590 -10 0 0 0.2 0.2 {}
 C {capa.sym} 2500 220 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 2500 190 0 0 {name=l178 lab=IBIAS}
-C {lab_pin.sym} 2500 250 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 2500 190 0 0 {name=l181 lab=IBIAS}
+C {lab_pin.sym} 2500 250 0 0 {name=l182 lab=VSS}
 T {wire} 2590 210 0 0 0.2 0.2 {}
 C {capa.sym} 2500 440 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 2500 410 0 0 {name=l180 lab=PG}
-C {lab_pin.sym} 2500 470 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 2500 410 0 0 {name=l183 lab=PG}
+C {lab_pin.sym} 2500 470 0 0 {name=l184 lab=VSS}
 T {wire} 2590 430 0 0 0.2 0.2 {}
 C {capa.sym} 2500 660 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 2500 630 0 0 {name=l182 lab=PCAS}
-C {lab_pin.sym} 2500 690 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 2500 630 0 0 {name=l185 lab=PCAS}
+C {lab_pin.sym} 2500 690 0 0 {name=l186 lab=VSS}
 T {wire} 2590 650 0 0 0.2 0.2 {}
