@@ -277,7 +277,7 @@ C {lab_pin.sym} 2020 630 0 0 {name=l187 lab=N1}
 C {lab_pin.sym} 1980 660 0 1 {name=l188 lab=B}
 C {lab_pin.sym} 2020 690 0 0 {name=l189 lab=T1}
 C {lab_pin.sym} 2020 660 0 0 {name=l190 lab=VSS}
-T {lvt pair, so the tail keeps its margin under inputs near 0.55 V at ff_hot} 2090 650 0 0 0.2 0.2 {}
+T {lvt pair, so the tail keeps its margin where the inputs are lowest, at ff_hot} 2090 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 880 0 0 {name=MA2 W=8 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 850 0 0 {name=l191 lab=LOOP_D}
 C {lab_pin.sym} 1980 880 0 1 {name=l192 lab=A}
