@@ -59,23 +59,23 @@ def parse(text):
             for word, value in (("copies", copies), ("series", series)):
                 if not value.isdigit() or int(value) < 1:
                     raise CellError(f"line {number}: {word} must be a whole number")
-            if copies != "1" and series != "1":
-                raise CellError(f"line {number}: copies and series together")
             if series != "1" and model not in CHAIN:
                 raise CellError(f"line {number}: {model} cannot be put in series")
-            # repeated instances, each with its own mismatch draw (no m= on a device)
+
+            # repeated instances, each with its own mismatch draw (no m= on a device);
+            # a series unit runs from the first net to the last through nets LABEL_n1 ...
             for k in range(int(copies)):
                 label = instance if copies == "1" else f"{instance}_{k + 1}"
-                groups[-1][1].append((label, model, nets, values, comment.strip() if k == 0 else ""))
-            # series: the chain runs from the first net to the last, through nets INSTANCE_n1 ...
-            if series != "1":
-                groups[-1][1].pop()
+                note = comment.strip() if k == 0 else ""
+                if series == "1":
+                    groups[-1][1].append((label, model, nets, values, note))
+                    continue
                 first, last = CHAIN[model]
-                links = [nets[first]] + [f"{instance}_n{k + 1}" for k in range(int(series) - 1)] + [nets[last]]
-                for k in range(int(series)):
+                links = [nets[first]] + [f"{label}_n{j + 1}" for j in range(int(series) - 1)] + [nets[last]]
+                for j in range(int(series)):
                     unit = list(nets)
-                    unit[first], unit[last] = links[k], links[k + 1]
-                    groups[-1][1].append((f"{instance}_{k + 1}", model, unit, values, comment.strip() if k == 0 else ""))
+                    unit[first], unit[last] = links[j], links[j + 1]
+                    groups[-1][1].append((f"{label}_{j + 1}", model, unit, values, note if j == 0 else ""))
     if name is None or not pins:
         raise CellError("no cell name or no pins")
     return name, pins, groups

@@ -37,6 +37,15 @@ class ParseTest(unittest.TestCase):
         self.assertEqual(devices["M2_2"], ["M2_n1", "A", "VSS", "VSS"])
         self.assertNotIn("R1", devices)
 
+    def test_copies_of_a_series_unit(self):
+        name, pins, groups = schgen.parse(CELL + "M3 pfet_01v8 B A VDD VDD W=1 L=16 series=2 copies=2 ; units\n")
+        devices = {device[0]: device[2] for device in groups[0][1]}
+        self.assertEqual(devices["M3_1_1"], ["B", "A", "M3_1_n1", "VDD"])
+        self.assertEqual(devices["M3_1_2"], ["M3_1_n1", "A", "VDD", "VDD"])
+        self.assertEqual(devices["M3_2_1"], ["B", "A", "M3_2_n1", "VDD"])
+        self.assertEqual(devices["M3_2_2"], ["M3_2_n1", "A", "VDD", "VDD"])
+        self.assertEqual(len([name for name in devices if name.startswith("M3")]), 4)
+
     def test_series_of_a_bipolar_fails(self):
         with self.assertRaises(schgen.CellError):
             schgen.parse(CELL + "Q1 pnp_05v5_W3p40L3p40 VSS VSS A series=2\n")
