@@ -22,7 +22,9 @@ set nch = msky130_fd_pr__nfet_01v8
 * The whole preamplifier at each end of the supply range, at the corner's process and temperature.
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
 * so each operating point comes from a 4 ms power-up. Parallel copies share their nodes,
-* so the first copy of each stands for all.
+* so the first copy of each stands for all. A source built of units in series saturates when
+* its drain-side unit does, and extra drain voltage falls across that unit alone, so the
+* drain-side unit's margin (the _1 unit) is the margin of the whole source.
 set tag = lo
 foreach supply 1.7 1.9
   alterparam vdd = $supply
@@ -34,10 +36,10 @@ foreach supply 1.7 1.9
   echo vref_{$tag}_v = $&vref_now
 
   * af_vref
-  let vref_mp1 = margin(@m.{$vref}.xmp1.{$pch}[vds], @m.{$vref}.xmp1.{$pch}[vdsat])
-  let vref_mp2 = margin(@m.{$vref}.xmp2.{$pch}[vds], @m.{$vref}.xmp2.{$pch}[vdsat])
-  let vref_mp3 = margin(@m.{$vref}.xmp3.{$pch}[vds], @m.{$vref}.xmp3.{$pch}[vdsat])
-  let vref_mp4 = margin(@m.{$vref}.xmp4.{$pch}[vds], @m.{$vref}.xmp4.{$pch}[vdsat])
+  let vref_mp1 = margin(@m.{$vref}.xmp1_1.{$pch}[vds], @m.{$vref}.xmp1_1.{$pch}[vdsat])
+  let vref_mp2 = margin(@m.{$vref}.xmp2_1.{$pch}[vds], @m.{$vref}.xmp2_1.{$pch}[vdsat])
+  let vref_mp3 = margin(@m.{$vref}.xmp3_1.{$pch}[vds], @m.{$vref}.xmp3_1.{$pch}[vdsat])
+  let vref_mp4 = margin(@m.{$vref}.xmp4_1.{$pch}[vds], @m.{$vref}.xmp4_1.{$pch}[vdsat])
   let vref_mp5 = margin(@m.{$vref}.xmp5_1.{$pch}[vds], @m.{$vref}.xmp5_1.{$pch}[vdsat])
   let vref_mt = margin(@m.{$vref}.xmt.{$nch}[vds], @m.{$vref}.xmt.{$nch}[vdsat])
 
@@ -48,13 +50,13 @@ foreach supply 1.7 1.9
   let bias_mn2 = margin(@m.{$bias}.xmn2.{$nch}[vds], @m.{$bias}.xmn2.{$nch}[vdsat])
   let bias_mnu7 = margin(@m.{$bias}.xmnu7.{$nch}[vds], @m.{$bias}.xmnu7.{$nch}[vdsat])
   let bias_mn3 = margin(@m.{$bias}.xmn3.{$nch}[vds], @m.{$bias}.xmn3.{$nch}[vdsat])
-  let bias_mpu8 = margin(@m.{$bias}.xmpu8_1.{$pcl}[vds], @m.{$bias}.xmpu8_1.{$pcl}[vdsat])
+  let bias_mpu8 = margin(@m.{$bias}.xmpu8_1_1.{$pcl}[vds], @m.{$bias}.xmpu8_1_1.{$pcl}[vdsat])
   let bias_mp1 = margin(@m.{$bias}.xmp1.{$pcl}[vds], @m.{$bias}.xmp1.{$pcl}[vdsat])
-  let bias_mpu13 = margin(@m.{$bias}.xmpu13_1.{$pcl}[vds], @m.{$bias}.xmpu13_1.{$pcl}[vdsat])
+  let bias_mpu13 = margin(@m.{$bias}.xmpu13_1_1.{$pcl}[vds], @m.{$bias}.xmpu13_1_1.{$pcl}[vdsat])
   let bias_mp2 = margin(@m.{$bias}.xmp2.{$pcl}[vds], @m.{$bias}.xmp2.{$pcl}[vdsat])
-  let bias_mpu23 = margin(@m.{$bias}.xmpu23_1.{$pcl}[vds], @m.{$bias}.xmpu23_1.{$pcl}[vdsat])
+  let bias_mpu23 = margin(@m.{$bias}.xmpu23_1_1.{$pcl}[vds], @m.{$bias}.xmpu23_1_1.{$pcl}[vdsat])
   let bias_mp3 = margin(@m.{$bias}.xmp3.{$pcl}[vds], @m.{$bias}.xmp3.{$pcl}[vdsat])
-  let bias_mpu33 = margin(@m.{$bias}.xmpu33.{$pcl}[vds], @m.{$bias}.xmpu33.{$pcl}[vdsat])
+  let bias_mpu33 = margin(@m.{$bias}.xmpu33_1.{$pcl}[vds], @m.{$bias}.xmpu33_1.{$pcl}[vdsat])
   let bias_mp4 = margin(@m.{$bias}.xmp4.{$pcl}[vds], @m.{$bias}.xmp4.{$pcl}[vdsat])
 
   let least = 1e6
