@@ -31,6 +31,7 @@ let ocm = (v(outp) + v(outn)) / 2
 let gcm = (v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2
 let idd = i(v.xbench.vidd)
 let supply = v(vdd)
-wrdata startup.dat ocm gcm idd supply
+let fs = v(xbench.xdut.xcore.fs)
+wrdata startup.dat ocm gcm idd supply fs
 .endc
 .end

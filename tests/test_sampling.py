@@ -26,12 +26,14 @@ def run(test, args):
 
 
 class StartupTest(unittest.TestCase):
-    def waves(self, settle_at, gate_settle_at=0.0, idd_step_at=0.0, stop=5e-3):
+    def waves(self, settle_at, gate_settle_at=0.0, idd_step_at=0.0, stop=5e-3, release_at=0.45e-3):
         time = np.linspace(0, stop, 50001)
         vocm = np.where(time < settle_at, 0.5, 0.8)
         gate = np.where(time < gate_settle_at, 0.2, 0.79)
         idd = np.where(time < idd_step_at, 30e-6, 15e-6)
-        return {"time": time, "ocm": vocm, "gcm": gate, "idd": idd}
+        supply = np.minimum(time / 100e-6, 1) * 1.8
+        fs = np.where(time < release_at, supply, 0.0)
+        return {"time": time, "ocm": vocm, "gcm": gate, "idd": idd, "supply": supply, "fs": fs}
 
     def test_output_settles_at_the_next_instant(self):
         figures = sampling.startup(self.waves(1.2e-3), "x")
@@ -61,6 +63,22 @@ class StartupTest(unittest.TestCase):
         figures = sampling.startup(self.waves(4.9e-3), "x")
         self.assertEqual(figures["settled_in_run"], 0)
         self.assertGreaterEqual(figures["settle_us"], 5000)
+
+    def test_release_of_fs(self):
+        self.assertAlmostEqual(sampling.startup(self.waves(1.2e-3), "x")["fs_release_us"], 450, delta=0.2)
+        self.assertAlmostEqual(sampling.startup(self.waves(1.2e-3, release_at=0.9e-3), "x")["fs_release_us"], 900, delta=0.2)
+
+    def test_fs_pulse_after_release_moves_it(self):
+        waves = self.waves(1.2e-3)
+        waves["fs"] = np.where((waves["time"] > 2e-3) & (waves["time"] < 2.3e-3), 1.8, waves["fs"])
+        self.assertAlmostEqual(sampling.startup(waves, "x")["fs_release_us"], 2300, delta=0.2)
+
+    def test_fs_held_high_gives_the_run_length(self):
+        self.assertAlmostEqual(sampling.startup(self.waves(1.2e-3, release_at=6e-3), "x")["fs_release_us"], 5000)
+
+    def test_fs_that_never_rises_fails(self):
+        with self.assertRaises(WaveError):
+            sampling.startup(self.waves(1.2e-3, release_at=0), "x")
 
     def test_partial_last_period_fails(self):
         with self.assertRaises(WaveError):

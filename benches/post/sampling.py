@@ -39,6 +39,19 @@ def period_average(time, wave, start, stop):
     return float(np.sum((w[1:] + w[:-1]) / 2 * np.diff(t)) / (stop - start))
 
 
+def release_time(time, fs, supply):
+    """Last fall of FS through half the final supply; the run's end if FS is still high there."""
+    high = fs > supply[-1] / 2
+    if not high.any():
+        raise WaveError("FS never rose at power-up")
+    if high[-1]:
+        return float(time[-1])
+    last = np.nonzero(high)[0][-1]
+    a, b = last, last + 1
+    level = supply[-1] / 2
+    return float(time[a] + (fs[a] - level) / (fs[a] - fs[b]) * (time[b] - time[a]))
+
+
 def settle_time(instants, vocm, gate_cm, idd):
     """First instant from which every later instant is settled; None if the last is not."""
     settled = ((np.abs(vocm - VOCM_TARGET) <= VOCM_BAND)
@@ -63,7 +76,7 @@ def fit_sine(instants, values, frequency):
 
 def startup(waves, path):
     time = need(waves, "time", path)
-    vocm, gate_cm, idd = (need(waves, name, path) for name in ("ocm", "gcm", "idd"))
+    vocm, gate_cm, idd, supply, fs = (need(waves, name, path) for name in ("ocm", "gcm", "idd", "supply", "fs"))
     instants = opening_instants(0, time[-1])
     if len(instants) < 2:
         raise WaveError("the start-up run is shorter than two clock periods")
@@ -76,6 +89,7 @@ def startup(waves, path):
     settle = settle_time(instants, vocm_samples, gate_samples, idd_average)
 
     figures = {"settle_us": (time[-1] if settle is None else settle) * 1e6,
+               "fs_release_us": release_time(time, fs, supply) * 1e6,
                "settled_in_run": 0 if settle is None else 1,
                "idd_ua": idd_average[-1] * 1e6,
                "gate_cm_final_v": gate_samples[-1]}
