@@ -60,3 +60,13 @@ XIN VDD CP CN INP INN IBIAS af_inputs
 XCORE VDD 0 INP INN IBIAS OUTP OUTN OUTP_L OUTN_L O1P O1N MP MN VLOOP_D VLOOP_L af_core
 XADC OUTP_L OUTN_L HOLDP HOLDN VA 0 af_adc
 .ends
+
+* the preamplifier with a plain 2 pF kit capacitor on each output, where a deck reads the
+* output continuously and the ADC's reset kicks would only hide the figure
+.subckt af_bench_plain VDD CP CN OUTP OUTN
+XIN VDD CP CN INP INN IBIAS af_inputs
+VIDD VDD VDDA 0
+XDUT VDDA 0 INP INN OUTP OUTN IBIAS af_preamp
+XCP OUTP 0 sky130_fd_pr__cap_mim_m3_1 W=31.2 L=31.2 MF=1 m=1
+XCN OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=31.2 L=31.2 MF=1 m=1
+.ends

@@ -1,0 +1,24 @@
+atrial-front power-up, then a synthetic ECG on a lasting 8 mV step of one electrode
+
+* Plain 2 pF loads stand in for the ADC, so three beats fit in a short run; FS is
+* the only figure and the ADC's reset kicks are covered by the overload review run.
+.include fixtures.spice
+.include ../cells/af_preamp.spice
+.include ../tests/cases/ecg_beats.spice
+
+VDD VDD 0 dc {vdd} PWL(0 0 100u {vdd})
+VBODY BODY 0 0.9
+XBEATS CPE CN BODY af_ecg_beats
+VSTEP CP CPE PWL(0 0 2m 0 2.01m 8m)
+XBENCH VDD CP CN OUTP OUTN af_bench_plain
+
+.control
+tran 10u 2.4 0 100u
+set wr_singlescale
+set wr_vecnames
+let vdm = v(outp) - v(outn)
+let fs = v(xbench.xdut.xcore.fs)
+let supply = v(vdd)
+wrdata no_false_restore.dat vdm fs supply
+.endc
+.end

@@ -1,0 +1,24 @@
+atrial-front power-up, then a lasting 50 mV step on one electrode
+
+* Plain 2 pF loads stand in for the ADC: the output is read continuously, and the
+* reset kicks would keep it outside a 10 mV band. The kicks are shown to leave the
+* overload detector alone in the review run with the clocked ADC.
+.include fixtures.spice
+.include ../cells/af_preamp.spice
+
+VDD VDD 0 dc {vdd} PWL(0 0 100u {vdd})
+VBODY BODY 0 0.9
+VSP CP BODY PWL(0 0 2m 0 2.01m 50m)
+VSN CN BODY 0
+XBENCH VDD CP CN OUTP OUTN af_bench_plain
+
+.control
+tran 10u 302m 0 50u
+set wr_singlescale
+set wr_vecnames
+let vdm = v(outp) - v(outn)
+let fs = v(xbench.xdut.xcore.fs)
+let supply = v(vdd)
+wrdata overload.dat vdm fs supply
+.endc
+.end

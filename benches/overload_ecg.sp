@@ -1,0 +1,24 @@
+atrial-front power-up, then a lasting 14 mV step on one electrode under a synthetic ECG
+
+* Plain 2 pF loads stand in for the ADC, and the R wave is read on the continuous
+* differential output, so the run can take long steps between the beats.
+.include fixtures.spice
+.include ../cells/af_preamp.spice
+.include ../tests/cases/ecg_beats.spice
+
+VDD VDD 0 dc {vdd} PWL(0 0 100u {vdd})
+VBODY BODY 0 0.9
+XBEATS CPE CN BODY af_ecg_beats
+VSTEP CP CPE PWL(0 0 2m 0 2.01m 14m)
+XBENCH VDD CP CN OUTP OUTN af_bench_plain
+
+.control
+tran 10u 1.25 0 100u
+set wr_singlescale
+set wr_vecnames
+let vdm = v(outp) - v(outn)
+let fs = v(xbench.xdut.xcore.fs)
+let supply = v(vdd)
+wrdata overload_ecg.dat vdm fs supply
+.endc
+.end
