@@ -1,7 +1,6 @@
 atrial-front power-up, then a synthetic ECG on a lasting 8 mV step of one electrode
 
-* Plain 2 pF loads stand in for the ADC, so three beats fit in a short run; FS is
-* the only figure and the ADC's reset kicks are covered by the overload review run.
+* Plain 2 pF loads stand in for the ADC, so that three beats fit in a short run.
 .include fixtures.spice
 .include ../cells/af_preamp.spice
 .include ../tests/cases/ecg_beats.spice

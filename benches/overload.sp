@@ -1,8 +1,7 @@
 atrial-front power-up, then a lasting 50 mV step on one electrode
 
 * Plain 2 pF loads stand in for the ADC: the output is read continuously, and the
-* reset kicks would keep it outside a 10 mV band. The kicks are shown to leave the
-* overload detector alone in the review run with the clocked ADC.
+* reset kicks would keep it outside a 10 mV band.
 .include fixtures.spice
 .include ../cells/af_preamp.spice
 
