@@ -1,6 +1,8 @@
 atrial-front power-up, then a synthetic ECG on a lasting 8 mV step of one electrode
 
 * Plain 2 pF loads stand in for the ADC, so that three beats fit in a short run.
+* The step comes just before the first R wave, which so rides on the whole 0.8 V
+* before the pseudo-resistors pull the baseline back at the fast corner.
 .include fixtures.spice
 .include ../cells/af_preamp.spice
 .include ../tests/cases/ecg_beats.spice
@@ -8,7 +10,7 @@ atrial-front power-up, then a synthetic ECG on a lasting 8 mV step of one electr
 VDD VDD 0 dc {vdd} PWL(0 0 100u {vdd})
 VBODY BODY 0 0.9
 XBEATS CPE CN BODY af_ecg_beats
-VSTEP CP CPE PWL(0 0 2m 0 2.01m 8m)
+VSTEP CP CPE PWL(0 0 300m 0 300.01m 8m)
 XBENCH VDD CP CN OUTP OUTN af_bench_plain
 
 .control
