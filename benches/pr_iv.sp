@@ -27,7 +27,7 @@ set pcl = msky130_fd_pr__pfet_01v8_lvt
 * within 20 mV. A point that fails is solved again with tight tolerances, which ngspice meets
 * through its transient fallback. Tight tolerances are not the default, as at ff_hot that
 * fallback is the worse solution.
-foreach g 12 15 18
+foreach g 15 18 21
   option gmin=1e-$g
   foreach bias 0 0.1 -0.1
     if $bias > 0.05
@@ -89,9 +89,9 @@ foreach g 12 15 18
   end
 end
 
-* how far gmin 1e-15 (the configuration's) moves each from gmin 1e-18
-let pr_gmin_pct = 100 * abs($r0_g15 / $r0_g18 - 1)
-let sw_gmin_pct = 100 * abs($sw_r0_g15 / $sw_r0_g18 - 1)
+* how far gmin 1e-18 (the configuration's) moves each from gmin 1e-21
+let pr_gmin_pct = 100 * abs($r0_g18 / $r0_g21 - 1)
+let sw_gmin_pct = 100 * abs($sw_r0_g18 / $sw_r0_g21 - 1)
 print pr_gmin_pct sw_gmin_pct
 .endc
 .end
