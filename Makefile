@@ -5,7 +5,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := af_bias af_vref af_settle af_ota af_cmfb af_fbnet
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists tt test clean layout
+.PHONY: all netlists tt test clean layout crossings
 .SECONDARY:
 
 all: netlists layout
@@ -32,9 +32,8 @@ layout:
 	@grep -q '^af_ota size' build/af_ota.magic.log || { cat build/af_ota.magic.log; echo "Magic wrote no af_ota layout"; exit 1; }
 	$(PYTHON_EXE) tools/layout_png.py build/af_ota.gds doc/af_ota_layout.png
 
-# Every bench that a typical-corner row reads, then the table. pr_iv is left out
-# because its only row is judged at ss_cold and ff_hot.
-TT_BENCHES := ac noise cmrr stb_dm stb_cm stb_miller stb_vref startup recover tran ecg
+# every bench that a typical-corner row reads, then the table
+TT_BENCHES := ac noise cmrr stb_dm stb_cm stb_miller stb_vref pr_iv headroom startup recover tran ecg overload overload_ecg no_false_restore
 tt: all
 	@set -o pipefail; status=0; \
 	signoff sim signoff/atrial_front.toml $(TT_BENCHES) --corner tt | tee build/tt.log || status=$$?; \
@@ -44,6 +43,11 @@ tt: all
 
 test:
 	python3 -m unittest discover -s tests
+
+# the short benches at the crossings of the supply, temperature, process and passive ranges
+# (outside CI; its table goes into the design review)
+crossings: all
+	python3 tools/crossings.py
 
 clean:
 	rm -rf build spec

@@ -20,7 +20,7 @@ CROSSINGS = [
     ("sf", "sf", 1.8, 27, None),
     ("fs", "fs", 1.8, 27, None),
 ]
-BENCHES = ["ac", "noise", "stb_dm", "stb_cm", "stb_miller", "stb_vref", "pr_iv", "startup", "recover"]
+BENCHES = ["ac", "noise", "stb_dm", "stb_cm", "stb_miller", "stb_vref", "pr_iv", "headroom", "startup", "recover", "overload"]
 
 
 def rows_everywhere(text):
