@@ -44,11 +44,11 @@ foreach supply 1.7 1.9
   let vref_mt = margin(@m.{$vref}.xmt.{$nch}[vds], @m.{$vref}.xmt.{$nch}[vdsat])
 
   * af_bias
-  let bias_mnu1 = margin(@m.{$bias}.xmnu1_1.{$nch}[vds], @m.{$bias}.xmnu1_1.{$nch}[vdsat])
+  let bias_mnu1 = margin(@m.{$bias}.xmnu1_1_1.{$nch}[vds], @m.{$bias}.xmnu1_1_1.{$nch}[vdsat])
   let bias_mn1 = margin(@m.{$bias}.xmn1.{$nch}[vds], @m.{$bias}.xmn1.{$nch}[vdsat])
-  let bias_mnu5 = margin(@m.{$bias}.xmnu5_1.{$nch}[vds], @m.{$bias}.xmnu5_1.{$nch}[vdsat])
+  let bias_mnu5 = margin(@m.{$bias}.xmnu5_1_1.{$nch}[vds], @m.{$bias}.xmnu5_1_1.{$nch}[vdsat])
   let bias_mn2 = margin(@m.{$bias}.xmn2.{$nch}[vds], @m.{$bias}.xmn2.{$nch}[vdsat])
-  let bias_mnu7 = margin(@m.{$bias}.xmnu7.{$nch}[vds], @m.{$bias}.xmnu7.{$nch}[vdsat])
+  let bias_mnu7 = margin(@m.{$bias}.xmnu7_1.{$nch}[vds], @m.{$bias}.xmnu7_1.{$nch}[vdsat])
   let bias_mn3 = margin(@m.{$bias}.xmn3.{$nch}[vds], @m.{$bias}.xmn3.{$nch}[vdsat])
   let bias_mpu8 = margin(@m.{$bias}.xmpu8_1_1.{$pcl}[vds], @m.{$bias}.xmpu8_1_1.{$pcl}[vdsat])
   let bias_mp1 = margin(@m.{$bias}.xmp1.{$pcl}[vds], @m.{$bias}.xmp1.{$pcl}[vdsat])
