@@ -46,16 +46,41 @@ def noise(spec, out):
 
 
 def startup(spec, out):
-    fig, axis = figure()
+    fig, (axis, gate) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True, height_ratios=(3, 1))
     for corner in CORNERS:
         waves = read_wrdata(spec / "startup" / corner / "startup.dat")
         time = 1e3 * need(waves, "time")
         line, = axis.plot(time, need(waves, "ocm"), label=f"output CM, {corner}", lw=0.8)
         axis.plot(time, need(waves, "gcm"), ls="--", color=line.get_color(), label=f"gate CM, {corner}", lw=0.8)
-    axis.set(xlabel="Time from the start of the supply ramp (ms)", ylabel="Common mode (V)", xlim=(0, 2), ylim=(0, 1.9))
+        gate.plot(time, need(waves, "fs"), color=line.get_color(), lw=0.8, label=corner)
+
+    # the ADC samples at 0.5 ms, 1.5 ms, ... (end of each track)
+    for instant in (0.5, 1.5):
+        for each in (axis, gate):
+            each.axvline(instant, color="grey", lw=0.5, ls=":")
+    axis.set(ylabel="Common mode (V)", xlim=(0, 2), ylim=(0, 1.9))
+    axis.grid(True, alpha=0.3)
     axis.legend(fontsize=6, ncol=2)
+    gate.set(xlabel="Time from the start of the supply ramp (ms)", ylabel="FS (V)")
+    gate.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(out / "startup.png")
+
+
+def overload(spec, out):
+    fig, (axis, gate) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True, height_ratios=(3, 1))
+    for corner in CORNERS:
+        waves = read_wrdata(spec / "overload" / corner / "overload.dat")
+        time = 1e3 * need(waves, "time")
+        line, = axis.plot(time, need(waves, "vdm"), lw=0.8, label=corner)
+        gate.plot(time, need(waves, "fs"), color=line.get_color(), lw=0.8)
+    axis.set(ylabel="v(OUTP, OUTN) (V)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    gate.set(xlabel="Time (ms), 50 mV step on INP at 2 ms", ylabel="FS (V)")
+    gate.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "overload.png")
 
 
 def ecg(spec, out):
@@ -76,7 +101,7 @@ def main(argv):
         sys.exit("usage: plots.py RUN_SPEC_DIR OUT_DIR")
     spec, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    for plot in (gain, noise, startup, ecg):
+    for plot in (gain, noise, startup, overload, ecg):
         plot(spec, out)
 
 

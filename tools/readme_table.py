@@ -15,7 +15,8 @@ def main(argv):
         sys.exit(f"{argv[2]} has no results markers")
     head, rest = readme.split(START, 1)
     _, tail = rest.split(END, 1)
-    body = f"{START}\nFrom {argv[3]}. Every figure is from the schematic (no block is drawn yet).\n\n{table}\n{END}"
+    body = (f"{START}\nFrom {argv[3]}. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, "
+            "and every other block from its schematic.\n\n{table}\n{END}")
     Path(argv[2]).write_text(head + body + tail)
 
 
