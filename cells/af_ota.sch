@@ -19,12 +19,12 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=CMC}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=IB_N}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=IB_P}
 T {bias} 440 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M1 W=10 L=4 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M1 W=20 L=8 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 30 0 0 {name=l1 lab=IB_N}
 C {lab_pin.sym} 480 0 0 1 {name=l2 lab=IB_N}
 C {lab_pin.sym} 520 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 520 0 0 0 {name=l4 lab=VDD}
-T {PMOS bias diode, 0.1 uA per finger} 590 -10 0 0 0.2 0.2 {}
+T {PMOS bias diode, 0.1 uA per finger; 160 um2, as its Vt offset shifts the output common mode} 590 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 220 0 0 {name=M2 W=80 L=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 190 0 0 {name=l5 lab=IB_P}
 C {lab_pin.sym} 480 220 0 1 {name=l6 lab=IB_P}
@@ -38,12 +38,12 @@ C {lab_pin.sym} 520 470 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 520 440 0 0 {name=l12 lab=VSS}
 T {lower half of a 40 um long stack} 590 430 0 0 0.2 0.2 {}
 T {input pair and tail} 940 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M3 W=16 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M3 W=32 L=8 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l13 lab=TAIL}
 C {lab_pin.sym} 980 0 0 1 {name=l14 lab=IB_N}
 C {lab_pin.sym} 1020 -30 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1020 0 0 0 {name=l16 lab=VDD}
-T {0.8 uA tail, simple for headroom} 1090 -10 0 0 0.2 0.2 {}
+T {0.8 uA tail, simple for headroom; 256 um2 to match the diode} 1090 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 220 0 0 {name=M4_1 W=100 L=5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 250 0 0 {name=l17 lab=O1P}
 C {lab_pin.sym} 980 220 0 1 {name=l18 lab=GP}
@@ -188,18 +188,18 @@ C {lab_pin.sym} 1980 220 0 1 {name=l118 lab=O1N}
 C {lab_pin.sym} 2020 250 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 2020 220 0 0 {name=l120 lab=VSS}
 T {stage 2 driver} 2090 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 440 0 0 {name=M12 W=16 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 440 0 0 {name=M12 W=32 L=8 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 470 0 0 {name=l121 lab=O2P}
 C {lab_pin.sym} 1980 440 0 1 {name=l122 lab=IB_N}
 C {lab_pin.sym} 2020 410 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 2020 440 0 0 {name=l124 lab=VDD}
-T {0.8 uA stage 2 load} 2090 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 660 0 0 {name=M13 W=16 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {0.8 uA stage 2 load, the tail's unit} 2090 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 660 0 0 {name=M13 W=32 L=8 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 690 0 0 {name=l125 lab=O2N}
 C {lab_pin.sym} 1980 660 0 1 {name=l126 lab=IB_N}
 C {lab_pin.sym} 2020 630 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 2020 660 0 0 {name=l128 lab=VDD}
-T {0.8 uA stage 2 load} 2090 650 0 0 0.2 0.2 {}
+T {0.8 uA stage 2 load, the tail's unit} 2090 650 0 0 0.2 0.2 {}
 T {inner Miller} 2440 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C1_1 W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2500 -30 0 0 {name=l129 lab=O1P}

@@ -25,10 +25,10 @@ set placement {
 # devices: generator, unit parameters, then drain gate source body, or top bottom for a MIM,
 # or first last for a resistor chain
 set devices {
-    M1  {pfet_01v8 {w 2 l 4 nf 5} IB_N IB_N VDD VDD}
+    M1  {pfet_01v8 {w 4 l 8 nf 5} IB_N IB_N VDD VDD}
     M2  {nfet_01v8 {w 8 l 20 nf 10} IB_P IB_P NB VSS}
     M22 {nfet_01v8 {w 8 l 20 nf 10} NB IB_P VSS VSS}
-    M3  {pfet_01v8 {w 2 l 4 nf 8} TAIL IB_N VDD VDD}
+    M3  {pfet_01v8 {w 4 l 8 nf 8} TAIL IB_N VDD VDD}
     M4  {pfet_01v8_lvt {w 20 l 5 nf 5} O1P GP TAIL TAIL}
     M5  {pfet_01v8_lvt {w 20 l 5 nf 5} O1N GN TAIL TAIL}
     DP  {pfet_01v8_lvt {w 20 l 5 nf 1} TAIL TAIL TAIL TAIL}
@@ -43,8 +43,8 @@ set devices {
     DN  {nfet_01v8 {w 8 l 20 nf 1} VSS VSS VSS VSS}
     M10 {nfet_01v8 {w 2 l 1 nf 2} O2P O1P VSS VSS}
     M11 {nfet_01v8 {w 2 l 1 nf 2} O2N O1N VSS VSS}
-    M12 {pfet_01v8 {w 2 l 4 nf 8} O2P IB_N VDD VDD}
-    M13 {pfet_01v8 {w 2 l 4 nf 8} O2N IB_N VDD VDD}
+    M12 {pfet_01v8 {w 4 l 8 nf 8} O2P IB_N VDD VDD}
+    M13 {pfet_01v8 {w 4 l 8 nf 8} O2N IB_N VDD VDD}
     M14 {nfet_01v8 {w 2 l 1 nf 1} UP_P O2P VSS VSS}
     M15 {nfet_01v8 {w 2 l 1 nf 1} UP_N O2N VSS VSS}
     M16 {pfet_01v8 {w 2 l 1 nf 1} UP_P UP_P VDD VDD}
