@@ -4,6 +4,8 @@ SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := af_bias af_vref af_settle af_ota af_cmfb af_fbnet
 NETLISTS := $(CELLS:%=build/%.spice)
+# worker count for make crossings
+JOBS ?= 5
 
 .PHONY: all netlists tt test clean layout crossings
 .SECONDARY:
@@ -47,7 +49,7 @@ test:
 # the short benches at the crossings of the supply, temperature, process and passive ranges
 # (outside CI; its table goes into the design review)
 crossings: all
-	python3 tools/crossings.py
+	python3 tools/crossings.py -j$(JOBS)
 
 clean:
 	rm -rf build spec

@@ -14,7 +14,7 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
 * so the operating point comes from a 4 ms power-up, the way the circuit finds it.
 optran 1 0 0 2u 4m 100u
-ac dec 50 10u 100k
+ac dec 50 1n 100k
 let gain = db(v(outp) - v(outn))
 let phase = 180 / pi * cph(v(outp) - v(outn))
 set wr_singlescale

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the short benches at the crossings of the specification's ranges: python3 tools/crossings.py [BENCH ...]."""
+"""Runs the short benches at the crossings of the specification's ranges: python3 tools/crossings.py [-jN] [BENCH ...]."""
 import re
 import subprocess
 import sys
@@ -46,7 +46,8 @@ def corner_table():
 
 
 def main(argv):
-    benches = argv[1:] or BENCHES
+    jobs = [a for a in argv[1:] if re.fullmatch(r"-j[0-9]+", a)]
+    benches = [a for a in argv[1:] if a not in jobs] or BENCHES
     own = CONFIG.read_text()
     if 'include = "signoff/atrial_front.limits.toml"' not in own:
         sys.exit(f"{CONFIG} does not include the locked limits")
@@ -55,7 +56,7 @@ def main(argv):
     OUT.write_text("# written by tools/crossings.py; the crossings of the specification's ranges\n"
                    + rows_everywhere(LIMITS.read_text()) + "\n" + corner_table() + "\n" + own)
     corners = ",".join(name for name, *_ in CROSSINGS)
-    command = ["signoff", "sim", str(OUT), *benches, "--corner", corners, "--out", "build/signoff/crossings"]
+    command = ["signoff", "sim", str(OUT), *benches, "--corner", corners, "--out", "build/signoff/crossings", *jobs[-1:]]
     result = subprocess.run(command, cwd=ROOT)
     table = ROOT / "build" / "signoff" / "crossings" / "spec" / "table.md"
     if not table.exists():
