@@ -24,11 +24,12 @@ BENCHES = ["ac", "noise", "stb_dm", "stb_cm", "stb_miller", "stb_vref", "pr_iv",
 
 
 def rows_everywhere(text):
-    """The locked rows without their corners, so that each is judged at every crossing."""
+    """The rows without their corners, so that each is judged at every crossing; the mismatch
+    rows stay at typical, where CI runs them, since thirty samples at every crossing would take hours."""
     blocks = re.split(r"(?m)^(?=\[)", text)
     kept = []
     for block in blocks:
-        if block.startswith("[[corner]]"):
+        if block.startswith("[[corner]]") or re.search(r"(?m)^samples = ", block):
             continue
         block = re.sub(r"(?m)^(corners|reason) = .*\n", "", block)
         kept.append(block)
