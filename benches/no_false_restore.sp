@@ -14,6 +14,9 @@ VSTEP CP CPE PWL(0 0 300m 0 300.01m 8m)
 XBENCH VDD CP CN OUTP OUTN af_bench_plain
 
 .control
+* Gear integration: with the trapezoidal rule the shorted outputs ring from step to step while
+* FS is high, and a restore released on a ringing step stored 144 mV (ff, 1.9 V, 0 C)
+option method=gear
 tran 10u 2.4 0 100u
 set wr_singlescale
 set wr_vecnames

@@ -12,6 +12,9 @@ VSN CN BODY 0
 XBENCH VDD CP CN OUTP OUTN af_bench_plain
 
 .control
+* Gear integration: with the trapezoidal rule the shorted outputs ring from step to step while
+* FS is high, and a restore released on a ringing step stored 144 mV (ff, 1.9 V, 0 C)
+option method=gear
 tran 10u 302m 0 50u
 set wr_singlescale
 set wr_vecnames

@@ -13,6 +13,9 @@ VSTEP CP CPE PWL(0 0 2m 0 2.01m 14m)
 XBENCH VDD CP CN OUTP OUTN af_bench_plain
 
 .control
+* Gear integration: with the trapezoidal rule the shorted outputs ring from step to step while
+* FS is high, and a restore released on a ringing step stored 144 mV (ff, 1.9 V, 0 C)
+option method=gear
 tran 10u 1.25 0 100u
 set wr_singlescale
 set wr_vecnames

@@ -75,3 +75,7 @@ With gmin 1e-15 S the stack alone read 11,164 TOhm at ss_cold against 37,182 TOh
 ## Outer Miller margin with af_ota extracted
 
 The first extracted af_ota (commit 59753ad) missed the 60 deg pm_miller limit at two corners, with 54.35 deg and 57.81 deg. Signal spines placed side by side coupled 20 fF to 50 fF across stages and took about 12 deg from the outer Miller loop at ss_cold. The spines now run in a fixed order with a quiet net or a grounded shield between signal nets (commit f863816), the output stage sits beside the passives with the stage outputs' spines nearest the rows (commit edf802a), and the channel tracks are thinner (commit 2cf29e2). Extracted, pm_miller was then 74.2 deg at tt, 69.65 deg at ss_cold and 67.65 deg at ff_hot, against 83.4 deg, 81.9 deg and 76.1 deg on the schematic.
+
+## Overload restore stored 144 mV at the fast, cold, high-supply crossing
+
+`make crossings` on commit d4ed065 gave overload 302 ms (never back within 10 mV) at ff, 1.9 V, 0 C: after the restore the differential output sat at -144 mV. A scratch copy of that run's deck with more nodes saved showed why. While FS was high the shorted outputs and VREF alternated by about 35 mV from one 50 us step to the next, the ringing of the trapezoidal rule on a stiff node, and FS fell inside one such step, which left the gates 3 mV apart. The same deck with Gear integration held both gates within 0.1 mV of each other and of VREF through the release and ended 0.35 mV from its value before the step. The overload, overload_ecg and no_false_restore decks now use Gear, as the sampled benches already did, and the overload bench at every crossing then recovered in 40 ms to 58 ms (`python3 tools/crossings.py -j2 overload`, working tree after commit d4ed065).
