@@ -4,7 +4,7 @@
 .subckt af_core VDD VSS INP INN IBIAS OUTP OUTN OUTP_L OUTN_L O1P O1N MP MN VLOOP_D VLOOP_L
 xbias VDD VSS IBIAS IB_OTA_N IB_OTA_P IB_CMFB IB_SET af_bias
 xvref VDD VSS VREF VLOOP_D VLOOP_L af_vref
-xsettle VDD VSS IB_SET OCM OUTP_L OUTN_L FS FSB af_settle
+xsettle VDD VSS IB_SET OCM OUTP_L OUTN_L FS FSB VREF af_settle
 xota VDD VSS GP GN OUTP OUTN O1P O1N MP MN CMC IB_OTA_N IB_OTA_P af_ota
 xcmfb VDD VSS OUTP_L OUTN_L VREF CMC IB_CMFB OCM af_cmfb
 xfbnet VDD VSS INP INN GP GN OUTP_L OUTN_L VREF FS FSB af_fbnet
