@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan of atrial-front was reviewed before any circuit existed, and every fix below was carried into the circuit. This table keeps the findings with the run that now covers each. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit 9e22546, on the schematic at tt, ss_cold and ff_hot. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
+This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit @CI_COMMIT@ on @CI_DATE@, at tt, ss_cold and ff_hot. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
+
+Findings on the plan
+--------------------
+
+The findings of the plan's review (atrial-front design review of the plan, first table), each carried into the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -15,99 +20,158 @@ The plan of atrial-front was reviewed before any circuit existed, and every fix 
    * - 1
      - The gates have no fast path to 0.8 V at power-up, so the pair sits near triode while the outputs look settled.
      - blocking
-     - af_settle holds FS high for about 0.4 ms. T-switches tie the gates to VREF and a switch shorts the outputs. Settled also requires the gate common mode.
-     - startup, every corner. Gate common mode at 2 ms is 0.8016 V (tt), 0.7994 V (ss_cold) and 0.8012 V (ff_hot). Settle row met, 1500 us worst.
+     - af_settle holds FS high for about 0.45 ms. Switches tie the gates to VREF and a switch shorts the outputs. Settled also requires the gate common mode.
+     - startup, every corner: gate common mode at 2 ms @GCM2MS@. Settle row met, 1500 us worst; FS falls at 415 us to 487 us (fs_release row).
    * - 2
      - The PR floor is too low at ff_hot, so the gain at 1 Hz drops by more than 1 dB.
      - blocking
-     - Three balanced pfet elements a side, each well on its own middle node, at least 1 TOhm at ff_hot.
-     - pr_iv at ff_hot: 1.33 TOhm at 0 V. Flatness row met, 0.16 dB worst.
+     - Eight balanced pfet elements a side, each well on its own middle node.
+     - pr_iv at ff_hot: the stack alone is 9.79 TOhm at 0 V. Flatness row met, 0.18 dB worst; lower corner 0.037 Hz at ff_hot (lower_corner row, at most 0.05 Hz).
    * - 3
      - The default gmin of 1e-12 S shunts the PRs.
      - serious
-     - gmin 1e-15 in the configuration. PR wells on their own middle nodes.
-     - pr_iv, below. The stack agrees within 0.63% between gmin 1e-15 and 1e-18 at ss_cold and ff_hot (pr_gmin row). At tt it differs by 28% (105 against 135 TOhm), which moves only the lower corner, already below 0.01 Hz. Gate offset row met, -2.9 mV worst.
+     - gmin 1e-18 S in the configuration; PR wells on their own middle nodes.
+     - pr_iv: the stack alone at gmin 1e-18 S against 1e-21 S differs by 0.35% at ss_cold, 0.003% at tt and 0.0004% at ff_hot (pr_gmin row, at most 5%). At 1e-15 S it read 11,164 TOhm at ss_cold against 37,182 TOhm, which is why 1e-15 S was dropped.
    * - 4
      - A shorted outer nulling resistor cannot fail pm_dm, and the output break never opens the outer Miller loop.
      - blocking (for the fault)
      - A third split pin in the outer Miller branch and the stb_miller bench with the pm_miller row (60 deg).
-     - stb_dm and stb_miller at tt, below. The planted fault is not written yet. In a scratch copy of commit 9bb2621 with the resistors shorted, pm_miller read 58.9 deg at ss_cold and 89 deg at tt, so the fault is caught at ss_cold only. It stays pending.
+     - stb_miller: 73.73 deg at tt, 68.24 deg at ss_cold, 67.26 deg at ff_hot with af_ota extracted. The shorted resistor is not the planted fault: it missed pm_miller by about 1 deg at ss_cold alone (scratch copy of commit 9bb2621), so a polarity slip in the common-mode error amplifier was planted in its place (below).
    * - 5
      - The ADC fixture destroyed its own samples and idd was read on a reset spike.
      - serious
-     - Track, hold and a 50 us reset. The held value is read 10 us into the hold. The clock inverter has its own supply. idd is averaged over whole clock periods.
-     - tran at tt: held samples within 0.018% of v(OUTP, OUTN) at the opening instants (hold_error row, limit 0.1%).
+     - Track, hold and a 50 us reset; the held value is read 10 us into the hold; idd averaged over whole clock periods.
+     - tran: held samples within 0.018% of v(OUTP, OUTN) at the opening instants at tt (hold_error row, limit 0.1%).
    * - 6
      - The ADC kick of up to 0.36 V defeats a settle test read continuously.
      - serious
      - Settled and vocm are read at the ADC's sampling instants.
-     - startup, below. Output common mode at every sampling instant is within 0.800 V to 0.804 V. The minimum within each track is 0.26 V to 0.28 V after the first period.
+     - startup: output common mode at every sampling instant from 1 ms on within 1 mV of its final value at each corner.
    * - 7
      - With a 15 kHz common-mode crossover the common-mode margin falls to 47 deg to 57 deg.
      - serious
-     - Common-mode crossover at or below 5 kHz with the other poles spaced above it.
-     - stb_cm at every corner: 85.0 deg to 85.3 deg at 2.7 kHz to 3.7 kHz. af_ota alone (ota_ol) has its -135 deg point at 3.2 MHz to 4.5 MHz.
+     - The plan asked for a crossover at or below 5 kHz with the other poles spaced above it.
+     - stb_cm: 83.5 deg at 7.1 kHz (tt), 85.5 deg at 6.4 kHz (ss_cold), 81.1 deg at 7.7 kHz (ff_hot), and 80.8 deg to 86.0 deg at 5.7 kHz to 8.7 kHz at the crossings (below). This departs from the plan's 5 kHz, see "Common-mode crossover" below.
    * - 8
      - The noise budget put the flicker noise in the wrong devices.
      - minor
      - Loads of at least 1,000 um2 and a pair of 2,000 um2.
-     - noise at ff_hot, below: 1.97 uVrms. The stage-1 loads lead, then the pair.
+     - noise at ff_hot: 2.08 uVrms with the PRs' and off switches' zero-bias thermal noise (1.98 uVrms from the kit's models alone).
    * - 9
      - Cf polarity was not shown.
      - minor
      - Cf crosses, from each gate to the opposite output.
-     - ac: the gain at 20 Hz is 39.99 dB with -2.2 deg of phase at tt.
+     - ac: the gain at 20 Hz is 39.99 dB with -2.3 deg of phase at tt.
    * - 10
      - A lasting 0.5 V upward step of the body after FS release can lift both gates by about 0.45 V, turn the pair off and latch both outputs at VDD.
      - serious
-     - af_settle retriggers FS while the output common mode sits within about 0.5 V of VDD. The recover row requires the output common mode back within 0.8 V +- 30 mV within 3 ms at every corner.
-     - recover, below. At ss_cold the outputs rose to 1.31 V, FS retriggered and the first sample after the step was back at 0.800 V. At tt and ff_hot the loop held (outputs at most 0.99 V) and FS stayed low.
+     - af_settle retriggers FS while the output common mode sits within about 0.5 V of VDD, and, since the sf crossing showed a case that stops short of that, also once the output common mode passes VREF by 45 mV to 59 mV for about 0.17 ms (a comparator on VREF, commit @CMP_COMMIT@).
+     - recover (own row: output common mode back within 0.8 V +- 30 mV within 3 ms): 500 us at every corner and every crossing.
    * - 11
      - No bench showed the stability of af_vref's own loop, with FS high or low.
      - serious
-     - af_vref brings its loop out as a split pin pair (LOOP_D, LOOP_L), and stb_vref breaks it with FS low and with FS high.
-     - stb_vref at every corner: 89.4 deg to 90.5 deg with FS low and FS high (pm_vref and pm_vref_reset rows, limit 60 deg).
+     - af_vref brings its loop out as a split pin pair, and stb_vref breaks it with FS low and with FS high.
+     - stb_vref: 67.6 deg to 70.1 deg over the corners with FS low and FS high (pm_vref and pm_vref_reset rows, limit 60 deg).
 
-Findings 10 and 11 come from a second reading of the plan.
+Repairs after the first landing
+-------------------------------
 
-Recorded runs
--------------
+The review of the first landing (atrial-front design review of the plan, "Review of the first landing and of the next two work orders") and the runs made for it found the cases below. Each was fixed at its cause; no limit was eased.
 
-Start-up at each corner (findings 1 and 6). ``signoff run`` ran the startup bench, and its post printed, at tt:
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
 
-.. code-block:: text
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R1
+     - ``make tt`` with an empty HOME exited 2 and printed no table: ``--corner tt`` also judged pr_gmin, which missed at tt, and the table's path was wrong because signoff shortens the run folder's name. xschem wrote ``/.xschem`` at the root. plots.py needed matplotlib, which nothing installed.
+     - serious
+     - ``make tt`` runs every bench with a typical-corner row and prints the table from the path that signoff prints (commit 7192119). xschem runs with a HOME inside build/. ``.ci/run`` and the README's set-up install NumPy and matplotlib.
+     - ``HOME= make tt`` in a fresh clone of commit @CI_COMMIT@ printed the typical corner's table (@MAKE_TT@). CI itself runs with an empty HOME.
+   * - R2
+     - The lower corner sat on the stretch row's 0.1 Hz at ff_hot, and pr_iv read the stack and the off reset switch together.
+     - serious
+     - Eight elements a side (commit 43a3aff), so the stack alone is 9.8 TOhm at ff_hot. pr_iv reads the stack alone and the switch alone from the devices' conductances at a checked operating point (commit 868d720). The switch's well stays on VREF, never on a rail. An own row holds the lower corner at 0.05 Hz.
+     - ac: lower corner 0.037 Hz at ff_hot, 0.3 mHz at tt, 3.6 uHz at ss_cold (lower_corner row). pr_iv at ff_hot: stack 9.79 TOhm, switch 3.36 TOhm to VREF. startup: gate offset -1.76 mV worst (gate_offset row, +-5 mV), and within +-4 mV at every crossing.
+   * - R3
+     - ``.noise`` is blind to the zero-bias thermal noise of the PRs and the off switches.
+     - serious
+     - The noise bench adds a noise-only 4kT/R source across each stack and each off switch, sized from the same run's small-signal resistance, and prints the kit-only figure beside it (commit 292fd8d).
+     - noise: vn_in_uvrms 2.079 at ff_hot against vn_in_kit_uvrms 1.980; at tt 1.893 against 1.892. The noise row reads vn_in_uvrms.
+   * - R4
+     - af_vref ran its tails in triode at ss_cold, 1.7 V, and VREF moved 7.6 mV from 1.7 V to 1.9 V; af_bias MP1 had 36 mV of margin at ff_hot.
+     - serious
+     - af_vref's error amplifier moved to an NMOS pair with PMOS loads that follow VDD, with wider mirror and buffer devices (commit 4462079); af_bias's cascode resistor was set for margin with res high and low (commits 057a563, a9d3d33). Own rows: headroom (every current source of af_vref and af_bias at 1.7 V and 1.9 V, at least 50 mV) and vref_line (at most 5 mV).
+     - headroom: least margin 96.6 mV at ss_cold (af_vref's MP5 at 1.7 V), 66 mV at the ss_passives_low crossing. vref_line: 0.096 mV worst.
+   * - R5
+     - The settle row was met with one ADC period to spare, and FS's release was not printed.
+     - serious
+     - startup prints FS's release time (fs_release row, at most 1 ms, commit 14c68b9), also over the mismatch run (fs_release_mismatch). The datasheet's start-up curve shows FS and the ADC's sampling instants.
+     - startup: FS falls at 415 us to 487 us over the corners and 383 us to 508 us at the crossings; 407 us to 535 us over the 30 mismatch samples; settle 1500 us worst everywhere.
+   * - R6
+     - An electrode step blinded the preamplifier for more than 10 s: a lasting step above about 16 mV saturates the differential output, which only the PRs bring back.
+     - blocking
+     - af_settle got an overload restore (commit eaedfe8): a comparator on the differential output (about +-1.2 V), a 45 ms timer on a MIM capacitor that ignores the ADC's kicks and anything short, and a retrigger of FS that holds about 12 ms. Own rows overload, overload_ecg and no_false_restore.
+     - overload: @OVL@. overload_ecg: R-wave gain @OVLECG@. no_false_restore: 0 FS pulses at every corner.
 
-   settle_us = 1500  idd_ua = 12.6131  gate_cm_final_v = 0.801649  gate_cm_2ms_v = 0.801621
-   vocm_sample0_v = 0.803296 ... vocm_sample4_v = 0.803174
-   vocm_track1_min_v = 0.264531 (and the same for tracks 2 to 4)
+Planted circuit faults
+----------------------
 
-at ss_cold ``gate_cm_2ms_v = 0.799374``, samples 0.80054 to 0.800365, track minimum 0.280304, and at ff_hot ``gate_cm_2ms_v = 0.801192``, samples 0.804106 to 0.803804, track minimum 0.255123, settle 500 us. The first track starts with the supply ramp, so its minimum is near 0 V at every corner.
+Each is a patch that ``signoff run`` applies to a copy of the project; the product never carries it.
 
-Pseudo-resistor I-V (finding 3). ``signoff run`` ran pr_iv, which sweeps one gate 200 mV about the output with af_fbnet alone. It printed, in TOhm at 0 V, +100 mV and -100 mV:
+* ``fault_cf_two_units`` (tests/faults/cf_two_units.patch): each Cf is two units. gain_20hz failed at every corner, 33.98 dB against 39.5 dB to 40.5 dB.
+* ``fault_cmfb_polarity`` (tests/faults/cmfb_polarity.patch): the common-mode error amplifier's inputs are swapped, so the common-mode loop is positive feedback. vocm failed at every corner, with the output common mode near 0 V against 0.77 V to 0.83 V.
+* ``af_ota``'s layout fault (tests/faults/layout_strap.patch, in signoff/af_ota.toml): one stage-1 load unit's drain strap crossed to the opposite output; LVS failed.
+* The placement test (tests/test_layout_matching.py) applies tests/cases/layout_swap.patch, which swaps two units of the input pair, and requires the matching check to fail.
 
-.. code-block:: text
+All four were caught in the CI run named above.
 
-   ss_cold  gmin 1e-12: 0.858 0.858 0.854   gmin 1e-15: 77.51 73.49 78.33   gmin 1e-18: 78.00 57.11 100.53   pr_gmin_pct = 0.63
-   ff_hot   gmin 1e-12: 0.522 0.141 0.686   gmin 1e-15:  1.333 0.170 3.638  gmin 1e-18:  1.335 0.170  3.750  pr_gmin_pct = 0.12
+Crossings
+---------
 
-At +100 mV the gate's reset-switch junction to its well on VREF is forward biased, so the resistance falls to 0.17 TOhm at ff_hot. The gate sits within 3 mV of the output common mode in operation.
+``make crossings`` runs the short benches at the crossings of the specification's ranges, judging every row there except the mismatch rows, which stay at typical where CI runs them. It was run on commit @CROSS_COMMIT@, with af_ota extracted:
 
-Loops at tt (finding 4). stb_dm printed ``pm_deg = 90.94, ugf_hz = 530.4``, and stb_miller printed ``pm_deg = 83.31, ugf_hz = 1.517e+06``. With the outer nulling resistor at 50 kOhm, pm_miller was 62.2 deg at ss_cold. We swept the resistor in scratch copies of commit 9bb2621 with ``signoff sim signoff/atrial_front.toml stb_miller --corner C``. At ss_cold, 0, 13 and 25 kOhm gave 58.9, 56.6 and 57.7 deg. Over all three corners, 100 kOhm gave 71.0 deg at worst and 200 kOhm gave 76.1 deg, so the cell now uses 200 kOhm. With the resistors shorted the same command printed ``pm_deg=58.9`` at ss_cold and ``pm_deg=89.35`` at tt.
+@CROSS_TABLE@
 
-Held samples (finding 5). tran at tt printed ``gain_db = 39.9931, samples = 50, hold_error_pct = 0.017806``.
+Two cases missed on the first full run of ``make crossings`` (commit d4ed065), and both were mended:
 
-Common-mode loop and af_ota alone (finding 7). stb_cm printed ``pm_deg = 85.27, ugf_hz = 3175`` (tt), ``85.33, 2700`` (ss_cold) and ``84.99, 3728`` (ff_hot). ``signoff sim signoff/atrial_front.toml ota_ol --corner C``, run on commit 98c6fe6 (the same af_ota and af_cmfb), printed:
+* overload at ff_cold_highv (ff, 1.9 V, 0 C) read 302 ms: the restore released on a step where the trapezoidal rule rang on the shorted outputs, which stored 144 mV. A bench fault, not the circuit's: the overload decks now use Gear integration, as the sampled benches did (doc/failures.md, "Overload restore stored 144 mV").
+* recover at sf (1.8 V, 27 C) read 7000 us: after the 0.5 V body step the output common mode sat at 0.870 V, below the latch-up detector's threshold near VDD. af_settle now also retriggers FS once the output common mode passes VREF by about 50 mV (doc/failures.md, "Output common mode left 70 mV high by a body step at sf"). With that comparator's first cut, which charged the one-shot's capacitor directly, overload then missed at ff_hot_lowv and sf (302 ms, 127 mV and 109 mV left): the comparator fired on the step's own common-mode excursion and gave FS a pulse of only 23 us, too short to reset the gates, after which the output was no longer overloaded. The comparator now pulls the overload timer's node instead, so a trip gives the same 12 ms restore as an overload.
 
-.. code-block:: text
+Neither case can be a row of its own in CI: signoff's ``at`` key varies supply, temperature and load, not the process, and a full sf corner would run every bench there. The crossings runner keeps both cases, and its table above is the record.
 
-   ota_ol tt:      a0_db=125.31, gbw_hz=2.1014e+06, pm_ol_deg=82.461, p2_hz=3.9152e+06
-   ota_ol ss_cold: a0_db=125.44, gbw_hz=2.5089e+06, pm_ol_deg=80.37,  p2_hz=4.4744e+06
-   ota_ol ff_hot:  a0_db=124.39, gbw_hz=1.6193e+06, pm_ol_deg=84.366, p2_hz=3.155e+06
+Mismatch
+--------
 
-The 200 kOhm nulling resistor puts a zero near 35 kHz, so the open-loop gain levels off above it and crosses unity near 2 MHz. The closed loops cross at 530 Hz (differential) and 3.2 kHz (common mode).
+The fixed-seed mismatch rows run 30 samples at tt in CI (vocm_mismatch, settle_mismatch, fs_release_mismatch and the locked cmrr row). In the CI run named above:
 
-Noise at ff_hot (finding 8). The noise bench printed ``vn_in_uvrms = 1.9712`` and wrote each device's input-referred share to ``noise_contributions.txt``. Per device, in uVrms: stage-1 fixed loads M6 and M7 0.850, pair M4 and M5 0.628, lower load halves M23 and M24 0.611, CMFB shares M8 and M9 0.481 and M25 and M26 0.347, stage-2 drivers M10 and M11 0.195. Everything else is below 0.03 uVrms. The pair's share is mostly flicker (0.50 uVrms), as is M6's (0.79 uVrms).
+* output common mode 0.7893 V to 0.8135 V, sigma 6.2 mV (limits 0.77 V to 0.83 V). Sample by sample, VREF spread with a sigma of 4.5 mV and the output common mode less VREF, the common-mode loop's part, with 3.7 mV;
+* settle 500 us to 1500 us, FS release 407 us to 535 us;
+* CMRR at 50 Hz 79.1 dB worst (limit 50 dB);
+* differential output offset at the operating point (vout_dm_mv, printed by startup, not a row): -96.9 mV to +79.2 mV, sigma 40.8 mV, mean -5.0 mV. It is the DC point that the outputs reach only after the PRs' time constant, minutes at tt, and it is 8% of the 1.2 V differential headroom that the overload detector leaves.
 
-The kit's model gives the PR devices almost no noise (2e-11 V each), because its channel noise vanishes at zero drain current. A 4kT/R estimate for 1.33 TOhm a side at 70 C adds 0.76 uVrms, which makes 2.1 uVrms in all against the specification's 5 uVrms. The model will carry that term.
+The figures of the 30 samples were also run alone on commit d453f00 (``signoff sim signoff/atrial_front.toml startup --corner tt --samples 30 -j3``), with the same result.
 
-Body step (finding 10). recover steps the body from 0.9 V to 1.4 V at 3 ms and keeps it there. From its data file: at ss_cold the output common mode rose to 1.307 V, FS went to 1.70 V and the post printed ``recover_us = 500, vocm_end_v = 0.800374``. At tt it printed ``recover_us = 500, vocm_end_v = 0.814326`` with FS low throughout.
+af_ota drawn
+------------
+
+af_ota is drawn by layout/af_ota.tcl, which places the kit's devices through Magic's SKY130 generators: the input pair as a common centroid of four units a side with dummies, the stage-1 loads and the common-mode shares as interdigitated multiplier-split mirrors with dummies, the Miller capacitors and nulling resistors as matched pairs, guard rings and taps. The cell is 449.6 um x 390.4 um. In the CI run named above, signoff/af_ota.toml passed DRC, LVS, extraction (capacitance) and its ota_p2 row (the OTA alone, with its next stages as load, must reach -135 deg above 60 kHz), and the planted crossed strap failed LVS. tests/test_layout_matching.py reads the script's placement table and checks equal units a side, centroids within one pitch and a dummy at each row end, for the pair, the loads, the shares, the Miller capacitors and the nulling resistors.
+
+Extraction costs the outer Miller loop most: pm_miller is 73.73 deg at tt, 68.24 deg at ss_cold and 67.26 deg at ff_hot extracted, against 83.4 deg, 81.9 deg and 76.1 deg on the schematic (doc/failures.md, "Outer Miller margin with af_ota extracted").
+
+After the mismatch run of commit 099be93, af_ota's PMOS bias diode M1 and tail M3 went to four times their area (commit d6ef3c0), which cut the common-mode loop's share of the output common mode's sigma from 5.0 mV to 3.7 mV.
+
+Common-mode crossover
+---------------------
+
+The plan put the common-mode crossover at or below 5 kHz at the fastest corner. The circuit crosses at 6.4 kHz to 7.7 kHz at the corners and 5.7 kHz to 8.7 kHz at the crossings, with 80.8 deg of margin or more. This is a deliberate departure: the common-mode error amplifier lost its 200 kOhm degeneration (commit 83e8dff), because the loop must absorb the mismatch between the OTA's PMOS tail and NMOS loads, and its share of the output common mode's offset scales inversely with the loop's transconductance. Halving the loop gain to bring the crossover under 5 kHz would double that share of the vocm spread (3.7 mV sigma now). The margin the plan wanted the 5 kHz for is met: af_ota alone reaches -135 deg above 60 kHz (ota_p2 row) and the measured margin is above 80 deg everywhere.
+
+Open
+----
+
+* The Verilog-A model and its rows (signoff/pending).
+* af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.

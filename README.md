@@ -1,6 +1,6 @@
 # atrial-front
 
-atrial-front is a fully differential, capacitively coupled ECG preamplifier for SKY130. It takes two electrodes through 50 pF input capacitors, gives 40 dB from a capacitor ratio, and drives the chip's 1 kS/s SAR ADC (2 pF per side). It runs from 1.7 V to 1.9 V over 0 C to 70 C on a 1 uA reference current and draws 12.6 uA at tt (the run below).
+atrial-front is a fully differential, capacitively coupled ECG preamplifier for SKY130. It takes two electrodes through 50 pF input capacitors, gives 40 dB from a capacitor ratio, and drives the chip's 1 kS/s SAR ADC (2 pF per side). It runs from 1.7 V to 1.9 V over 0 C to 70 C on a 1 uA reference current and draws 16.0 uA at tt (the run below). After a lasting electrode step that overloads its output, it restores itself within about 60 ms.
 
 ```
             Cin                    +-----------+
@@ -56,9 +56,15 @@ From the CI run (.ci/run) of commit 9e22546 on 2026-12-24. Every figure is from 
 
 ## Use
 
-The project needs the tools of the machine image: xschem, ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+The project needs the tools of the machine image: xschem, ngspice, Magic, Netgen, KLayout's Python module, the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command. Install the Python packages that the scripts import:
 
-Simulate every bench at the typical corner and print the table:
+    python3 -m pip install numpy matplotlib
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+
+`make` builds the netlists from the schematics and af_ota's layout from its Magic script (`build/af_ota.gds`, never committed).
+
+Simulate every bench at the typical corner and print the table (about 20 minutes on 8 cores, most of it the ECG bench):
 
     make tt
 
@@ -66,11 +72,11 @@ Run the tests (the command that CI runs):
 
     python3 -m unittest discover -s tests
 
-`.ci/run` builds the netlists, runs the tests and runs `signoff run` on every configuration in `signoff/`.
+`.ci/run` installs the Python packages, builds the netlists and the layout, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints its time. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (outside CI; its table is in the design review).
 
 ## What is open
 
-The pending list in `signoff/pending` holds what is not built yet: the Verilog-A model and its rows, the layout of af_ota, and the three planted faults. Every transistor row of the specification is met on the schematic at every corner it names.
+The pending list in `signoff/pending` holds what is not built yet: the Verilog-A model and its rows, and one case of the crossings: after a lasting 0.5 V body step at sf (1.8 V, 27 C) the output common mode stays 40 mV to 70 mV high. Every transistor row of the specification is met at every corner it names, with af_ota drawn and extracted; the other blocks are simulated from their schematics and are not drawn yet.
 
 The datasheet is in `doc/datasheet.md`, the review findings with the runs that cover them in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
 
@@ -82,6 +88,8 @@ The datasheet is in `doc/datasheet.md`, the review findings with the runs that c
 | cells/*.sch | xschem schematics, typed out from the device lists by `cells/schgen.py` |
 | cells/af_preamp.spice | the top level, connecting the leaves |
 | benches/ | ngspice testbenches, fixtures and the measurement scripts in benches/post |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/af_ota.tcl | af_ota's layout: a Magic script placing the kit's device generators, with its placement table |
+| tests/ | unit tests of the measurement scripts and the placement check; planted faults in tests/faults, test inputs in tests/cases |
+| signoff/ | the sign-off configurations (the whole preamplifier, and af_ota as drawn), the locked limits and the pending list |
 | doc/ | datasheet with its curves, design review, failures |
-| tools/ | datasheet curves and the README's results table from a sign-off run |
+| tools/ | datasheet curves, the layout picture, the placement check, the crossings runner and the README's results table |

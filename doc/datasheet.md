@@ -1,15 +1,15 @@
 # atrial-front datasheet
 
-atrial-front amplifies the difference of two ECG electrodes by 100 (40 dB) and drives a 2 pF, 1 kS/s sampling ADC with a 0.8 V output common mode. The inputs are AC coupled through 50 pF, so the electrodes' DC offset is blocked. No bench applies an offset yet (every run here uses 0 V half-cell sources). It needs a 1 uA reference current and nothing else from the chip.
+atrial-front amplifies the difference of two ECG electrodes by 100 (40 dB) and drives a 2 pF, 1 kS/s sampling ADC with a 0.8 V output common mode. The inputs are AC coupled through 50 pF, so the electrodes' DC offset is blocked, and a lasting electrode step that overloads the output is restored within about 60 ms. It needs a 1 uA reference current and nothing else from the chip.
 
-Every figure here is from the schematic, in the CI run (`.ci/run`) of commit 9e22546. No block is drawn yet.
+Every figure here is from the CI run (`.ci/run`) of commit @CI_COMMIT@ on @CI_DATE@. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance; af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics, which carry estimated wire loads.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | INP, INN | input | electrodes, through the on-chip 50 pF capacitors |
-| OUTP, OUTN | output | differential output, 0.8 V common mode, up to 0.2 V peak per side |
+| OUTP, OUTN | output | differential output, 0.8 V common mode; the R wave of a 4 mV ECG is 0.4 V differential |
 | IBIAS | input | 1 uA into the pin |
 | VDD, VSS | supply | 1.7 V to 1.9 V, ground |
 
@@ -23,27 +23,31 @@ Every figure here is from the schematic, in the CI run (`.ci/run`) of commit 9e2
 
 ## Performance
 
-The worst case is over tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, resistors and capacitors high) and ff_hot (1.9 V, 70 C, resistors and capacitors low).
+The worst case is over tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, resistors and capacitors high) and ff_hot (1.9 V, 70 C, resistors and capacitors low). Mismatch figures are over 30 fixed-seed samples at tt.
 
 | Quantity | Typical (tt) | Worst | Specification |
 |---|---|---|---|
 | Gain at 20 Hz | 39.99 dB | 39.99 dB | 39.5 dB to 40.5 dB |
-| Gain deviation, 1 Hz to 100 Hz | 0.14 dB | 0.16 dB | at most 1 dB |
-| Upper -3 dB corner | 521 Hz | 488 Hz to 542 Hz | |
-| Lower -3 dB corner | 0.9 mHz | 0.10 Hz | |
-| Input-referred noise, 0.5 Hz to 100 Hz | 1.88 uVrms | 1.97 uVrms | at most 5 uVrms |
-| CMRR at 50 Hz, 30 mismatch samples | | 97.2 dB | at least 50 dB |
-| Output common mode | 0.803 V | 0.804 V | 0.77 V to 0.83 V |
-| Supply current | 12.6 uA | | at most 40 uA |
+| Gain deviation, 1 Hz to 100 Hz | 0.16 dB | 0.18 dB | at most 1 dB |
+| Upper -3 dB corner | 494 Hz | 464 Hz to 513 Hz | |
+| Lower -3 dB corner | 0.3 mHz | 0.037 Hz (ff_hot) | own row: at most 0.05 Hz |
+| Input-referred noise, 0.5 Hz to 100 Hz | 1.89 uVrms | 2.08 uVrms | at most 5 uVrms |
+| CMRR at 50 Hz, 30 mismatch samples | | 79.1 dB | at least 50 dB |
+| Output common mode | 0.801 V | 0.793 V to 0.805 V; 0.789 V to 0.814 V with mismatch | 0.77 V to 0.83 V |
+| Differential output offset at the DC operating point, 30 mismatch samples | | -97 mV to +79 mV (sigma 41 mV) | |
+| Supply current | 16.0 uA | | at most 40 uA |
 | Start-up, to settled at the ADC's samples | 1.5 ms | 1.5 ms | at most 2 ms |
+| Overload recovery after a lasting 50 mV electrode step | @OVL_TT@ | @OVL_WORST@ | own row: at most 100 ms |
 | Differential loop phase margin | 90.9 deg | 90.8 deg | at least 60 deg |
-| Common-mode loop phase margin | 85.3 deg | 85.0 deg | at least 60 deg |
+| Common-mode loop phase margin | 83.5 deg | 81.1 deg | at least 60 deg |
 
-The noise figure comes from the kit's device models, which give the pseudo-resistors almost no noise. A 4kT/R estimate for them adds 0.76 uVrms at ff_hot, for 2.1 uVrms in all.
+The noise figure includes the zero-bias thermal noise of the pseudo-resistors and the off reset switches, which the kit's device models leave out: the bench adds 4kT/R for each, with R read from the same run. From the kit's models alone it is 1.89 uVrms at tt and 1.98 uVrms at ff_hot.
+
+The output offset is the DC point with the pseudo-resistors settled, which takes minutes at tt; in a recording it is a slow baseline. It leaves at least 1.1 V of the differential output's 1.2 V overload threshold.
 
 ## Curves
 
-Gain at the three corners. The lower corner is 0.10 Hz at ff_hot, where the pseudo-resistors are lowest, and far lower at the other corners.
+Gain at the three corners. The lower corner is 0.037 Hz at ff_hot, where the pseudo-resistors are lowest, and far lower at the other corners.
 
 ![Gain](gain.png)
 
@@ -51,9 +55,13 @@ Input-referred noise density.
 
 ![Noise](noise.png)
 
-Power-up. FS holds the gates on the 0.8 V reference for about 0.4 ms, after which the gate and output common modes stay within a few millivolts of 0.8 V. The spike at 1 ms is the ADC's first reset-to-track kick.
+Power-up. FS (lower panel) holds the gates on the 0.8 V reference until 415 us to 487 us, after which the gate and output common modes stay within a few millivolts of their final values. The dotted lines mark the ADC's sampling instants at 0.5 ms and 1.5 ms: settling is counted at those instants, and the first settled sample is the one at 1.5 ms at tt and ss_cold (0.5 ms at ff_hot). The dips between them are the ADC's reset kicks.
 
 ![Start-up](startup.png)
+
+Overload. A lasting 50 mV step on INP at 2 ms drives the differential output to the rail; after about 40 ms there the restore fires FS (lower panel), the gates return to VREF with the new electrode offset stored on Cin, and the output comes back to within 10 mV of its value before the step. Plain 2 pF loads stand in for the ADC here.
+
+![Overload](overload.png)
 
 One synthetic heartbeat (R wave 4 mV) at tt, as the ADC holds it.
 
@@ -61,6 +69,17 @@ One synthetic heartbeat (R wave 4 mV) at tt, as the ADC holds it.
 
 ## Start-up and fault recovery
 
-At power-up, af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA. While FS is high, both gates are tied to the reference and the outputs are shorted together, so both plates of every feedback capacitor start defined. If the output common mode later sits within about 0.5 V of VDD, as it can after a lasting upward step of the body potential at ss_cold, af_settle recharges the capacitor and repeats the reset.
+At power-up, af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA. While FS is high, both gates are tied to the reference and the outputs are shorted together, so both plates of every feedback capacitor start defined.
 
-The curves are drawn by `tools/plots.py` from the run's data files.
+Two detectors retrigger the same reset:
+
+- Overload: when the differential output stays beyond about +-1.2 V for about 45 ms, FS is held high for about 12 ms. Anything shorter, such as the ADC's kicks or the ECG itself, does not fire it: a synthetic ECG on a lasting 8 mV step gave no FS pulse over three beats at any corner, and the R wave's gain on a lasting 14 mV step was @OVLECG@ from the second beat after the step.
+- Latch-up: if the output common mode sits within about 0.5 V of VDD, as it can after a lasting 0.5 V upward step of the body potential at ss_cold, FS is retriggered. At the sf crossing (1.8 V, 27 C) the same step leaves the output common mode 40 mV to 70 mV high without reaching that threshold, and it returns only slowly; this case is open.
+
+## Layout
+
+af_ota, drawn in Magic from the kit's device generators (449.6 um x 390.4 um): the common-centroid input pair in the middle rows, the interdigitated loads and common-mode shares with dummies, and the Miller capacitors and nulling resistors in matched pairs beside the output stage. The other blocks are not drawn yet.
+
+![af_ota layout](af_ota_layout.png)
+
+The curves are drawn by `tools/plots.py` from the run's data files, and the layout picture by `tools/layout_png.py` from the GDS that `make layout` writes.
