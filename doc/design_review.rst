@@ -65,7 +65,7 @@ The findings of the plan's review (atrial-front design review of the plan, first
    * - 10
      - A lasting 0.5 V upward step of the body after FS release can lift both gates by about 0.45 V, turn the pair off and latch both outputs at VDD.
      - serious
-     - af_settle retriggers FS while the output common mode sits within about 0.5 V of VDD, and, since the sf crossing showed a case that stops short of that, also once the output common mode passes VREF by 45 mV to 59 mV for about 0.17 ms (a comparator on VREF, commit @CMP_COMMIT@).
+     - af_settle retriggers FS while the output common mode sits within about 0.5 V of VDD, and, since the sf crossing showed a case that stops short of that, also once the output common mode passes VREF by 45 mV to 59 mV for about 0.17 ms (a comparator on VREF, commit 60f541c).
      - recover (own row: output common mode back within 0.8 V +- 30 mV within 3 ms): 500 us at every corner and every crossing.
    * - 11
      - No bench showed the stability of af_vref's own loop, with FS high or low.

@@ -71,10 +71,11 @@ One synthetic heartbeat (R wave 4 mV) at tt, as the ADC holds it.
 
 At power-up, af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA. While FS is high, both gates are tied to the reference and the outputs are shorted together, so both plates of every feedback capacitor start defined.
 
-Two detectors retrigger the same reset:
+Three detectors retrigger the same reset:
 
 - Overload: when the differential output stays beyond about +-1.2 V for about 45 ms, FS is held high for about 12 ms. Anything shorter, such as the ADC's kicks or the ECG itself, does not fire it: a synthetic ECG on a lasting 8 mV step gave no FS pulse over three beats at any corner, and the R wave's gain on a lasting 14 mV step was @OVLECG@ from the second beat after the step.
-- Latch-up: if the output common mode sits within about 0.5 V of VDD, as it can after a lasting 0.5 V upward step of the body potential at ss_cold, FS is retriggered. At the sf crossing (1.8 V, 27 C) the same step leaves the output common mode 40 mV to 70 mV high without reaching that threshold, and it returns only slowly; this case is open.
+- Output common mode high: when the output common mode passes VREF by 45 mV to 59 mV for about 0.17 ms, the same 12 ms restore follows. This catches a lasting upward step of the body potential that lifts the gates out of the input pair's range, which at sf (1.8 V, 27 C) left the output common mode 70 mV high without this detector. It also fires on the common-mode excursion of a large electrode step, which shortens that overload.
+- Latch-up: if the output common mode sits within about 0.5 V of VDD, FS is retriggered directly.
 
 ## Layout
 

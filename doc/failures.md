@@ -84,7 +84,7 @@ The first extracted af_ota (commit 59753ad) missed the 60 deg pm_miller limit at
 
 `make crossings` on commit d4ed065 gave recover 7000 us at sf (1.8 V, 27 C): after the lasting 0.5 V body step the gates sat at 1.29 V, the OTA's tail had 64 mV left and the common-mode loop lost 70 mV, so the output common mode read 0.870 V and was still 0.842 V at 10 ms (a scratch copy of that run's deck with more nodes saved). The latch-up detector fires only within about 0.5 V of VDD, so FS stayed low; the gates came down only through the reset switches' junctions, at about 2 mV/ms. af_settle now has a comparator of the output common mode against VREF (commit 9ad8034): its pair is 1 to 3 in width, which trips 45 mV to 59 mV above VREF (a DC sweep of af_settle alone in scratch decks at tt, ss, ff, sf and fs), well above the loop's offset under mismatch. In its first cut it charged the one-shot's capacitor at about 30 nA, and a scratch copy of the sf deck with it fired FS 0.15 ms after the step and had the output common mode back at 0.800 V by 3.5 ms.
 
-That first cut broke the overload restore at two crossings (`make crossings` on commit 9ad8034: overload 302 ms at ff_hot_lowv and sf, with 127 mV and 109 mV left at the end). A 50 mV electrode step moves the output common mode for a moment as the output saturates, the comparator fired within 0.2 ms, and since it released as soon as the gates were reset, the capacitor went only just past the Schmitt inverter's threshold and FS was high for 23 us, too short to bring 50 pF gates to VREF. The output then sat at about 130 mV, no longer overloaded, so the overload timer never fired. The comparator now sinks 50 nA from the overload timer's node D instead, so a trip lasting about 0.17 ms retriggers FS through MRT and CQ holds it about 12 ms, the same restore as an overload. `python3 tools/crossings.py -j8 overload recover` on the working tree after commit 9ad8034 then gave overload 21 ms to 53 ms and recover 500 us at every crossing.
+That first cut broke the overload restore at two crossings (`make crossings` on commit 9ad8034: overload 302 ms at ff_hot_lowv and sf, with 127 mV and 109 mV left at the end). A 50 mV electrode step moves the output common mode for a moment as the output saturates, the comparator fired within 0.2 ms, and since it released as soon as the gates were reset, the capacitor went only just past the Schmitt inverter's threshold and FS was high for 23 us, too short to bring 50 pF gates to VREF. The output then sat at about 130 mV, no longer overloaded, so the overload timer never fired. The comparator now sinks 50 nA from the overload timer's node D instead (commit 60f541c), so a trip lasting about 0.17 ms retriggers FS through MRT and CQ holds it about 12 ms, the same restore as an overload. `python3 tools/crossings.py -j8 overload recover` on the working tree after commit 9ad8034 then gave overload 21 ms to 53 ms and recover 500 us at every crossing.
 
 ## Time step too small at the Schmitt inverter's flip
 
