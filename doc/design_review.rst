@@ -1,7 +1,7 @@
 Design review
 =============
 
-This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit @CI_COMMIT@ on @CI_DATE@, at tt, ss_cold and ff_hot. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
+This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit 6d7e61d on 2026-12-25, at tt, ss_cold and ff_hot. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
 
 Findings on the plan
 --------------------
@@ -21,7 +21,7 @@ The findings of the plan's review (atrial-front design review of the plan, first
      - The gates have no fast path to 0.8 V at power-up, so the pair sits near triode while the outputs look settled.
      - blocking
      - af_settle holds FS high for about 0.45 ms. Switches tie the gates to VREF and a switch shorts the outputs. Settled also requires the gate common mode.
-     - startup, every corner: gate common mode at 2 ms @GCM2MS@. Settle row met, 1500 us worst; FS falls at 415 us to 487 us (fs_release row).
+     - startup, every corner: gate common mode at 2 ms 0.7997 V (tt), 0.8047 V (ss_cold) and 0.7914 V (ff_hot), each within 0.1 mV of its final value. Settle row met, 1500 us worst; FS falls at 417 us to 491 us (fs_release row).
    * - 2
      - The PR floor is too low at ff_hot, so the gain at 1 Hz drops by more than 1 dB.
      - blocking
@@ -51,7 +51,7 @@ The findings of the plan's review (atrial-front design review of the plan, first
      - With a 15 kHz common-mode crossover the common-mode margin falls to 47 deg to 57 deg.
      - serious
      - The plan asked for a crossover at or below 5 kHz with the other poles spaced above it.
-     - stb_cm: 83.5 deg at 7.1 kHz (tt), 85.5 deg at 6.4 kHz (ss_cold), 81.1 deg at 7.7 kHz (ff_hot), and 80.8 deg to 86.0 deg at 5.7 kHz to 8.7 kHz at the crossings (below). This departs from the plan's 5 kHz, see "Common-mode crossover" below.
+     - stb_cm: 83.4 deg at 7.1 kHz (tt), 85.4 deg at 6.4 kHz (ss_cold), 81.0 deg at 7.7 kHz (ff_hot), and 80.6 deg to 85.9 deg at 5.7 kHz to 8.6 kHz at the crossings (below). This departs from the plan's 5 kHz, see "Common-mode crossover" below.
    * - 8
      - The noise budget put the flicker noise in the wrong devices.
      - minor
@@ -71,7 +71,7 @@ The findings of the plan's review (atrial-front design review of the plan, first
      - No bench showed the stability of af_vref's own loop, with FS high or low.
      - serious
      - af_vref brings its loop out as a split pin pair, and stb_vref breaks it with FS low and with FS high.
-     - stb_vref: 67.6 deg to 70.1 deg over the corners with FS low and FS high (pm_vref and pm_vref_reset rows, limit 60 deg).
+     - stb_vref: 67.3 deg to 69.9 deg over the corners with FS low and FS high (pm_vref and pm_vref_reset rows, limit 60 deg).
 
 Repairs after the first landing
 -------------------------------
@@ -91,12 +91,12 @@ The review of the first landing (atrial-front design review of the plan, "Review
      - ``make tt`` with an empty HOME exited 2 and printed no table: ``--corner tt`` also judged pr_gmin, which missed at tt, and the table's path was wrong because signoff shortens the run folder's name. xschem wrote ``/.xschem`` at the root. plots.py needed matplotlib, which nothing installed.
      - serious
      - ``make tt`` runs every bench with a typical-corner row and prints the table from the path that signoff prints (commit 7192119). xschem runs with a HOME inside build/. ``.ci/run`` and the README's set-up install NumPy and matplotlib.
-     - ``HOME= make tt`` in a fresh clone of commit @CI_COMMIT@ printed the typical corner's table (@MAKE_TT@). CI itself runs with an empty HOME.
+     - ``HOME= make tt`` in a fresh clone of commit 6d7e61d printed the typical corner's table (exit 0 after 23 minutes; no ``/.xschem`` was written). CI itself runs with an empty HOME.
    * - R2
      - The lower corner sat on the stretch row's 0.1 Hz at ff_hot, and pr_iv read the stack and the off reset switch together.
      - serious
      - Eight elements a side (commit 43a3aff), so the stack alone is 9.8 TOhm at ff_hot. pr_iv reads the stack alone and the switch alone from the devices' conductances at a checked operating point (commit 868d720). The switch's well stays on VREF, never on a rail. An own row holds the lower corner at 0.05 Hz.
-     - ac: lower corner 0.037 Hz at ff_hot, 0.3 mHz at tt, 3.6 uHz at ss_cold (lower_corner row). pr_iv at ff_hot: stack 9.79 TOhm, switch 3.36 TOhm to VREF. startup: gate offset -1.76 mV worst (gate_offset row, +-5 mV), and within +-4 mV at every crossing.
+     - ac: lower corner 0.037 Hz at ff_hot, 0.3 mHz at tt, 2.6 uHz at ss_cold (lower_corner row). pr_iv at ff_hot: stack 9.79 TOhm, switch 3.36 TOhm to VREF. startup: gate offset -1.82 mV worst (gate_offset row, +-5 mV), and -2.2 mV to +0.8 mV at the crossings.
    * - R3
      - ``.noise`` is blind to the zero-bias thermal noise of the PRs and the off switches.
      - serious
@@ -111,12 +111,12 @@ The review of the first landing (atrial-front design review of the plan, "Review
      - The settle row was met with one ADC period to spare, and FS's release was not printed.
      - serious
      - startup prints FS's release time (fs_release row, at most 1 ms, commit 14c68b9), also over the mismatch run (fs_release_mismatch). The datasheet's start-up curve shows FS and the ADC's sampling instants.
-     - startup: FS falls at 415 us to 487 us over the corners and 383 us to 508 us at the crossings; 407 us to 535 us over the 30 mismatch samples; settle 1500 us worst everywhere.
+     - startup: FS falls at 417 us to 491 us over the corners and 383 us to 509 us at the crossings; 410 us to 529 us over the 30 mismatch samples; settle 1500 us worst everywhere.
    * - R6
      - An electrode step blinded the preamplifier for more than 10 s: a lasting step above about 16 mV saturates the differential output, which only the PRs bring back.
      - blocking
      - af_settle got an overload restore (commit eaedfe8): a comparator on the differential output (about +-1.2 V), a 45 ms timer on a MIM capacitor that ignores the ADC's kicks and anything short, and a retrigger of FS that holds about 12 ms. Own rows overload, overload_ecg and no_false_restore.
-     - overload: @OVL@. overload_ecg: R-wave gain @OVLECG@. no_false_restore: 0 FS pulses at every corner.
+     - overload: 35.2 ms (tt), 65.8 ms (ss_cold), 27.2 ms (ff_hot), one FS pulse each, and 21 ms to 53 ms at the crossings. overload_ecg: R-wave gain 39.968 dB to 39.987 dB. no_false_restore: 0 FS pulses at every corner.
 
 Planted circuit faults
 ----------------------
@@ -133,11 +133,36 @@ All four were caught in the CI run named above.
 Crossings
 ---------
 
-``make crossings`` runs the short benches at the crossings of the specification's ranges, judging every row there except the mismatch rows, which stay at typical where CI runs them. It was run on commit @CROSS_COMMIT@, with af_ota extracted:
+``make crossings`` runs the short benches at the crossings of the specification's ranges, judging every row there except the mismatch rows, which stay at typical where CI runs them. It was run on commit 60f541c (``make crossings JOBS=8``; ``tools/crossings.py`` writes ``build/crossings.toml`` with the seven crossings as corners and prints this table from ``build/signoff/crossings/spec/table.md``), with af_ota extracted.
 
-@CROSS_TABLE@
+The crossings are ss_hot_lowv (ss, 1.7 V, 70 C, passives high), ff_hot_lowv (ff, 1.7 V, 70 C, passives low), ff_cold_highv (ff, 1.9 V, 0 C, passives low), ss_passives_low (ss, 1.7 V, 0 C, passives low), ff_passives_high (ff, 1.9 V, 70 C, passives high), sf and fs (1.8 V, 27 C, passives typical). The benches are ac, noise, stb_dm, stb_cm, stb_miller, stb_vref, pr_iv, headroom, startup, recover and overload. Every row they feed was met; "Where" names the worst crossing, and "on the schematic" is signoff's wording for a run in which af_ota is extracted and the other blocks are schematics.
 
-Two cases missed on the first full run of ``make crossings`` (commit d4ed065), and both were mended:
+.. code-block:: text
+
+   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+   |---|---|---|---|---|---|---|---|
+   | Midband gain at 20 Hz | at least 39.5, at most 40.5 | 39.989 | dB | ff_passives_high | 39.989 | 39.993 | met on the schematic |
+   | Largest gain deviation from the 20 Hz gain, 1 Hz to 100 Hz | at most 1 | 0.22091 | dB | ff_passives_high | 0.11748 | 0.22091 | met on the schematic |
+   | Input-referred noise, 0.5 Hz to 100 Hz, from .noise with the electrode model in place | at most 5 | 2.0809 | uVrms | ff_hot_lowv | 1.8645 | 2.0809 | met on the schematic |
+   | Phase margin of the differential loop | at least 60 | 90.77 | deg | ff_hot_lowv | 90.77 | 91.07 | met on the schematic |
+   | Phase margin of the common-mode loop | at least 60 | 80.64 | deg | ss_passives_low | 80.64 | 85.87 | met on the schematic |
+   | Output common mode at the operating point | at least 0.77, at most 0.83 | 0.79298 | V | ff_hot_lowv | 0.79298 | 0.80376 | met on the schematic |
+   | Time from the start of the supply ramp until bias and output common mode have settled | at most 2000 | 1500 | us | ss_hot_lowv | 500 | 1500 | met on the schematic |
+   | Supply current, idle, from a transient | at most 40 | 17.24 | uA | ss_passives_low | 15.122 | 17.24 | met on the schematic |
+   | Phase margin of the outer Miller loop, broken in its branch | at least 60 | 67.46 | deg | ss_passives_low | 67.46 | 85.49 | met on the schematic |
+   | Phase margin of af_vref's loop, broken between its error amplifier and its mirror gates, FS low | at least 60 | 66.89 | deg | ff_cold_highv | 66.89 | 70.28 | met on the schematic |
+   | Phase margin of af_vref's loop while FS holds the gates on VREF | at least 60 | 66.84 | deg | ff_cold_highv | 66.84 | 70.08 | met on the schematic |
+   | Pseudo-resistor stack alone at 0 V, gmin 1e-18 (the configuration's) against gmin 1e-21 | at most 5 | 0.35492 | % | ss_passives_low | 0.00040874 | 0.35492 | met on the schematic |
+   | Lower -3 dB corner of the closed loop, set by the pseudo-resistor stack and Cf | at most 0.05 | 0.037308 | Hz | ff_hot_lowv | 3.7755e-06 | 0.037308 | met on the schematic |
+   | Least saturation margin, \|vds\| - \|vdsat\|, over every current source of af_vref and af_bias, at VDD 1.7 V and 1.9 V | at least 50 | 66.014 | mV | ss_passives_low | 66.014 | 118.44 | met on the schematic |
+   | VREF at VDD 1.9 V minus VREF at 1.7 V. VREF sets the output common mode, and 5 mV of the vocm row's 30 mV leaves the rest to the reference's spread over the corners, the CMFB's offset and the mismatch | at least -5, at most 5 | 0.12 | mV | ss_passives_low | 0.074 | 0.12 | met on the schematic |
+   | Output common mode back within 0.8 V +- 30 mV after a lasting 0.5 V upward body step | at most 3000 | 500 | us | ss_hot_lowv | 500 | 500 | met on the schematic |
+   | Time from the start of the supply ramp until FS falls for the last time | at most 1000 | 508.96 | us | ff_passives_high | 383.44 | 508.96 | met on the schematic |
+   | Differential output back within 10 mV of its value before a lasting 50 mV step on one electrode, for good in a 300 ms run | at most 100 | 53.046 | ms | ss_hot_lowv | 21.036 | 53.046 | met on the schematic |
+   | Gate common mode minus output common mode at the operating point | at least -5, at most 5 | -2.1577 | mV | sf | -2.1577 | 0.83859 | met on the schematic |
+
+
+Two cases missed on the first run of ``make crossings`` (commit d4ed065, stopped before its start-up bench had finished, as it then still ran the mismatch rows at every crossing), and both were mended. The ac bench also found no lower corner at the two cold crossings there, as its sweep started at 10 uHz; it now starts at 1 nHz (doc/failures.md, "Lower corner not found by the ac bench").
 
 * overload at ff_cold_highv (ff, 1.9 V, 0 C) read 302 ms: the restore released on a step where the trapezoidal rule rang on the shorted outputs, which stored 144 mV. A bench fault, not the circuit's: the overload decks now use Gear integration, as the sampled benches did (doc/failures.md, "Overload restore stored 144 mV").
 * recover at sf (1.8 V, 27 C) read 7000 us: after the 0.5 V body step the output common mode sat at 0.870 V, below the latch-up detector's threshold near VDD. af_settle now also retriggers FS once the output common mode passes VREF by about 50 mV (doc/failures.md, "Output common mode left 70 mV high by a body step at sf"). With that comparator's first cut, which charged the one-shot's capacitor directly, overload then missed at ff_hot_lowv and sf (302 ms, 127 mV and 109 mV left): the comparator fired on the step's own common-mode excursion and gave FS a pulse of only 23 us, too short to reset the gates, after which the output was no longer overloaded. The comparator now pulls the overload timer's node instead, so a trip gives the same 12 ms restore as an overload.
@@ -149,12 +174,12 @@ Mismatch
 
 The fixed-seed mismatch rows run 30 samples at tt in CI (vocm_mismatch, settle_mismatch, fs_release_mismatch and the locked cmrr row). In the CI run named above:
 
-* output common mode 0.7893 V to 0.8135 V, sigma 6.2 mV (limits 0.77 V to 0.83 V). Sample by sample, VREF spread with a sigma of 4.5 mV and the output common mode less VREF, the common-mode loop's part, with 3.7 mV;
-* settle 500 us to 1500 us, FS release 407 us to 535 us;
-* CMRR at 50 Hz 79.1 dB worst (limit 50 dB);
-* differential output offset at the operating point (vout_dm_mv, printed by startup, not a row): -96.9 mV to +79.2 mV, sigma 40.8 mV, mean -5.0 mV. It is the DC point that the outputs reach only after the PRs' time constant, minutes at tt, and it is 8% of the 1.2 V differential headroom that the overload detector leaves.
+* output common mode 0.7890 V to 0.8097 V, sigma 5.6 mV (limits 0.77 V to 0.83 V). Sample by sample, VREF spread with a sigma of 4.5 mV and the output common mode less VREF, the common-mode loop's part, with 3.9 mV (-6.6 mV to +9.3 mV);
+* settle 500 us to 1500 us, FS release 410 us to 529 us;
+* CMRR at 50 Hz 79.0 dB worst (limit 50 dB);
+* differential output offset at the operating point (vout_dm_mv, printed by startup, not a row): -90.4 mV to +117.8 mV, sigma 43.0 mV, mean -1.4 mV. It is the DC point that the outputs reach only after the PRs' time constant, minutes at tt, and it is 10% of the 1.2 V differential swing at which the overload detector fires.
 
-The figures of the 30 samples were also run alone on commit d453f00 (``signoff sim signoff/atrial_front.toml startup --corner tt --samples 30 -j3``), with the same result.
+One sample stands out for run time, not for its figures: sample 26's power-up transient needs a transient operating point at its start, which takes about 15 minutes, and so sets most of CI's 28 minutes.
 
 af_ota drawn
 ------------
@@ -163,15 +188,16 @@ af_ota is drawn by layout/af_ota.tcl, which places the kit's devices through Mag
 
 Extraction costs the outer Miller loop most: pm_miller is 73.73 deg at tt, 68.24 deg at ss_cold and 67.26 deg at ff_hot extracted, against 83.4 deg, 81.9 deg and 76.1 deg on the schematic (doc/failures.md, "Outer Miller margin with af_ota extracted").
 
-After the mismatch run of commit 099be93, af_ota's PMOS bias diode M1 and tail M3 went to four times their area (commit d6ef3c0), which cut the common-mode loop's share of the output common mode's sigma from 5.0 mV to 3.7 mV.
+After the mismatch run of commit 099be93, af_ota's PMOS bias diode M1 and tail M3 went to four times their area (commit d6ef3c0), which cut the common-mode loop's share of the output common mode's sigma from 5.0 mV to 3.7 mV in the mismatch run of commit d453f00 (3.9 mV in the CI run above, whose mismatch draw differs, as af_settle has more devices).
 
 Common-mode crossover
 ---------------------
 
-The plan put the common-mode crossover at or below 5 kHz at the fastest corner. The circuit crosses at 6.4 kHz to 7.7 kHz at the corners and 5.7 kHz to 8.7 kHz at the crossings, with 80.8 deg of margin or more. This is a deliberate departure: the common-mode error amplifier lost its 200 kOhm degeneration (commit 83e8dff), because the loop must absorb the mismatch between the OTA's PMOS tail and NMOS loads, and its share of the output common mode's offset scales inversely with the loop's transconductance. Halving the loop gain to bring the crossover under 5 kHz would double that share of the vocm spread (3.7 mV sigma now). The margin the plan wanted the 5 kHz for is met: af_ota alone reaches -135 deg above 60 kHz (ota_p2 row) and the measured margin is above 80 deg everywhere.
+The plan put the common-mode crossover at or below 5 kHz at the fastest corner. The circuit crosses at 6.4 kHz to 7.7 kHz at the corners and 5.7 kHz to 8.6 kHz at the crossings, with 80.6 deg of margin or more. This is a deliberate departure: the common-mode error amplifier lost its 200 kOhm degeneration (commit 83e8dff), because the loop must absorb the mismatch between the OTA's PMOS tail and NMOS loads, and its share of the output common mode's offset scales inversely with the loop's transconductance. Halving the loop gain to bring the crossover under 5 kHz would double that share of the vocm spread (3.9 mV sigma now). The margin the plan wanted the 5 kHz for is met: af_ota alone reaches -135 deg above 60 kHz (ota_p2 row) and the measured margin is above 80 deg everywhere.
 
 Open
 ----
 
 * The Verilog-A model and its rows (signoff/pending).
 * af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.
+* The start-up bench takes its power-up's initial point from a transient operating point at full supply (the circuit has a node that only capacitors hold, so Newton's operating point is singular). In mismatch sample 26 that takes about 15 minutes, most of CI's 28 minutes. Starting the power-up from a zero state with ``uic`` was tried in a scratch copy and did not start from zero, so it was not adopted.

@@ -16,7 +16,7 @@ def main(argv):
     head, rest = readme.split(START, 1)
     _, tail = rest.split(END, 1)
     body = (f"{START}\nFrom {argv[3]}. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, "
-            "and every other block from its schematic.\n\n{table}\n{END}")
+            f"and every other block from its schematic.\n\n{table}\n{END}")
     Path(argv[2]).write_text(head + body + tail)
 
 

@@ -1,6 +1,6 @@
 # atrial-front
 
-atrial-front is a fully differential, capacitively coupled ECG preamplifier for SKY130. It takes two electrodes through 50 pF input capacitors, gives 40 dB from a capacitor ratio, and drives the chip's 1 kS/s SAR ADC (2 pF per side). It runs from 1.7 V to 1.9 V over 0 C to 70 C on a 1 uA reference current and draws 16.0 uA at tt (the run below). After a lasting electrode step that overloads its output, it restores itself within about 60 ms.
+atrial-front is a fully differential, capacitively coupled ECG preamplifier for SKY130. It takes two electrodes through 50 pF input capacitors, gives 40 dB from a capacitor ratio, and drives the chip's 1 kS/s SAR ADC (2 pF per side). It runs from 1.7 V to 1.9 V over 0 C to 70 C on a 1 uA reference current and draws 16.0 uA at tt (the run below). After a lasting electrode step that overloads its output, it restores itself within 70 ms.
 
 ```
             Cin                    +-----------+
@@ -18,31 +18,41 @@ atrial-front is a fully differential, capacitively coupled ECG preamplifier for 
 ## Results
 
 <!-- results: typed in by tools/readme_table.py -->
-From the CI run (.ci/run) of commit 9e22546 on 2026-12-24. Every figure is from the schematic (no block is drawn yet).
+From the CI run (.ci/run) of commit 6d7e61d on 2026-12-25. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband gain at 20 Hz | at least 39.5, at most 40.5 | 39.99 | dB | ss_cold | 39.99 | 39.993 | met on the schematic |
-| Largest gain deviation from the 20 Hz gain, 1 Hz to 100 Hz | at most 1 | 0.16186 | dB | ss_cold | 0.13134 | 0.16186 | met on the schematic |
-| Input-referred noise, 0.5 Hz to 100 Hz, from .noise with the electrode model in place | at most 5 | 1.9712 | uVrms | ff_hot | 1.8405 | 1.9712 | met on the schematic |
-| Phase margin of the differential loop | at least 60 | 90.77 | deg | ff_hot | 90.77 | 91.07 | met on the schematic |
-| Phase margin of the common-mode loop | at least 60 | 84.99 | deg | ff_hot | 84.99 | 85.33 | met on the schematic |
-| CMRR at 50 Hz, worst of the fixed-seed mismatch run at typical, untrimmed | at least 50 | 97.155 | dB | tt sample 19 | 97.155 | 145.25 | met on the schematic |
-| Output common mode at the operating point | at least 0.77, at most 0.83 | 0.80411 | V | ff_hot | 0.80047 | 0.80411 | met on the schematic |
+| Midband gain at 20 Hz | at least 39.5, at most 40.5 | 39.99 | dB | ss_cold | 39.99 | 39.992 | met on the schematic |
+| Largest gain deviation from the 20 Hz gain, 1 Hz to 100 Hz | at most 1 | 0.17834 | dB | ss_cold | 0.14583 | 0.17834 | met on the schematic |
+| Input-referred noise, 0.5 Hz to 100 Hz, from .noise with the electrode model in place | at most 5 | 2.0792 | uVrms | ff_hot | 1.8463 | 2.0792 | met on the schematic |
+| Phase margin of the differential loop | at least 60 | 90.78 | deg | ff_hot | 90.78 | 91.08 | met on the schematic |
+| Phase margin of the common-mode loop | at least 60 | 80.96 | deg | ff_hot | 80.96 | 85.35 | met on the schematic |
+| CMRR at 50 Hz, worst of the fixed-seed mismatch run at typical, untrimmed | at least 50 | 78.952 | dB | tt sample 14 | 78.952 | 82.428 | met on the schematic |
+| Output common mode at the operating point | at least 0.77, at most 0.83 | 0.79327 | V | ff_hot | 0.79327 | 0.80463 | met on the schematic |
 | Time from the start of the supply ramp until bias and output common mode have settled | at most 2000 | 1500 | us | tt | 500 | 1500 | met on the schematic |
-| Supply current, idle, from a transient | at most 40 | 12.613 | uA | tt | 12.613 | 12.613 | met on the schematic |
-| Gain of a 4 mV, 20 Hz differential sine at the ADC's held samples | at least 39.5, at most 40.5 | 39.992 | dB | ss_cold | 39.992 | 39.995 | met on the schematic |
+| Supply current, idle, from a transient | at most 40 | 16.001 | uA | tt | 16.001 | 16.001 | met on the schematic |
+| Gain of a 4 mV, 20 Hz differential sine at the ADC's held samples | at least 39.5, at most 40.5 | 39.991 | dB | ss_cold | 39.991 | 39.994 | met on the schematic |
 | R-wave gain of a synthetic ECG at the ADC's held samples | at least 39.5, at most 40.5 | 39.989 | dB | tt | 39.989 | 39.989 | met on the schematic |
 | Model's upper -3 dB corner against the transistors' at the same corner | at most 10 |  | % |  |  |  | not measured |
 | Lower -3 dB corner, on the model | at most 0.1 |  | Hz |  |  |  | not measured (stretch) |
 | THD of a 4 mV, 10 Hz input, on the model | at most -60 |  | dB |  |  |  | not measured (stretch) |
-| Phase margin of the outer Miller loop, broken in its branch | at least 60 | 76.06 | deg | ff_hot | 76.06 | 83.31 | met on the schematic |
-| Phase margin of af_vref's loop, broken between its error amplifier and its mirror gates, FS low | at least 60 | 89.83 | deg | tt | 89.83 | 90.5 | met on the schematic |
-| Phase margin of af_vref's loop while FS holds the gates on VREF | at least 60 | 89.53 | deg | ss_cold | 89.53 | 90.46 | met on the schematic |
-| Pseudo-resistor stack at 0 V, gmin 1e-15 against gmin 1e-18 | at most 5 | 0.63025 | % | ss_cold | 0.11921 | 0.63025 | met on the schematic |
+| Phase margin of the outer Miller loop, broken in its branch | at least 60 | 67.26 | deg | ff_hot | 67.26 | 73.73 | met on the schematic |
+| Phase margin of af_vref's loop, broken between its error amplifier and its mirror gates, FS low | at least 60 | 68.15 | deg | tt | 68.15 | 69.86 | met on the schematic |
+| Phase margin of af_vref's loop while FS holds the gates on VREF | at least 60 | 67.34 | deg | ss_cold | 67.34 | 69.8 | met on the schematic |
+| Pseudo-resistor stack alone at 0 V, gmin 1e-18 (the configuration's) against gmin 1e-21 | at most 5 | 0.35465 | % | ss_cold | 0.00040874 | 0.35465 | met on the schematic |
+| Lower -3 dB corner of the closed loop, set by the pseudo-resistor stack and Cf | at most 0.05 | 0.037308 | Hz | ff_hot | 2.5975e-06 | 0.037308 | met on the schematic |
+| Least saturation margin, \|vds\| - \|vdsat\|, over every current source of af_vref and af_bias, at VDD 1.7 V and 1.9 V | at least 50 | 96.638 | mV | ss_cold | 96.638 | 120.09 | met on the schematic |
+| VREF at VDD 1.9 V minus VREF at 1.7 V. VREF sets the output common mode, and 5 mV of the vocm row's 30 mV leaves the rest to the reference's spread over the corners, the CMFB's offset and the mismatch | at least -5, at most 5 | 0.096 | mV | ss_cold | 0.076 | 0.096 | met on the schematic |
 | Output common mode back within 0.8 V +- 30 mV after a lasting 0.5 V upward body step | at most 3000 | 500 | us | tt | 500 | 500 | met on the schematic |
-| Gate common mode minus output common mode at the operating point | at least -5, at most 5 | -2.9073 | mV | ff_hot | -2.9073 | -1.1122 | met on the schematic |
-| Held ADC samples against v(OUTP,OUTN) at the opening instants, share of the output amplitude | at most 0.1 | 0.017806 | % | tt | 0.017806 | 0.017806 | met on the schematic |
+| Time from the start of the supply ramp until FS falls for the last time | at most 1000 | 491.3 | us | ss_cold | 416.76 | 491.3 | met on the schematic |
+| Differential output back within 10 mV of its value before a lasting 50 mV step on one electrode, for good in a 300 ms run | at most 100 | 65.832 | ms | ss_cold | 27.23 | 65.832 | met on the schematic |
+| R-wave gain of a synthetic ECG on a lasting 14 mV electrode step, second beat after the step | at least 39.5, at most 40.5 | 39.968 | dB | ff_hot | 39.968 | 39.987 | met on the schematic |
+| FS pulses over three beats of a synthetic ECG on a lasting 8 mV electrode step | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Gate common mode minus output common mode at the operating point | at least -5, at most 5 | -1.8189 | mV | ff_hot | -1.8189 | 0.18894 | met on the schematic |
+| Held ADC samples against v(OUTP,OUTN) at the opening instants, share of the output amplitude | at most 0.1 | 0.017785 | % | tt | 0.017785 | 0.017785 | met on the schematic |
+| Output common mode at the operating point, every sample of the fixed-seed mismatch run at typical (af_vref and the common-mode loop's offsets together) | at least 0.77, at most 0.83 | 0.78904 | V | tt sample 7 | 0.78904 | 0.80966 | met on the schematic |
+| Settling after power-up, every sample of the fixed-seed mismatch run at typical (af_vref's start-up and the one-shot under mismatch) | at most 2000 | 1500 | us | tt sample 1 | 500 | 1500 | met on the schematic |
+| FS release after power-up, every sample of the fixed-seed mismatch run at typical, so that the first settled ADC sample stays at 1.5 ms | at most 1000 | 529.35 | us | tt sample 21 | 409.73 | 529.35 | met on the schematic |
 <!-- end of results -->
 
 ## Pins
@@ -64,7 +74,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
 `make` builds the netlists from the schematics and af_ota's layout from its Magic script (`build/af_ota.gds`, never committed).
 
-Simulate every bench at the typical corner and print the table (about 20 minutes on 8 cores, most of it the ECG bench):
+Simulate every bench at the typical corner and print the table (about 23 minutes on 8 cores):
 
     make tt
 
@@ -76,7 +86,7 @@ Run the tests (the command that CI runs):
 
 ## What is open
 
-The pending list in `signoff/pending` holds what is not built yet: the Verilog-A model and its rows, and one case of the crossings: after a lasting 0.5 V body step at sf (1.8 V, 27 C) the output common mode stays 40 mV to 70 mV high. Every transistor row of the specification is met at every corner it names, with af_ota drawn and extracted; the other blocks are simulated from their schematics and are not drawn yet.
+The pending list in `signoff/pending` holds what is not built yet: the Verilog-A model and its rows. Every transistor row of the specification is met at every corner it names, and at the crossings of `make crossings`, with af_ota drawn and extracted; the other blocks are simulated from their schematics and are not drawn yet. CI takes about 28 minutes, most of it one mismatch sample of the start-up bench (see the design review).
 
 The datasheet is in `doc/datasheet.md`, the review findings with the runs that cover them in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
 

@@ -89,3 +89,7 @@ That first cut broke the overload restore at two crossings (`make crossings` on 
 ## Time step too small at the Schmitt inverter's flip
 
 With the comparator in place, sample 4 of the start-up mismatch run stopped at 468 us with "Timestep too small" on a PNP of af_vref, just as the Schmitt inverter began to flip (`signoff sim signoff/atrial_front.toml startup --corner tt`, working tree after commit 2418b77). Nothing in the circuit moved there; the added devices had only changed the mismatch draw. Gear integration stopped at the same point, and raising ngspice's iteration limit per time point (itl4) from 10 to 200 let the run go through. The configuration now sets itl4=200 for every bench, and the 30 samples all settled by 1.5 ms.
+
+## Results table written with its placeholders
+
+`python3 tools/readme_table.py` on the CI run of commit 6d7e61d wrote `{table}` and `{END}` into the README in place of the table: the second half of its header line was a plain string beside an f-string, so nothing in it was filled in. Both halves are f-strings now, and tests/test_readme_table.py checks that a known table lands between the markers and that a README without its end marker fails.
