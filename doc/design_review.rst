@@ -1,7 +1,7 @@
 Design review
 =============
 
-This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit 6d7e61d on 2026-12-25, at tt, ss_cold and ff_hot. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
+This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit 6d7e61d on 2026-12-25, at tt, ss_cold and ff_hot. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``. CI on commit 02d8175, which changed only the documents, the README table tool and its test, printed the same results table, green in 28 min 17 s.
 
 Findings on the plan
 --------------------
@@ -200,4 +200,4 @@ Open
 
 * The Verilog-A model and its rows (signoff/pending).
 * af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.
-* The start-up bench takes its power-up's initial point from a transient operating point at full supply (the circuit has a node that only capacitors hold, so Newton's operating point is singular). In mismatch sample 26 that takes about 15 minutes, most of CI's 28 minutes. Starting the power-up from a zero state with ``uic`` was tried in a scratch copy and did not start from zero, so it was not adopted.
+* The start-up bench takes its power-up's initial point from a transient operating point at full supply (the circuit has a node that only capacitors hold, so Newton's operating point is singular). The supply then steps to 0 V at the start of the ramp, so the run does not begin from a cold, uncharged circuit: the gate common mode starts at 0.45 V to 0.75 V in the datasheet's start-up curve. The settle, fs_release and mismatch figures are from that start. In mismatch sample 26 that takes about 15 minutes, most of CI's 28 minutes. Starting the power-up from a zero state with ``uic`` was tried in a scratch copy and did not start from zero, so it was not adopted.
