@@ -184,9 +184,9 @@ One sample stands out for run time, not for its figures: sample 26's power-up tr
 af_ota drawn
 ------------
 
-af_ota is drawn by layout/af_ota.tcl, which places the kit's devices through Magic's SKY130 generators: the input pair as a common centroid of four units a side with dummies, the stage-1 loads and the common-mode shares as interdigitated multiplier-split mirrors with dummies, the Miller capacitors and nulling resistors as matched pairs, guard rings and taps. The cell is 449.6 um x 390.4 um. In the CI run named above, signoff/af_ota.toml passed DRC, LVS, extraction (capacitance) and its ota_p2 row (the OTA alone, with its next stages as load, must reach -135 deg above 60 kHz), and the planted crossed strap failed LVS. tests/test_layout_matching.py reads the script's placement table and checks equal units a side, centroids within one pitch and a dummy at each row end, for the pair, the loads, the shares, the Miller capacitors and the nulling resistors.
+af_ota is drawn by layout/af_ota.tcl, which places the kit's devices through Magic's SKY130 generators: the input pair as a common centroid of four units a side with dummies, the stage-1 loads and the common-mode shares as interdigitated multiplier-split mirrors with dummies, the Miller capacitors and nulling resistors as matched pairs, guard rings and taps. The cell is 449.6 um x 390.4 um. In the CI run named above, signoff/af_ota.toml passed DRC, LVS, extraction (capacitance) and its ota_p2 row (the OTA alone, with its next stages as load, must reach -135 deg above 60 kHz), and the planted crossed strap failed LVS. tests/test_layout_matching.py reads the script's placement table and checks equal units a side and centroids within one pitch for the pair, the stage-1 loads, the shares, the Miller capacitors and the nulling resistors, and a dummy at each row end for the transistor groups.
 
-Extraction costs the outer Miller loop most: pm_miller is 73.73 deg at tt, 68.24 deg at ss_cold and 67.26 deg at ff_hot extracted, against 83.4 deg, 81.9 deg and 76.1 deg on the schematic (doc/failures.md, "Outer Miller margin with af_ota extracted").
+Extraction cost the outer Miller loop margin: pm_miller is 73.73 deg at tt, 68.24 deg at ss_cold and 67.26 deg at ff_hot extracted, against 83.4 deg, 81.9 deg and 76.1 deg on the schematic (doc/failures.md, "Outer Miller margin with af_ota extracted").
 
 After the mismatch run of commit 099be93, af_ota's PMOS bias diode M1 and tail M3 went to four times their area (commit d6ef3c0), which cut the common-mode loop's share of the output common mode's sigma from 5.0 mV to 3.7 mV in the mismatch run of commit d453f00 (3.9 mV in the CI run above, whose mismatch draw differs, as af_settle has more devices).
 

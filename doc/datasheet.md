@@ -55,7 +55,7 @@ Input-referred noise density.
 
 ![Noise](noise.png)
 
-Power-up. FS (lower panel) holds the gates on the 0.8 V reference until 417 us to 491 us, after which the gate and output common modes stay within a few millivolts of their final values. The dotted lines mark the ADC's sampling instants at 0.5 ms and 1.5 ms: settling is counted at those instants, and the first settled sample is the one at 1.5 ms at tt and ss_cold (0.5 ms at ff_hot). The dips between them are the ADC's reset kicks. The bench starts from the circuit's operating point with the supply stepped to 0 V and then ramped, so the gates begin partly charged rather than at 0 V; a start from a fully discharged circuit is not simulated yet.
+Power-up. FS (lower panel) holds the gates on the 0.8 V reference until 417 us to 491 us, after which the gate and output common modes stay within a few millivolts of their final values. The dotted lines mark the ADC's sampling instants at 0.5 ms and 1.5 ms: settling is counted at those instants, and the first settled sample is the one at 1.5 ms at tt and ss_cold (0.5 ms at ff_hot). The spike at 1 ms is the ADC's first reset kick. The bench starts from the circuit's operating point with the supply stepped to 0 V and then ramped, so the gates begin partly charged rather than at 0 V; a start from a fully discharged circuit is not simulated yet.
 
 ![Start-up](startup.png)
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what went wrong, its cause and the fix. Every run here is on the schematic, made with `signoff sim signoff/atrial_front.toml BENCH --corner C` on the commit named in the note, unless the note says otherwise.
+Each note gives what went wrong, its cause and the fix. Every run here is made with `signoff sim signoff/atrial_front.toml BENCH --corner C` on the commit named in the note, unless the note says otherwise. From commit f863816 on (so for the runs of commits a72c131, 099be93, d13ea95, 2cf29e2 and every later one), the whole preamplifier is simulated with af_ota from its extracted layout and the other blocks from their schematics; runs of earlier commits are on the schematic alone.
 
 ## Gates left at 0.62 V after power-up
 
