@@ -1,0 +1,45 @@
+atrial-front supply rejection at 50 Hz, differential input then 1 V on the preamplifier's supply
+
+.include fixtures.spice
+.include ../cells/af_preamp.spice
+
+* VA feeds only the ADC clock, so it stays quiet while VDD carries the ripple
+VDD VDD 0 dc {vdd} ac 0
+VA VA 0 {vdd}
+VBODY BODY 0 0.9
+VSP CP BODY dc 0 ac 0.5
+VSN CN BODY dc 0 ac -0.5
+XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
+
+.control
+save outp outn
+
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
+* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
+* A second power-up in one session finds no state, so the supply run starts from reset.
+optran 1 0 0 2u 4m 100u
+ac lin 1 50 50
+let differential = mag(v(outp) - v(outn))
+
+reset
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vdd[acmag] = 1
+optran 1 0 0 2u 4m 100u
+ac lin 1 50 50
+let supply_dm = mag(v(outp) - v(outn))
+let supply_cm = mag((v(outp) + v(outn)) / 2)
+
+* an exact zero would print an infinite ratio rather than fail
+if supply_dm = 0 or supply_cm = 0
+  echo "psrr: no supply signal reached the outputs"
+  quit 1
+end
+let gain_dm_50hz_db = db(ac1.differential)
+let supply_dm_50hz_db = db(supply_dm)
+let supply_cm_50hz_db = db(supply_cm)
+let psrr_50hz_db = db(ac1.differential / supply_dm)
+let psrr_cm_50hz_db = db(ac1.differential / supply_cm)
+print gain_dm_50hz_db supply_dm_50hz_db supply_cm_50hz_db psrr_50hz_db psrr_cm_50hz_db
+.endc
+.end
