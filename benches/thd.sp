@@ -1,0 +1,28 @@
+atrial-front harmonic distortion of a 4 mV, 10 Hz differential sine, plain output loads
+
+.include fixtures.spice
+.include ../cells/af_preamp.spice
+
+VDD VDD 0 {vdd}
+VBODY BODY 0 0.9
+VSP CP BODY SIN(0 2m 10)
+VSN CN BODY SIN(0 -2m 10)
+XBENCH VDD CP CN OUTP OUTN af_bench_plain
+
+.control
+save outp outn
+
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
+* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
+optran 1 0 0 2u 4m 100u
+
+* Gear with the step capped at 20 us leaves a numerical floor near -140 dB at tt,
+* and halving the cap moves thd_db by less than 1 dB.
+option method=gear
+tran 20u 300m 0 20u
+let vdm = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata thd.dat vdm
+.endc
+.end
