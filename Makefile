@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 # worker count for make crossings
 JOBS ?= 5
 
-.PHONY: all netlists tt test clean layout crossings
+.PHONY: all netlists tt test clean layout crossings datasheet
 .SECONDARY:
 
 all: netlists layout
@@ -53,3 +53,10 @@ crossings: all
 
 clean:
 	rm -rf build spec
+
+# datasheet benches at the three corners, then supply rejection under mismatch at typical
+# (no row reads them, so neither CI nor the tt target runs them)
+DATASHEET_BENCHES := psrr zin offset thd
+datasheet: all
+	signoff sim signoff/atrial_front.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot -j3 --out build/signoff/datasheet
+	signoff sim signoff/atrial_front.toml psrr --corner tt --samples 30 -j3 --out build/signoff/datasheet_psrr_mismatch
