@@ -3,7 +3,9 @@ atrial-front supply rejection at 50 Hz, differential input then 1 V on the pream
 .include fixtures.spice
 .include ../cells/af_preamp.spice
 
-* VA feeds only the ADC clock, so it stays quiet while VDD carries the ripple
+* VA feeds only the ADC's clock and switches, so it stays quiet while VDD carries the ripple.
+* The bias reference's source is clamped flat at full supply, so the ripple reaches IBIAS
+* only through the reference's 50 MOhm, 20 nA per volt.
 VDD VDD 0 dc {vdd} ac 0
 VA VA 0 {vdd}
 VBODY BODY 0 0.9
