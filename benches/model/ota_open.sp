@@ -1,0 +1,43 @@
+atrial-front model fit: af_ota in open loop, loaded by its closed-loop neighbours
+
+* af_ota and af_cmfb run from af_bias and af_vref. Each output carries the ADC's sampling
+* load and af_fbnet, whose gate nodes float on Cin to the electrode's AC ground, so the
+* output sees Cf in series with Cin as in the closed loop. FS is held low.
+VDD VDD 0 {vdd}
+VA VA 0 {vdd}
+VBODY BODY 0 0.9
+VFS FS 0 0
+VFSB FSB 0 {vdd}
+XREF VDD IBIAS af_bias_ref
+xbias VDD 0 IBIAS IB_OTA_N IB_OTA_P IB_CMFB IB_SET af_bias
+xvref VDD 0 VREF VLOOP VLOOP af_vref
+xota VDD 0 GP GN OUTP OUTN O1P O1N O1P O1N CMC IB_OTA_N IB_OTA_P af_ota
+xcmfb VDD 0 OUTP OUTN VREF CMC IB_CMFB OCM af_cmfb
+xfbnet VDD 0 BODY BODY GPL GNL OUTP OUTN VREF FS FSB af_fbnet
+XADC OUTP OUTN HOLDP HOLDN VA 0 af_adc
+
+* Gates at VREF plus half the test signal each. The output offset comes back to the gates
+* through a 1e12 F low-pass, which holds the operating point and leaves the response above
+* a microhertz alone.
+VAC AC 0 DC 0 AC 1
+EOFS OFS 0 OUTP OUTN -1
+RDC OFS OFSF 1
+CDC OFSF 0 1e12
+EGP GP VREF VOL='0.5*(V(OFSF)+V(AC))'
+EGN GN VREF VOL='-0.5*(V(OFSF)+V(AC))'
+
+.control
+optran 1 0 0 2u 4m 100u
+op
+let vocm_v = (v(outp) + v(outn)) / 2
+let vgate_v = v(gp)
+print vocm_v vgate_v
+@GATECAP@
+ac dec 20 1m 100meg
+let a = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata ota_open_ac.dat real(a) imag(a)
+
+.endc
+.end

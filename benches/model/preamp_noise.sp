@@ -1,0 +1,27 @@
+atrial-front model fit: input-referred noise of the preamplifier alone, the kit's models only
+
+* inputs from the sources directly, so the spectrum holds the amplifier's own noise only
+VDD VDD 0 {vdd}
+VA VA 0 {vdd}
+VBODY BODY 0 0.9
+VSP INP BODY dc 0 ac 1
+VSN INN BODY dc 0
+XREF VDD IBIAS af_bias_ref
+VIDD VDD VDDA 0
+XDUT VDDA 0 INP INN OUTP OUTN IBIAS af_preamp
+XADC OUTP OUTN HOLDP HOLDN VA 0 af_adc
+
+* keep the default sparse solver: KLU breaks .noise
+.control
+optran 1 0 0 2u 4m 100u
+op
+let idd_ua = i(vidd) * 1e6
+let vocm_v = (v(outp) + v(outn)) / 2
+print idd_ua vocm_v
+noise v(outp, outn) vsp dec 20 0.1 100k 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata preamp_noise.dat inoise_spectrum onoise_spectrum
+.endc
+.end
