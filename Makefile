@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 # worker count for make crossings
 JOBS ?= 5
 
-.PHONY: all netlists tt test clean layout crossings datasheet
+.PHONY: all netlists tt test clean layout crossings datasheet records
 .SECONDARY:
 
 all: netlists layout
@@ -60,3 +60,13 @@ DATASHEET_BENCHES := psrr zin offset thd
 datasheet: all
 	signoff sim signoff/atrial_front.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot -j3 --out build/signoff/datasheet
 	signoff sim signoff/atrial_front.toml psrr --corner tt --samples 30 -j3 --out build/signoff/datasheet_psrr_mismatch
+
+# records too long for CI, on the model fitted at each corner: THD against amplitude, recovery
+# against electrode step, noise at the ADC's samples (build/records/CORNER)
+RECORD_CORNERS := tt ss_cold ff_hot
+records: all
+	@set -o pipefail; for corner in $(RECORD_CORNERS); do \
+	  signoff sim signoff/atrial_front.toml model --corner $$corner --out build/signoff/records_$$corner | tee build/records_$$corner.log || exit 1; \
+	  spec=$$(sed -n 's/.*runs in \(.*\)$$/\1/p' build/records_$$corner.log | tail -n 1); \
+	  python3 tools/model_records.py $$spec/model/$$corner build/records/$$corner || exit 1; \
+	done

@@ -223,11 +223,12 @@ def model_runs(folder, includes, parameters, reference):
 
     # noise with and without the pseudo-resistor term
     for label, switch in (("", 1), ("_kit", 0)):
+        kept = folder / f"model_noise{label or '_total'}.dat"
         card = write_card(folder, f"af_preamp_noise{switch}", {**parameters, "pr_noise": switch})
         ngspice(folder, f"model_noise{label}", model_deck(DECKS / "model_noise.sp", osdi,
                                                            includes[:2] + [BENCHES / "fixtures.spice", card]))
-        waves = read_wrdata(folder / "model_noise.dat")
-        (folder / "model_noise.dat").rename(folder / f"model_noise{label}.dat")
+        (folder / "model_noise.dat").rename(kept)
+        waves = read_wrdata(kept)
         figures[f"vn_in{label}_uvrms"] = 1e6 * fit.integrated_rms(need(waves, "frequency"),
                                                                    need(waves, "inoise_spectrum"), 0.5, 100)
 

@@ -96,12 +96,30 @@ def ecg(spec, out):
     fig.savefig(out / "ecg.png")
 
 
+def model_ecg(spec, out):
+    """The model's 4 mV beat, the fifth of its run, over the transistors' one beat at tt."""
+    fig, axis = figure()
+    waves = read_wrdata(spec / "ecg" / "tt" / "ecg.dat")
+    time, held = need(waves, "time"), need(waves, "hdm")
+    instants = np.arange(0.51e-3, time[-1], 1e-3)
+    axis.plot(1e3 * instants, 1e3 * np.interp(instants, time, held), ".", ms=3, label="transistors, held samples")
+    waves = read_wrdata(spec / "model" / "tt" / "model_ecg.dat")
+    time, held = need(waves, "time"), need(waves, "hdm")
+    instants = np.arange(3.2 + 0.51e-3, 3.2 + 0.8, 1e-3)
+    axis.plot(1e3 * (instants - 3.2), 1e3 * np.interp(instants, time, held), ".", ms=1.5,
+              label="model, held samples (fifth beat)")
+    axis.set(xlabel="Time from the start of the beat (ms)", ylabel="Differential (mV)")
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "model_ecg.png")
+
+
 def main(argv):
     if len(argv) != 3:
         sys.exit("usage: plots.py RUN_SPEC_DIR OUT_DIR")
     spec, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    for plot in (gain, noise, startup, overload, ecg):
+    for plot in (gain, noise, startup, overload, ecg, model_ecg):
         plot(spec, out)
 
 

@@ -16,25 +16,24 @@ xcmfb VDD 0 OUTP OUTN VREF CMC IB_CMFB OCM af_cmfb
 xfbnet VDD 0 BODY BODY GPL GNL OUTP OUTN VREF FS FSB af_fbnet
 XADC OUTP OUTN HOLDP HOLDN VA 0 af_adc
 
-* Gates at VREF plus half the test signal each. The output offset comes back to the gates
-* through a 1e12 F low-pass, which holds the operating point and leaves the response above
-* a microhertz alone.
+* The bench closes a loop of gain 100 around the OTA, as the product does, so the power-up
+* settles and the operating point is the closed loop's. The response is taken as the output
+* over the gate difference, which that loop leaves exact.
 VAC AC 0 DC 0 AC 1
-EOFS OFS 0 OUTP OUTN -1
-RDC OFS OFSF 1
-CDC OFSF 0 1e12
-EGP GP VREF VOL='0.5*(V(OFSF)+V(AC))'
-EGN GN VREF VOL='-0.5*(V(OFSF)+V(AC))'
+EGP GP VREF VOL='0.5*(V(AC)-0.01*V(OUTP,OUTN))'
+EGN GN VREF VOL='-0.5*(V(AC)-0.01*V(OUTP,OUTN))'
 
 .control
-optran 1 0 0 2u 4m 100u
+* The operating point comes from the power-up alone. A first Newton iteration converged at
+* ff_hot to a state whose small-signal matrix had the input pair off, and the ac gain read zero.
+optran 0 0 0 2u 4m 100u
 op
 let vocm_v = (v(outp) + v(outn)) / 2
 let vgate_v = v(gp)
 print vocm_v vgate_v
 @GATECAP@
 ac dec 20 1m 100meg
-let a = v(outp) - v(outn)
+let a = (v(outp) - v(outn)) / (v(gp) - v(gn))
 set wr_singlescale
 set wr_vecnames
 wrdata ota_open_ac.dat real(a) imag(a)
