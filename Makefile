@@ -25,6 +25,14 @@ build/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/$*.xschem.log; echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 	@! grep -i 'not found\|error' build/$*.xschem.log | grep -v '^Fontconfig' || { rm -f $@; exit 1; }
 
+# the symbol's picture: one instance on an empty sheet, exported as SVG
+doc/af_preamp_symbol.png: cells/af_preamp.sym
+	@mkdir -p build/home/.xschem build/symbol
+	printf 'v {xschem version=3.4.5 file_version=1.2}\nC {af_preamp.sym} 0 0 0 0 {name=x1}\n' > build/symbol/af_preamp.sch
+	HOME=$(CURDIR)/build/home xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' --svg --plotfile $(CURDIR)/build/symbol/af_preamp.svg build/symbol/af_preamp.sch > build/symbol/xschem.log 2>&1
+	@grep -q '>af_preamp<' build/symbol/af_preamp.svg || { cat build/symbol/xschem.log; echo "xschem drew no af_preamp instance"; exit 1; }
+	convert -font DejaVu-Sans build/symbol/af_preamp.svg -resize 500x -depth 8 -strip $@
+
 # the OTA's layout from its Magic script, and a small picture of it
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3

@@ -74,6 +74,8 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
 `make` builds the netlists from the schematics and af_ota's layout from its Magic script (`build/af_ota.gds`, never committed).
 
+To place the preamplifier in an xschem schematic, add `cells` to `XSCHEM_LIBRARY_PATH` and place `af_preamp.sym` (picture in `doc/af_preamp_symbol.png`, remade by `make doc/af_preamp_symbol.png` with ImageMagick's `convert`). An instance netlists as `X<name> VDD VSS INP INN OUTP OUTN IBIAS af_preamp`, and the netlist includes `cells/af_preamp.spice`; the leaves' netlists, `build/af_*.spice` from `make`, are for the simulation to include.
+
 Simulate every bench at the typical corner and print the table (about 23 minutes on 8 cores):
 
     make tt
@@ -97,9 +99,10 @@ The datasheet is in `doc/datasheet.md`, the review findings with the runs that c
 | cells/*.cell | device list of each leaf, with the reason for each size |
 | cells/*.sch | xschem schematics, typed out from the device lists by `cells/schgen.py` |
 | cells/af_preamp.spice | the top level, connecting the leaves |
+| cells/af_preamp.sym | xschem symbol of the top level, for placing it in a schematic |
 | benches/ | ngspice testbenches, fixtures and the measurement scripts in benches/post |
 | layout/af_ota.tcl | af_ota's layout: a Magic script placing the kit's device generators, with its placement table |
-| tests/ | unit tests of the measurement scripts and the placement check; planted faults in tests/faults, test inputs in tests/cases |
+| tests/ | unit tests of the measurement scripts, the placement check and the symbol; planted faults in tests/faults, test inputs in tests/cases |
 | signoff/ | the sign-off configurations (the whole preamplifier, and af_ota as drawn), the locked limits and the pending list |
 | doc/ | datasheet with its curves, design review, failures |
 | tools/ | datasheet curves, the layout picture, the placement check, the crossings runner and the README's results table |
