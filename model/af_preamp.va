@@ -25,7 +25,8 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
     parameter real f2 = 1e6 from (0:inf);
     parameter real f3 = 1e7 from (0:inf);
     parameter real vswing = 1.6 from (0:inf);
-    parameter real sharpness = 4 from [1:inf);
+    parameter real sharpness = 12 from [1:inf);
+    parameter real vwall = 1.6 from (0:inf);
     parameter real npair = 1.4 from (0:inf);
 
     // pseudo-resistor stack, i = g0 ve (exp(v / ve) - 1) at its gate end, and the off gate switch
@@ -55,7 +56,7 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
     parameter real rswitch = 100e3 from (0:inf);
     parameter real rshort = 5e3 from (0:inf);
 
-    real vid, drive, limit, vod, fs, overload, fire, rate_up, vpr_p, vpr_n, vlin;
+    real vid, drive, leak, vod, fs, overload, fire, rate_up, vpr_p, vpr_n, vlin;
 
     // smooth step from 0 to 1 over a few widths around zero
     analog function real step01;
@@ -101,18 +102,22 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
         I(gp, VSS) <+ white_noise(pr_noise * 4 * `P_K * $temperature * gswitch, "gate switch");
         I(gn, VSS) <+ white_noise(pr_noise * 4 * `P_K * $temperature * gswitch, "gate switch");
 
-        // OTA: the pair's tanh sets the slew rate, three poles and a zero give the loop, and a soft clamp on
-        // the dominant state keeps it within the output swing so that an overload does not wind up
+        // OTA. The pair's tanh sets the slew rate. The output node integrates its current, and
+        // the node's leak sets the DC gain a0, grows towards vswing and becomes a wall at vwall,
+        // so the DC transfer compresses and clips while the gain above the dominant pole stays
+        // linear, as in a Miller OTA. The output short holds the node at zero while FS is high,
+        // so nothing winds up.
         vlin = 2 * npair * $vt;
         vid = V(gp, gn);
         drive = a0 * vlin * tanh(vid / vlin);
-        limit = 0.02 * (softplus((V(x1) - 2 * vswing) / 0.02) - softplus((-V(x1) - 2 * vswing) / 0.02));
-        I(x1) <+ V(x1) - drive + a0 * limit + ddt(V(x1) / (2 * `M_PI * f1));
+        leak = V(x1) * (1 + pow(V(x1) * V(x1) / (vswing * vswing), sharpness / 2))
+               + a0 * 2e-3 * (softplus((V(x1) - vwall) / 2e-3) - softplus((-V(x1) - vwall) / 2e-3));
+        I(x1) <+ leak - drive + fs * 1e5 * V(x1) + ddt(V(x1) / (2 * `M_PI * f1));
         I(x2) <+ V(x2) - V(x1) - ddt(V(x1) / (2 * `M_PI * fz)) + ddt(V(x2) / (2 * `M_PI * f2));
         I(x3) <+ V(x3) - V(x2) + ddt(V(x3) / (2 * `M_PI * f3));
 
-        // output stage transfer curve, x / (1 + |x / vswing|^n)^(1/n), and the output short
-        vod = (1 - fs) * V(x3) / pow(1 + pow(V(x3) * V(x3) / (vswing * vswing), sharpness / 2), 1 / sharpness);
+        // outputs and their short
+        vod = (1 - fs) * V(x3);
         I(OUTP, VSS) <+ (V(OUTP, VSS) - vocm - vod / 2) / rout;
         I(OUTN, VSS) <+ (V(OUTN, VSS) - vocm + vod / 2) / rout;
         I(OUTP, OUTN) <+ fs * V(OUTP, OUTN) / rshort;

@@ -84,7 +84,7 @@ def printed(output, *names):
 
 
 # model card parameters, in the order the Verilog-A module declares them
-CARD = ["cin", "cf", "cgate", "a0", "f1", "fz", "f2", "f3", "vswing", "sharpness", "g0", "ve", "gswitch", "pr_noise",
+CARD = ["cin", "cf", "cgate", "a0", "f1", "fz", "f2", "f3", "vswing", "sharpness", "vwall", "g0", "ve", "gswitch", "pr_noise",
         "white", "flicker", "vocm", "idd", "vtrip", "t_trip", "kick", "t_back", "t_release", "timer_max"]
 
 
@@ -141,7 +141,7 @@ def transistor_runs(folder, netlist, includes):
     ngspice(folder, "ota_dc", compose(DECKS / "ota_dc.sp", includes))
     waves = read_wrdata(folder / "ota_dc.dat")
     transfer = fit.fit_dc_transfer(need(waves, "vid"), need(waves, "vod"))
-    parameters.update(vswing=transfer["vswing"], sharpness=transfer["sharpness"])
+    parameters.update(vswing=transfer["vswing"], sharpness=transfer["sharpness"], vwall=transfer["vwall"])
 
     output = ngspice(folder, "pr_stack", compose(DECKS / "pr_stack.sp", includes))
     values = printed(output, "r_stack", "r_switch")
@@ -166,7 +166,8 @@ def transistor_runs(folder, netlist, includes):
                                values["drop_back"], 1e-3, float(os.environ["SIGNOFF_VDD"]))
     parameters.update(timing, vtrip=values["trip_v"], pr_noise=1)
 
-    quality = {"open_loop_fit_error": loop["rms_log_error"], "dc_transfer_fit_error_v": transfer["rms_error"],
+    quality = {"open_loop_fit_error": loop["rms_log_error"], "dc_transfer_soft_log_error": transfer["soft_log_error"],
+               "dc_transfer_wall_log_error": transfer["wall_log_error"],
                "pr_fit_log_error": stack["rms_log_error"], "noise_fit_error": noise["worst_error"],
                "gbw_hz": loop["gbw"], "ota_dc_slope": transfer["slope"]}
     return parameters, quality

@@ -59,17 +59,27 @@ def fit_open_loop(frequency, response):
             "gbw": gbw, "crossover": float(crossover), "rms_log_error": math.sqrt(error / span.sum())}
 
 
-def soft_limit(x, vswing, sharpness):
-    """x / (1 + |x / vswing|^n)^(1/n): linear, then a knee of sharpness n into +-vswing."""
+WALL_WIDTH = 2e-3
+
+
+def _softplus(z):
+    return np.where(z > 0, z + np.log1p(np.exp(-np.abs(z))), np.log1p(np.exp(np.minimum(z, 0))))
+
+
+def output_leak(x, slope, vswing, sharpness, vwall):
+    """What the DC gain times the input must be for an output x: a gentle term that compresses
+    the gain towards vswing, and a wall at vwall as steep as the DC gain, where the output clips."""
     x = np.asarray(x, dtype=float)
-    return x / (1 + np.abs(x / vswing) ** sharpness) ** (1 / sharpness)
+    gentle = x * (1 + np.abs(x / vswing) ** sharpness)
+    wall = slope * WALL_WIDTH * (_softplus((x - vwall) / WALL_WIDTH) - _softplus((-x - vwall) / WALL_WIDTH))
+    return gentle + wall
 
 
 def fit_dc_transfer(vid, vod):
-    """Slope, swing and knee of vod = soft_limit(slope vid) from the open-loop DC points.
+    """DC gain, soft compression and clipping level of the OTA's DC transfer, slope vid = output_leak(vod).
 
-    The slope is the median of vod / vid where the output is below half its reach, and the
-    swing and knee are fitted to every point."""
+    The slope is the median of vod / vid where the output is below half its reach. The gentle
+    term is fitted below 97% of the reach and the wall to the points beyond, in log terms."""
     vid = np.asarray(vid, dtype=float)
     vod = np.asarray(vod, dtype=float)
     if len(vid) < 10:
@@ -83,16 +93,34 @@ def fit_dc_transfer(vid, vod):
     slope = float(np.median(vod[linear] / vid[linear]))
     if slope <= 0:
         raise FitError("the DC transfer is inverting")
-    x = slope * vid
+    wanted = slope * vid
+    soft = (np.abs(vod) > reach / 20) & (np.abs(vod) < 0.97 * reach)
+    clipped = np.abs(vod) >= 0.97 * reach
+    if soft.sum() < 3 or clipped.sum() < 2:
+        raise FitError("the DC transfer sweep must reach the clipping level and have points below it")
+    if np.any(wanted[soft | clipped] * vod[soft | clipped] <= 0):
+        raise FitError("the DC transfer has an output against its input")
     best = None
-    for vswing in np.linspace(0.95 * reach, 1.2 * reach, 101):
-        for sharpness in np.linspace(1.5, 40, 156):
-            error = float(np.sum((soft_limit(x, vswing, sharpness) - vod) ** 2))
+    for vswing in np.linspace(0.8 * reach, 3 * reach, 221):
+        for sharpness in np.linspace(2, 20, 73):
+            model = vod[soft] * (1 + np.abs(vod[soft] / vswing) ** sharpness)
+            error = float(np.sum(np.log(model / wanted[soft]) ** 2))
             if best is None or error < best[0]:
                 best = (error, vswing, sharpness)
-    error, vswing, sharpness = best
-    return {"slope": slope, "vswing": float(vswing), "sharpness": float(sharpness),
-            "rms_error": math.sqrt(error / len(vod))}
+    soft_error, vswing, sharpness = best
+    best = None
+    for vwall in np.linspace(0.97 * reach, 1.01 * reach, 401):
+        model = output_leak(vod[clipped], slope, vswing, sharpness, vwall)
+        if np.any(model * wanted[clipped] <= 0):
+            continue
+        error = float(np.sum(np.log(model / wanted[clipped]) ** 2))
+        if best is None or error < best[0]:
+            best = (error, vwall)
+    if best is None:
+        raise FitError("no clipping level fits the clipped points")
+    wall_error, vwall = best
+    return {"slope": slope, "vswing": float(vswing), "sharpness": float(sharpness), "vwall": float(vwall),
+            "soft_log_error": math.sqrt(soft_error / soft.sum()), "wall_log_error": math.sqrt(wall_error / clipped.sum())}
 
 
 def fit_noise(frequency, density, low, high):

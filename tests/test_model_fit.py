@@ -42,26 +42,31 @@ class OpenLoop(unittest.TestCase):
 
 
 class DcTransfer(unittest.TestCase):
-    vid = np.linspace(-3e-6, 3e-6, 121)
+    def sweep(self, slope=1e6, vswing=1.5, sharpness=10, vwall=1.6):
+        """Outputs up to just past the wall, and the inputs that the leak asks for."""
+        vod = np.linspace(-vwall, vwall, 81)
+        vod = np.sort(np.concatenate([vod, vwall * np.array([-1.006, -1.003, 1.003, 1.006])]))
+        return fit.output_leak(vod, slope, vswing, sharpness, vwall) / slope, vod
 
     def test_known_answer(self):
-        vod = fit.soft_limit(1e6 * self.vid, 1.6, 4)
-        result = fit.fit_dc_transfer(self.vid, vod)
-        self.assertAlmostEqual(result["slope"] / 1e6, 1, delta=0.02)
-        self.assertAlmostEqual(result["vswing"], 1.6, delta=0.02)
-        self.assertAlmostEqual(result["sharpness"], 4, delta=0.3)
+        result = fit.fit_dc_transfer(*self.sweep())
+        self.assertAlmostEqual(result["slope"] / 1e6, 1, delta=0.01)
+        self.assertAlmostEqual(result["vwall"], 1.6, delta=0.005)
+        self.assertLess(result["soft_log_error"], 0.01)
 
     def test_half_the_swing(self):
-        result = fit.fit_dc_transfer(self.vid, fit.soft_limit(1e6 * self.vid, 0.8, 4))
-        self.assertAlmostEqual(result["vswing"], 0.8, delta=0.01)
+        result = fit.fit_dc_transfer(*self.sweep(vswing=0.75, vwall=0.8))
+        self.assertAlmostEqual(result["vwall"], 0.8, delta=0.005)
 
     def test_inverting_fails(self):
+        vid, vod = self.sweep()
         with self.assertRaises(fit.FitError):
-            fit.fit_dc_transfer(self.vid, -fit.soft_limit(1e6 * self.vid, 1.6, 4))
+            fit.fit_dc_transfer(vid, -vod)
 
     def test_one_sign_fails(self):
+        vid, vod = self.sweep()
         with self.assertRaises(fit.FitError):
-            fit.fit_dc_transfer(self.vid, np.abs(fit.soft_limit(1e6 * self.vid, 1.6, 4)))
+            fit.fit_dc_transfer(np.abs(vid), np.abs(vod))
 
 
 class Noise(unittest.TestCase):

@@ -21,7 +21,7 @@ from waves import WaveError, need, read_wrdata  # noqa: E402
 
 AMPLITUDES_MV = [0.5, 1, 2, 4, 6, 8, 10]
 STEPS_MV = [20, 50, 100, 200, 300]
-STEP_AT = 2.01e-3
+STEP_AT = 2e-3
 BOLTZMANN = 1.380649e-23
 SAMPLE_CAPACITOR = 2e-12
 

@@ -93,3 +93,23 @@ With the comparator in place, sample 4 of the start-up mismatch run stopped at 4
 ## Results table written with its placeholders
 
 `python3 tools/readme_table.py` on the CI run of commit 6d7e61d wrote `{table}` and `{END}` into the README in place of the table: the second half of its header line was a plain string beside an f-string, so nothing in it was filled in. Both halves are f-strings now, and tests/test_readme_table.py checks that a known table lands between the markers and that a README without its end marker fails.
+
+## Open-loop gain read as zero at ff_hot
+
+The model bench's OTA run (ota_open at ff_hot, commit 1a4c883) read an open-loop gain of 1e-15 at 1 mHz, rising as f squared, while the printed operating point looked normal. The pair's devices reported zero gm and zero drain current in the ac analysis: with `optran 1 0 0` the first Newton iteration converged there to a state whose small-signal matrix had the pair off. The same deck also held its operating point with a 1e12 F low-pass on the output offset, which a transient operating point never charges, so at tt the ac was taken 4 ms into a drift. The deck now closes a loop of gain 100 around the OTA with the bench's own sources, takes the operating point from the power-up alone (`optran 0 0 0`) and reads the gain as the output over the gate difference, which that loop leaves exact. The preamplifier noise run of the same bench kept `optran 1 0 0`: with `optran 0 0 0` its power-up stopped at ss_cold with "timestep too small".
+
+## DC transfer sweep took 9 minutes and measured a step response
+
+A `dc` sweep of af_ota in open loop (ota_dc at tt, commit 1a4c883) solves each point afresh. Newton failed at every point and ngspice fell back to a transient operating point, so 201 points took 9 minutes and each "DC" point was the output 4 ms after a step, with a slope of 1,380 against the open-loop gain of 1.9e6. The sweep now runs the OTA inside the bench's loop of gain 100, with VREF from a source, and reads the open-loop curve as the output against the gate difference: plain Newton converges, and 41 points take 37 s.
+
+## Stack current read from the source was the input capacitor's charge
+
+The pseudo-resistor I-V (pr_stack at tt, commit 1a4c883) read 90 pA at every bias, of either sign, from the current of the source on GP. With tight tolerances Newton fails and the transient fallback ends with the 50 pF input capacitor still charging. The current is now that of the stack's first device at the gate end (channel plus drain junction), after the check of the middle nodes that pr_iv uses. It reads 57 fA at 50 mV and 1.7 fA at 800 mV. The current at the gate end levels off when the gate is below the output, as the wells leak to the substrate, so the model's stack is an exponential, not a sinh.
+
+## Model distortion 50 dB above the transistors'
+
+The first model put the OTA's DC transfer curve after its poles. Its THD at 10 mV and 10 Hz was -60 dB (model_records at tt, on the working tree after commit 5ddda30), where the transistors give -114 dB (a copy of the thd deck at 10 mV, outside signoff). In a Miller OTA the output stage sits inside the Miller loop, so its compression lowers only the DC gain, and above the dominant pole the gain is set by the input pair and the Miller capacitor. The model now puts the compression in the leak of the dominant node.
+
+## Model never recovered from an electrode step
+
+In the same records run every step from 20 mV to 300 mV left the model's output saturated for the whole 400 ms. The restore fired, but the OTA's dominant state had wound up to the swing during the overload and was still there when FS fell. FS now holds that state at zero, as the output short does to the transistors' Miller node.
