@@ -10,7 +10,7 @@ JOBS ?= 5
 .PHONY: all netlists tt test clean layout crossings datasheet records
 .SECONDARY:
 
-all: netlists layout
+all: netlists layout build/af_preamp.osdi
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,11 @@ doc/af_preamp_symbol.png: cells/af_preamp.sym
 	HOME=$(CURDIR)/build/home xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' --svg --plotfile $(CURDIR)/build/symbol/af_preamp.svg build/symbol/af_preamp.sch > build/symbol/xschem.log 2>&1
 	@grep -q '>af_preamp<' build/symbol/af_preamp.svg || { cat build/symbol/xschem.log; echo "xschem drew no af_preamp instance"; exit 1; }
 	convert -font DejaVu-Sans build/symbol/af_preamp.svg -resize 500x -depth 8 -strip $@
+
+# the Verilog-A model; the model bench compiles its own copy in its run folder
+build/af_preamp.osdi: model/af_preamp.va
+	@mkdir -p build
+	openvaf $< -o $@ > build/af_preamp.openvaf.log 2>&1 || { cat build/af_preamp.openvaf.log; exit 1; }
 
 # the OTA's layout from its Magic script, and a small picture of it
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -77,4 +82,5 @@ records: all
 	  signoff sim signoff/atrial_front.toml model --corner $$corner --out build/signoff/records_$$corner | tee build/records_$$corner.log || exit 1; \
 	  spec=$$(sed -n 's/.*runs in \(.*\)$$/\1/p' build/records_$$corner.log | tail -n 1); \
 	  python3 tools/model_records.py $$spec/model/$$corner build/records/$$corner || exit 1; \
-	done
+	done; \
+	python3 tools/model_records.py plot build/records build/records/model_thd.png

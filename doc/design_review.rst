@@ -118,12 +118,24 @@ The review of the first landing (atrial-front design review of the plan, "Review
      - af_settle got an overload restore (commit eaedfe8): a comparator on the differential output (about +-1.2 V), a 45 ms timer on a MIM capacitor that ignores the ADC's kicks and anything short, and a retrigger of FS that holds about 12 ms. Own rows overload, overload_ecg and no_false_restore.
      - overload: 35.2 ms (tt), 65.8 ms (ss_cold), 27.2 ms (ff_hot), one FS pulse each, and 21 ms to 53 ms at the crossings. overload_ecg: R-wave gain 39.968 dB to 39.987 dB. no_false_restore: 0 FS pulses at every corner.
 
+Model
+-----
+
+Finding 14 of the plan's review (the second table) was that a model fitted to the closed-loop ac agrees with it by construction, so a model without the input pair's gate capacitance would still read about 0% on the upper corner. The model bench never reads the closed-loop ac for its fit. It builds the band from parts:
+
+* Cin and Cf from af_fbnet's capacitor instances in the run's netlist, each unit measured alone at the corner (49.6 pF and 0.496 pF at tt).
+* The pair's gate capacitance from the operating point, as the sum of cgg over the transistors whose gate is on GP in af_ota's netlist (the extracted one), plus the plain capacitors on GP in af_ota and af_fbnet (4.06 pF and 0.14 pF at tt). With it, 1/beta is 109.5.
+* The OTA's open-loop response, loaded by the ADC's sampling load, af_cmfb and af_fbnet, from a run of af_ota inside a loop of gain 100 that the bench closes with its own sources, read as the output over the gate difference. The fit gives a0 1.92e6, a dominant pole at 0.029 Hz (GBW 55 kHz), a zero at 28.5 kHz and poles at 2.0 MHz and 2.5 MHz at tt.
+
+The closed-loop ac (the ac bench's own deck, run again by the model bench on the transistors) is the reference that model_fh compares with. The model then runs that same deck with its subcircuit in place of af_preamp's. In the model bench's runs at tt, ss_cold and ff_hot (``make records`` on commit 08a8fab, which runs the bench at each corner first) the upper corners agree within 0.15% (model_fh, at most 10%), and the model's midband gain is 39.99 dB at every corner (own row model_gain, 39.5 dB to 40.5 dB). By arithmetic, not by a run, leaving out the gate capacitance would raise the model's corner by about 8.5% (1/beta 101 instead of 109.5), which the 10% row alone would not catch. The gate capacitance is in the model because it is in the circuit, and the bench prints it.
+
 Planted circuit faults
 ----------------------
 
 Each is a patch that ``signoff run`` applies to a copy of the project; the product never carries it.
 
 * ``fault_cf_two_units`` (tests/faults/cf_two_units.patch): each Cf is two units. gain_20hz failed at every corner, 33.98 dB against 39.5 dB to 40.5 dB.
+* ``fault_cf_two_units_model``, the same patch against the model's gain row: the model reads Cf from the patched netlist, and its gain at 20 Hz is 33.98 dB at tt (a model bench run on a patched copy of commit 1a4c883), against 39.5 dB to 40.5 dB.
 * ``fault_cmfb_polarity`` (tests/faults/cmfb_polarity.patch): the common-mode error amplifier's inputs are swapped, so the common-mode loop is positive feedback. vocm failed at every corner, with the output common mode near 0 V against 0.77 V to 0.83 V.
 * ``af_ota``'s layout fault (tests/faults/layout_strap.patch, in signoff/af_ota.toml): one stage-1 load unit's drain strap crossed to the opposite output; LVS failed.
 * The placement test (tests/test_layout_matching.py) applies tests/cases/layout_swap.patch, which swaps two units of the input pair, and requires the matching check to fail.
@@ -198,6 +210,5 @@ The plan put the common-mode crossover at or below 5 kHz at the fastest corner. 
 Open
 ----
 
-* The Verilog-A model and its rows (signoff/pending).
 * af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.
 * The start-up bench takes its power-up's initial point from a transient operating point at full supply (the circuit has a node that only capacitors hold, so Newton's operating point is singular). The supply then steps to 0 V at the start of the ramp, so the run does not begin from a cold, uncharged circuit: the gate common mode starts at 0.45 V to 0.75 V in the datasheet's start-up curve. The settle, fs_release and mismatch figures are from that start. In mismatch sample 26 that takes about 15 minutes, most of CI's 28 minutes. Starting the power-up from a zero state with ``uic`` was tried in a scratch copy and did not start from zero, so it was not adopted.

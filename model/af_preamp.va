@@ -29,9 +29,11 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
     parameter real vwall = 1.6 from (0:inf);
     parameter real npair = 1.4 from (0:inf);
 
-    // pseudo-resistor stack, i = g0 ve (exp(v / ve) - 1) at its gate end, and the off gate switch
+    // pseudo-resistor stack at its gate end, i = g0 ve (exp(u / ve) - 1) with u = vc tanh(v / vc),
+    // and the off gate switch
     parameter real g0 = 1e-13 from (0:inf);
     parameter real ve = 0.5 exclude 0;
+    parameter real vc = 10 from (0:inf);
     parameter real gswitch = 0 from [0:inf);
     parameter integer pr_noise = 1 from [0:1];
 
@@ -56,7 +58,7 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
     parameter real rswitch = 100e3 from (0:inf);
     parameter real rshort = 5e3 from (0:inf);
 
-    real vid, drive, leak, vod, fs, overload, fire, rate_up, vpr_p, vpr_n, vlin;
+    real vid, drive, leak, vod, fs, overload, fire, rate_up, vpr_p, vpr_n, upr_p, upr_n, vlin;
 
     // smooth step from 0 to 1 over a few widths around zero
     analog function real step01;
@@ -91,10 +93,14 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
         // pseudo-resistor stacks and their zero-bias thermal noise, which the kit's models omit
         vpr_p = V(gp, OUTN);
         vpr_n = V(gn, OUTP);
-        I(gp, OUTN) <+ g0 * ve * (limexp(vpr_p / ve) - 1);
-        I(gn, OUTP) <+ g0 * ve * (limexp(vpr_n / ve) - 1);
-        I(gp, OUTN) <+ white_noise(pr_noise * 4 * `P_K * $temperature * g0 * limexp(vpr_p / ve), "pseudo-resistor");
-        I(gn, OUTP) <+ white_noise(pr_noise * 4 * `P_K * $temperature * g0 * limexp(vpr_n / ve), "pseudo-resistor");
+        upr_p = vc * tanh(vpr_p / vc);
+        upr_n = vc * tanh(vpr_n / vc);
+        I(gp, OUTN) <+ g0 * ve * (limexp(upr_p / ve) - 1);
+        I(gn, OUTP) <+ g0 * ve * (limexp(upr_n / ve) - 1);
+        I(gp, OUTN) <+ white_noise(pr_noise * 4 * `P_K * $temperature * g0 * limexp(upr_p / ve)
+                                   * (1 - pow(tanh(vpr_p / vc), 2)), "pseudo-resistor");
+        I(gn, OUTP) <+ white_noise(pr_noise * 4 * `P_K * $temperature * g0 * limexp(upr_n / ve)
+                                   * (1 - pow(tanh(vpr_n / vc), 2)), "pseudo-resistor");
 
         // gate switches to the common mode, off leakage and FS
         I(gp, VSS) <+ (gswitch + fs / rswitch) * (V(gp, VSS) - vocm);

@@ -84,7 +84,7 @@ def printed(output, *names):
 
 
 # model card parameters, in the order the Verilog-A module declares them
-CARD = ["cin", "cf", "cgate", "a0", "f1", "fz", "f2", "f3", "vswing", "sharpness", "vwall", "g0", "ve", "gswitch", "pr_noise",
+CARD = ["cin", "cf", "cgate", "a0", "f1", "fz", "f2", "f3", "vswing", "sharpness", "vwall", "g0", "ve", "vc", "gswitch", "pr_noise",
         "white", "flicker", "vocm", "idd", "vtrip", "t_trip", "kick", "t_back", "t_release", "timer_max"]
 
 
@@ -151,7 +151,7 @@ def transistor_runs(folder, netlist, includes):
     except ValueError:
         raise BenchError("pr_stack_iv.txt is garbled")
     stack = fit.fit_pseudo_resistor(values["r_stack"], bias, current)
-    parameters.update(g0=stack["g0"], ve=stack["ve"], gswitch=1 / values["r_switch"])
+    parameters.update(g0=stack["g0"], ve=stack["ve"], vc=stack["vc"], gswitch=1 / values["r_switch"])
 
     output = ngspice(folder, "preamp_noise", compose(DECKS / "preamp_noise.sp", includes))
     values = printed(output, "idd_ua", "vocm_v")

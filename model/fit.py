@@ -149,14 +149,22 @@ def integrated_rms(frequency, density, low, high):
     return math.sqrt(float(np.trapezoid(power[band], frequency[band])))
 
 
-def pseudo_resistor_current(voltage, g0, ve):
-    return g0 * ve * np.expm1(np.asarray(voltage) / ve)
+LINEAR_VE = 1e6
+
+
+def pseudo_resistor_current(voltage, g0, ve, vc):
+    """i = g0 ve (exp(u / ve) - 1) with u = vc tanh(v / vc): monotonic, growing one way for a
+    small ve and levelling off both ways for a small vc."""
+    u = vc * np.tanh(np.asarray(voltage, dtype=float) / vc)
+    return g0 * ve * np.expm1(u / ve)
 
 
 def fit_pseudo_resistor(r0, bias, current):
-    """i = g0 ve (exp(v / ve) - 1), with g0 = 1 / r0 from the small-signal run and ve from the
-    large-signal currents. The stack's wells leak to the substrate, so the current at the gate
-    end grows one way and levels off the other, and ve takes the sign of the growing side."""
+    """g0 = 1 / r0 from the small-signal run, and ve and vc from the large-signal currents.
+
+    The stack's wells leak to the substrate, so at some corners the current at the gate end
+    grows one way and levels off the other (ve takes the sign of the growing side), and at
+    others it levels off both ways (vc)."""
     bias = np.asarray(bias, dtype=float)
     current = np.asarray(current, dtype=float)
     if not r0 > 0 or len(bias) < 3:
@@ -165,12 +173,14 @@ def fit_pseudo_resistor(r0, bias, current):
         raise FitError("a pseudo-resistor current flows against its bias")
     g0 = 1 / r0
     best = None
-    for ve in np.concatenate([np.logspace(-2, 1, 301), -np.logspace(-2, 1, 301)]):
-        error = float(np.sum(np.log(pseudo_resistor_current(bias, g0, ve) / current) ** 2))
-        if best is None or error < best[0]:
-            best = (error, ve)
-    error, ve = best
-    return {"g0": g0, "ve": float(ve), "rms_log_error": math.sqrt(error / len(bias))}
+    for k in np.linspace(-5, 5, 201):
+        ve = LINEAR_VE if abs(k) < 1e-9 else 1 / k
+        for vc in np.logspace(math.log10(0.2), math.log10(20), 81):
+            error = float(np.sum(np.log(pseudo_resistor_current(bias, g0, ve, vc) / current) ** 2))
+            if best is None or error < best[0]:
+                best = (error, ve, vc)
+    error, ve, vc = best
+    return {"g0": g0, "ve": float(ve), "vc": float(vc), "rms_log_error": math.sqrt(error / len(bias))}
 
 
 def settle_timing(fs_rise, fs_fall, drop_trip, drop_kick, drop_back, step_at, vdd):

@@ -100,27 +100,33 @@ class Noise(unittest.TestCase):
 
 
 class PseudoResistor(unittest.TestCase):
-    bias = np.array([0.05, 0.2, 0.4, 0.8, -0.05, -0.2, -0.4, -0.8])
+    bias = np.array([0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, -0.05, -0.1, -0.2, -0.3, -0.4, -0.6, -0.8])
 
-    def test_known_answer(self):
-        current = fit.pseudo_resistor_current(self.bias, 1e-15, 0.55)
-        result = fit.fit_pseudo_resistor(1e15, self.bias, current)
-        self.assertAlmostEqual(result["ve"], 0.55, delta=0.02)
+    def fitted(self, ve, vc):
+        return fit.fit_pseudo_resistor(1e15, self.bias, fit.pseudo_resistor_current(self.bias, 1e-15, ve, vc))
+
+    def test_growing_one_way(self):
+        result = self.fitted(0.55, 20)
+        self.assertAlmostEqual(result["ve"], 0.55, delta=0.03)
         self.assertLess(result["rms_log_error"], 0.01)
 
     def test_growing_the_other_way(self):
-        current = fit.pseudo_resistor_current(self.bias, 1e-15, -0.55)
-        self.assertAlmostEqual(fit.fit_pseudo_resistor(1e15, self.bias, current)["ve"], -0.55, delta=0.02)
+        self.assertAlmostEqual(self.fitted(-0.55, 20)["ve"], -0.55, delta=0.03)
+
+    def test_levelling_off_both_ways(self):
+        result = self.fitted(fit.LINEAR_VE, 0.75)
+        self.assertAlmostEqual(result["vc"], 0.75, delta=0.05)
+        self.assertGreater(abs(result["ve"]), 5)
 
     def test_current_against_bias_fails(self):
-        current = fit.pseudo_resistor_current(self.bias, 1e-15, 0.55)
+        current = fit.pseudo_resistor_current(self.bias, 1e-15, 0.55, 20)
         current[2] = -current[2]
         with self.assertRaises(fit.FitError):
             fit.fit_pseudo_resistor(1e15, self.bias, current)
 
     def test_no_resistance_fails(self):
         with self.assertRaises(fit.FitError):
-            fit.fit_pseudo_resistor(0, self.bias, fit.pseudo_resistor_current(self.bias, 1e-15, 0.55))
+            fit.fit_pseudo_resistor(0, self.bias, fit.pseudo_resistor_current(self.bias, 1e-15, 0.55, 20))
 
 
 class SettleTiming(unittest.TestCase):

@@ -74,16 +74,34 @@ def noise_record(fitted, gain_db, temperature):
     return rows
 
 
-def plot_distortion(path, rows):
+def plot_distortion(path, curves):
+    """THD against amplitude, one curve for each (label, rows)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    axis.semilogx([row["amplitude_mv"] for row in rows], [row["thd_db"] for row in rows], "o-")
+    for label, rows in curves:
+        axis.semilogx([float(row["amplitude_mv"]) for row in rows], [float(row["thd_db"]) for row in rows], "o-",
+                      label=label)
     axis.grid(True, which="both", alpha=0.3)
     axis.set(xlabel="Differential input amplitude at 10 Hz (mV)", ylabel="THD, model (dB)")
+    axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(path)
+
+
+def plot_corners(records, path):
+    """The THD curves of every corner folder under records, in one picture."""
+    curves = []
+    for folder in sorted(Path(records).iterdir()):
+        if (folder / "thd.csv").exists():
+            with open(folder / "thd.csv") as handle:
+                curves.append((folder.name, list(csv.DictReader(handle))))
+    if not curves:
+        print(f"model_records: no thd.csv under {records}", file=sys.stderr)
+        return 1
+    plot_distortion(path, curves)
+    return 0
 
 
 def write(path, rows):
@@ -94,8 +112,11 @@ def write(path, rows):
 
 
 def main(argv):
+    if len(argv) == 4 and argv[1] == "plot":
+        return plot_corners(argv[2], argv[3])
     if len(argv) != 3:
-        print("usage: model_records.py MODEL_RUN_FOLDER OUT_FOLDER", file=sys.stderr)
+        print("usage: model_records.py MODEL_RUN_FOLDER OUT_FOLDER, or model_records.py plot RECORDS PNG",
+              file=sys.stderr)
         return 2
     fitted, out = Path(argv[1]).resolve(), Path(argv[2]).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -109,7 +130,7 @@ def main(argv):
     except (OSError, bench.BenchError, fit.FitError, WaveError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1
-    plot_distortion(out / "model_thd.png", records["thd"])
+    plot_distortion(out / "model_thd.png", [(out.name, records["thd"])])
     for name, rows in records.items():
         write(out / f"{name}.csv", rows)
         print(f"\n{name} ({out / (name + '.csv')})")

@@ -98,18 +98,20 @@ def ecg(spec, out):
 
 def model_ecg(spec, out):
     """The model's 4 mV beat, the fifth of its run, over the transistors' one beat at tt."""
-    fig, axis = figure()
+    fig, (axis, difference) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True, height_ratios=(3, 1))
+    instants = np.arange(0.51e-3, 0.8, 1e-3)
     waves = read_wrdata(spec / "ecg" / "tt" / "ecg.dat")
-    time, held = need(waves, "time"), need(waves, "hdm")
-    instants = np.arange(0.51e-3, time[-1], 1e-3)
-    axis.plot(1e3 * instants, 1e3 * np.interp(instants, time, held), ".", ms=3, label="transistors, held samples")
+    transistors = np.interp(instants, need(waves, "time"), need(waves, "hdm"))
     waves = read_wrdata(spec / "model" / "tt" / "model_ecg.dat")
-    time, held = need(waves, "time"), need(waves, "hdm")
-    instants = np.arange(3.2 + 0.51e-3, 3.2 + 0.8, 1e-3)
-    axis.plot(1e3 * (instants - 3.2), 1e3 * np.interp(instants, time, held), ".", ms=1.5,
-              label="model, held samples (fifth beat)")
-    axis.set(xlabel="Time from the start of the beat (ms)", ylabel="Differential (mV)")
+    model = np.interp(instants + 3.2, need(waves, "time"), need(waves, "hdm"))
+    axis.plot(1e3 * instants, 1e3 * transistors, ".", ms=3, label="transistors, held samples")
+    axis.plot(1e3 * instants, 1e3 * model, ".", ms=1.5, label="model, held samples (fifth beat)")
+    axis.set(ylabel="Differential (mV)")
+    axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
+    difference.plot(1e3 * instants, 1e3 * (model - transistors), lw=0.8)
+    difference.set(xlabel="Time from the start of the beat (ms)", ylabel="Model - tr. (mV)")
+    difference.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(out / "model_ecg.png")
 

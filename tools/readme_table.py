@@ -16,7 +16,9 @@ def main(argv):
     head, rest = readme.split(START, 1)
     _, tail = rest.split(END, 1)
     body = (f"{START}\nFrom {argv[3]}. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, "
-            f"and every other block from its schematic.\n\n{table}\n{END}")
+            f"and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and "
+            f"THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls "
+            f"schematic.\n\n{table}\n{END}")
     Path(argv[2]).write_text(head + body + tail)
 
 

@@ -66,7 +66,7 @@ From the CI run (.ci/run) of commit 6d7e61d on 2026-12-25. af_ota is simulated f
 
 ## Use
 
-The project needs the tools of the machine image: xschem, ngspice, Magic, Netgen, KLayout's Python module, the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command. Install the Python packages that the scripts import:
+The project needs the tools of the machine image: xschem, ngspice, Magic, Netgen, KLayout's Python module, OpenVAF, the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command. Install the Python packages that the scripts import:
 
     python3 -m pip install numpy matplotlib
 
@@ -84,11 +84,23 @@ Run the tests (the command that CI runs):
 
     python3 -m unittest discover -s tests
 
-`.ci/run` installs the Python packages, builds the netlists and the layout, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints its time. `make crossings` runs the short benches at the crossings of the supply, temperature, process and passive ranges (outside CI; its table is in the design review).
+`.ci/run` installs the Python packages, builds the netlists and the layout, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints its time. Three longer runs stay outside CI, and their results are recorded in the docs:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | the short benches at the crossings of the supply, temperature, process and passive ranges (table in the design review) |
+| `make datasheet` | supply rejection, input impedance, electrode offset range and THD on transistors at the three corners, and supply rejection over 30 mismatch samples |
+| `make records` | the model fitted at each corner, then THD against amplitude, recovery against electrode step and the noise at the ADC's samples on it (`build/records/CORNER`) |
+
+## Behavioural model
+
+`model/af_preamp.va` is a Verilog-A model of the whole preamplifier for system simulation, compiled with OpenVAF. Its pins are af_preamp's. It holds the input and feedback capacitors, the pair's gate capacitance, the OTA as a Miller integrator with its poles, zero, compression and clipping, the pseudo-resistor stacks' I-V curve and thermal noise, the input-referred white and 1/f noise, and the overload restore as RC states. The `model` bench (`model/bench.py`, run by signoff at every corner) simulates the blocks on transistors at the corner, fits the parameters (`model/fit.py`), compiles the model, runs it through the same fixtures as the transistors, and prints the rows. Its fitted card, `af_preamp_fitted.spice` in the bench's run folder, wraps the model as a subcircuit named af_preamp, so a deck that includes it in place of `cells/af_preamp.spice` runs on the model. What the model leaves out is listed in the datasheet.
+
+The preamplifier has no digital logic: its reset timing is the analog one-shot in af_settle. So there is no RTL, no logic testbench or reset test, and no OpenROAD flow.
 
 ## What is open
 
-The pending list in `signoff/pending` holds what is not built yet: the Verilog-A model and its rows. Every transistor row of the specification is met at every corner it names, and at the crossings of `make crossings`, with af_ota drawn and extracted; the other blocks are simulated from their schematics and are not drawn yet. CI takes about 28 minutes, most of it one mismatch sample of the start-up bench (see the design review).
+The pending list in `signoff/pending` is empty: every row of the specification and every own row is met at every corner it names, with af_ota drawn and extracted. The other blocks are simulated from their schematics with estimated wire loads and are not drawn yet. The start-up bench does not begin from a fully discharged circuit (see the design review).
 
 The datasheet is in `doc/datasheet.md`, the review findings with the runs that cover them in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
 
@@ -105,4 +117,5 @@ The datasheet is in `doc/datasheet.md`, the review findings with the runs that c
 | tests/ | unit tests of the measurement scripts, the placement check and the symbol; planted faults in tests/faults, test inputs in tests/cases |
 | signoff/ | the sign-off configurations (the whole preamplifier, and af_ota as drawn), the locked limits and the pending list |
 | doc/ | datasheet with its curves, design review, failures |
-| tools/ | datasheet curves, the layout picture, the placement check, the crossings runner and the README's results table |
+| model/ | the Verilog-A model, its fit and the model bench |
+| tools/ | datasheet curves, the layout picture, the placement check, the crossings runner, the model records and the README's results table |

@@ -104,7 +104,7 @@ A `dc` sweep of af_ota in open loop (ota_dc at tt, commit 1a4c883) solves each p
 
 ## Stack current read from the source was the input capacitor's charge
 
-The pseudo-resistor I-V (pr_stack at tt, commit 1a4c883) read 90 pA at every bias, of either sign, from the current of the source on GP. With tight tolerances Newton fails and the transient fallback ends with the 50 pF input capacitor still charging. The current is now that of the stack's first device at the gate end (channel plus drain junction), after the check of the middle nodes that pr_iv uses. It reads 57 fA at 50 mV and 1.7 fA at 800 mV. The current at the gate end levels off when the gate is below the output, as the wells leak to the substrate, so the model's stack is an exponential, not a sinh.
+The pseudo-resistor I-V (pr_stack at tt, commit 1a4c883) read 90 pA at every bias, of either sign, from the current of the source on GP. With tight tolerances Newton fails and the transient fallback ends with the 50 pF input capacitor still charging. The current is now that of the stack's first device at the gate end (channel plus drain junction), after the check of the middle nodes that pr_iv uses. It reads 57 fA at 50 mV and 1.7 fA at 800 mV at tt.
 
 ## Model distortion 50 dB above the transistors'
 
@@ -113,3 +113,7 @@ The first model put the OTA's DC transfer curve after its poles. Its THD at 10 m
 ## Model never recovered from an electrode step
 
 In the same records run every step from 20 mV to 300 mV left the model's output saturated for the whole 400 ms. The restore fired, but the OTA's dominant state had wound up to the swing during the overload and was still there when FS fell. FS now holds that state at zero, as the output short does to the transistors' Miller node.
+
+## Model missed the distortion at ff_hot
+
+With the stack's I-V fitted as an exponential, the model's THD at 4 mV and 10 Hz was -153 dB at ff_hot (model bench at ff_hot in `make records` on commit 08a8fab), where the transistors give -100.4 dB (thd bench in `make datasheet` on the same commit), mostly third harmonic. At tt the current at the gate end grows when the gate is above the output and levels off below it, as the wells leak to the substrate. At ff_hot it levels off both ways (56 fA at +-0.8 V against 82 fA for the small-signal resistance), which an exponential cannot follow, so the fit ran to its linear end. Part of the signal current flows through the stack at 10 Hz, and that compression is the transistors' third harmonic. The stack is now fitted as g0 ve (exp(u / ve) - 1) with u = vc tanh(v / vc). The model then gives -100.1 dB at ff_hot (model bench at ff_hot on the working tree after commit 08a8fab).
