@@ -48,7 +48,7 @@ layout:
 	$(PYTHON_EXE) tools/layout_png.py build/af_ota.gds doc/af_ota_layout.png
 
 # every bench that a typical-corner row reads, then the table
-TT_BENCHES := ac noise cmrr stb_dm stb_cm stb_miller stb_vref pr_iv headroom startup recover tran ecg overload overload_ecg no_false_restore
+TT_BENCHES := ac noise cmrr stb_dm stb_cm stb_miller stb_vref pr_iv headroom startup recover tran ecg overload overload_ecg no_false_restore model
 tt: all
 	@set -o pipefail; status=0; \
 	signoff sim signoff/atrial_front.toml $(TT_BENCHES) --corner tt | tee build/tt.log || status=$$?; \
