@@ -26,19 +26,20 @@ BOLTZMANN = 1.380649e-23
 SAMPLE_CAPACITOR = 2e-12
 
 
-def model_includes(fitted, out, name, value):
+def run_model(fitted, out, osdi, deck, name, value):
+    """One model deck with one parameter set, and the waves it wrote."""
     parameter = out / f"{name}.param"
     parameter.write_text(f".param {name}={value}\n")
-    return [fitted / "header.spice", fitted / "cells.spice", ROOT / "benches" / "fixtures.spice",
-            fitted / "af_preamp_fitted.spice", parameter]
+    includes = [fitted / "header.spice", fitted / "cells.spice", ROOT / "benches" / "fixtures.spice",
+                fitted / "af_preamp_fitted.spice", parameter]
+    bench.ngspice(out, deck, bench.model_deck(bench.DECKS / f"{deck}.sp", osdi, includes))
+    return read_wrdata(out / f"{deck}.dat")
 
 
 def distortion_record(fitted, out, osdi):
     rows = []
     for amplitude in AMPLITUDES_MV:
-        includes = model_includes(fitted, out, "amp", f"{amplitude}m")
-        bench.ngspice(out, "records_thd", bench.model_deck(bench.DECKS / "records_thd.sp", osdi, includes))
-        waves = read_wrdata(out / "records_thd.dat")
+        waves = run_model(fitted, out, osdi, "records_thd", "amp", f"{amplitude}m")
         figures = thd.distortion(need(waves, "time"), need(waves, "vdm"), amplitude * 1e-3, 10)
         rows.append({"amplitude_mv": amplitude, "thd_db": figures["thd_db"], "gain_db": figures["gain_db"]})
     return rows
@@ -47,9 +48,7 @@ def distortion_record(fitted, out, osdi):
 def step_record(fitted, out, osdi):
     rows = []
     for step in STEPS_MV:
-        includes = model_includes(fitted, out, "step", f"{step}m")
-        bench.ngspice(out, "records_step", bench.model_deck(bench.DECKS / "records_step.sp", osdi, includes))
-        waves = read_wrdata(out / "records_step.dat")
+        waves = run_model(fitted, out, osdi, "records_step", "step", f"{step}m")
         time, vdm = need(waves, "time"), need(waves, "vdm")
         recover, _ = overload.recover_time(time, vdm, STEP_AT)
         after = time > STEP_AT

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from waves import WaveError, need, read_wrdata
+from waves import WaveError, need, read_wrdata, print_figures
 
 RECOVER_BAND = 10e-3
 MIN_RUN_AFTER_STEP = 0.3
@@ -109,8 +109,7 @@ def main(argv):
     except (WaveError, TypeError) as error:
         print(f"overload: {error}", file=sys.stderr)
         return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

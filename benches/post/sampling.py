@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from waves import WaveError, need, read_wrdata
+from waves import WaveError, need, read_wrdata, print_figures
 
 CLOCK_PERIOD = 1e-3
 OPENING = 500e-6          # track ends here in each period
@@ -177,8 +177,7 @@ def main(argv):
     except (WaveError, TypeError) as error:
         print(f"sampling: {error}", file=sys.stderr)
         return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

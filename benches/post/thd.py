@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from waves import WaveError, need, read_wrdata
+from waves import WaveError, need, read_wrdata, print_figures
 
 HARMONICS = 9             # the fundamental and its harmonics up to this order are fitted
 DRIFT_ORDER = 2           # polynomial for the high-pass settling under the sine
@@ -74,8 +74,7 @@ def main(argv):
     except (WaveError, ValueError) as error:
         print(f"thd: {error}", file=sys.stderr)
         return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

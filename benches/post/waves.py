@@ -44,3 +44,9 @@ def need(waves, name, path=""):
         return waves[name.lower()]
     except KeyError:
         raise WaveError(f"{path}: no vector {name}") from None
+
+
+def print_figures(figures):
+    """Figures as 'name = number' lines, as signoff reads them."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")

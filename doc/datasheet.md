@@ -1,86 +1,173 @@
 # atrial-front datasheet
 
-atrial-front amplifies the difference of two ECG electrodes by 100 (40 dB) and drives a 2 pF, 1 kS/s sampling ADC with a 0.8 V output common mode. The inputs are AC coupled through 50 pF, so the electrodes' DC offset is blocked, and a lasting electrode step that overloads the output is restored within 70 ms. It needs a 1 uA reference current and nothing else from the chip.
+atrial-front is a fully differential ECG preamplifier for SKY130. It amplifies the difference of two electrodes by 100 (40 dB), set by the ratio of 50 pF input capacitors to 0.5 pF feedback capacitors, and drives the chip's 2 pF, 1 kS/s sampling ADC at a 0.8 V output common mode. The inputs are AC coupled, so an electrode's DC offset of up to +-300 mV is blocked, and pseudo-resistors bias the OTA's gates so that the band starts far below 0.5 Hz. A one-shot resets the gates and outputs at power-up and after a lasting overload. The block needs a 1 uA reference current and no clock or logic.
 
-Every figure here is from the CI run (`.ci/run`) of commit 6d7e61d on 2026-12-25. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance; af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics, which carry estimated wire loads.
+## Sources of the figures
+
+Every figure names where it comes from:
+
+| Mark | Source |
+|---|---|
+| CI | the CI run (`.ci/run`) of commit CI_COMMIT on 2026-12-25: `signoff run signoff/atrial_front.toml`, transistors |
+| DS | `make datasheet` on commit 08a8fab: the psrr, zin, offset and thd benches on transistors, and psrr over 30 mismatch samples at tt |
+| MB | the model bench in `make records` on commit 6f344d9: block runs on transistors at each corner, and the Verilog-A model fitted to them |
+| RC | the records of `make records` on commit 6f344d9, on the fitted model |
+| L | af_ota's layout from `make layout` |
+
+In every transistor run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and af_bias, af_vref, af_settle, af_cmfb and af_fbnet from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). Min and max are over those corners unless a line names a mismatch run.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | INP, INN | input | electrodes, through the on-chip 50 pF capacitors |
-| OUTP, OUTN | output | differential output, 0.8 V common mode; the R wave of a 4 mV ECG is 0.4 V differential |
-| IBIAS | input | 1 uA into the pin |
+| OUTP, OUTN | output | differential output to the ADC, 0.8 V common mode; a 4 mV R wave gives 0.4 V differential |
+| IBIAS | input | 1 uA from the chip's bias block, flowing into the pin |
 | VDD, VSS | supply | 1.7 V to 1.9 V, ground |
+
+An xschem symbol is in `cells/af_preamp.sym`.
+
+![af_preamp symbol](af_preamp_symbol.png)
 
 ## Operating conditions
 
-| Quantity | Range |
-|---|---|
-| Supply | 1.7 V to 1.9 V |
-| Temperature | 0 C to 70 C |
-| Load | the ADC's 2 pF track-and-hold per side |
+| Quantity | Min | Max |
+|---|---|---|
+| Supply VDD | 1.7 V | 1.9 V |
+| Temperature | 0 C | 70 C |
+| Reference current into IBIAS | 1 uA, through the bias block's own source impedance (50 MOhm, 1 pF in the benches) | |
+| Load per output | the ADC's track-and-hold: kit transmission gate and 2 pF, tracking 0 to 500 us of each 1 ms, held to 950 us, reset to ground to 1 ms | |
+| Electrode, per lead | 51 kOhm in parallel with 47 nF, half-cell offset up to +-300 mV | |
 
-## Performance
+## Electrical characteristics
 
-The worst case is over tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, resistors and capacitors high) and ff_hot (1.9 V, 70 C, resistors and capacitors low). Mismatch figures are over 30 fixed-seed samples at tt.
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Gain | 20 Hz, differential | 39.990 | 39.991 | 39.992 | dB | CI |
+| Gain flatness | largest deviation from the 20 Hz gain, 1 Hz to 100 Hz | 0.146 | | 0.178 | dB | CI |
+| Upper -3 dB corner | | 463.8 | 493.9 | 513.3 | Hz | MB (transistors) |
+| Lower -3 dB corner | | 2.6e-6 | 3.2e-4 | 0.037 | Hz | CI |
+| Input-referred noise | 0.5 Hz to 100 Hz, electrode model in place, with the pseudo-resistors' and off switches' zero-bias thermal noise | 1.846 | | 2.079 | uVrms | CI |
+| Input-referred noise, kit's models alone | same band, without that term | | | 1.98 | uVrms | CI (noise bench, ff_hot) |
+| Input-referred noise at the ADC's samples, estimate | all output noise up to 100 kHz folded into the samples, over the 40 dB gain, electrode not included | 3.09 | 3.28 | 3.57 | uVrms | MB (transistors' .noise) |
+| Same, with the 2 pF sampling capacitor's kT/C | | 3.15 | 3.35 | 3.64 | uVrms | RC |
+| CMRR | 50 Hz, 30 mismatch samples at tt, untrimmed | 78.95 | | | dB | CI |
+| PSRR, differential | 50 Hz, 30 mismatch samples at tt | 111.7 | | | dB | DS |
+| PSRR, output common mode | 50 Hz, supply to (OUTP + OUTN) / 2 against the differential gain | 97.0 | 99.1 | 104.3 | dB | DS |
+| Output common mode | operating point | 0.793 | 0.800 | 0.805 | V | CI |
+| Output common mode, mismatch | 30 samples at tt | 0.789 | | 0.810 | V | CI |
+| Differential output offset | DC operating point, 30 samples at tt | -90 | sigma 43 | +118 | mV | CI |
+| Output swing, differential | clipping level of the OTA's DC transfer | 1.602 | 1.604 | 1.605 | V | MB (transistors, ota_dc) |
+| Supply current | idle | 15.6 | 16.0 | 16.5 | uA | MB (operating point); CI gives 16.0 uA at tt from a transient |
+| Input impedance, differential | 50 Hz, per lead at INP | 57.2 | 64.5 | 73.3 | MOhm | DS |
+| Input impedance, common mode | 50 Hz, per lead | 4854 | 5367 | 5940 | MOhm | DS |
+| Electrode DC offset range | gain at 20 Hz with +300 mV and -300 mV on one lead | 39.990 | 39.991 | 39.992 | dB | DS |
+| THD, transistors | 4 mV, 10 Hz, plain 2 pF loads | | below -130 | -100.4 (ff_hot) | dB | DS |
+| THD, model | 4 mV, 10 Hz | | | MODEL_THD_MAX | dB | MB |
+| Start-up | supply ramp start to settled at the ADC's samples | 500 | 1500 | 1500 | us | CI |
+| FS release after power-up | | 417 | | 491 | us | CI |
+| FS release, mismatch | 30 samples at tt | 410 | | 529 | us | CI |
+| Overload recovery | lasting 50 mV step on one electrode, back within 10 mV | 27.2 | 35.2 | 65.8 | ms | CI |
+| Area of af_ota | drawn | | 449.6 x 390.4 | | um | L |
 
-| Quantity | Typical (tt) | Worst | Specification |
-|---|---|---|---|
-| Gain at 20 Hz | 39.99 dB | 39.99 dB | 39.5 dB to 40.5 dB |
-| Gain deviation, 1 Hz to 100 Hz | 0.16 dB | 0.18 dB | at most 1 dB |
-| Upper -3 dB corner | 494 Hz | 464 Hz to 513 Hz | |
-| Lower -3 dB corner | 0.3 mHz | 0.037 Hz (ff_hot) | own row: at most 0.05 Hz |
-| Input-referred noise, 0.5 Hz to 100 Hz | 1.89 uVrms | 2.08 uVrms | at most 5 uVrms |
-| CMRR at 50 Hz, 30 mismatch samples | | 79.0 dB | at least 50 dB |
-| Output common mode | 0.800 V | 0.793 V to 0.805 V; 0.789 V to 0.810 V with mismatch | 0.77 V to 0.83 V |
-| Differential output offset at the DC operating point, 30 mismatch samples | | -90 mV to +118 mV (sigma 43 mV) | |
-| Supply current | 16.0 uA | | at most 40 uA |
-| Start-up, to settled at the ADC's samples | 1.5 ms | 1.5 ms | at most 2 ms |
-| Overload recovery after a lasting 50 mV electrode step | 35 ms | 66 ms (ss_cold) | own row: at most 100 ms |
-| Differential loop phase margin | 90.9 deg | 90.8 deg | at least 60 deg |
-| Common-mode loop phase margin | 83.4 deg | 81.0 deg | at least 60 deg |
+Notes on the table:
 
-The noise figure includes the zero-bias thermal noise of the pseudo-resistors and the off reset switches, which the kit's device models leave out: the bench adds 4kT/R for each, with R read from the same run. From the kit's models alone it is 1.89 uVrms at tt and 1.98 uVrms at ff_hot.
+- The noise figure includes the zero-bias thermal noise of the pseudo-resistor stacks and the off reset switches. The kit's MOS models give these devices no channel noise at zero current, so the noise bench adds 4kT/R for each, with R read from the same run. At tt the term is negligible (1.893 against 1.892 uVrms); at ff_hot, where the stacks are lowest, it adds 0.1 uVrms.
+- The noise at the ADC's samples is an estimate. ngspice has no periodic noise analysis, and its devices are silent in transient, so the estimate integrates the `.noise` output spectrum from 0.1 Hz to 100 kHz and refers it to the input. Above the 500 Hz upper corner the spectrum falls with one pole, so most of it folds into the 0 Hz to 500 Hz band of the samples.
+- Below about -130 dB the THD figures are the bench's numerical floor (step halving at tt moved the transistors' figure by less than 1 dB), so they are given as a bound.
+- The output offset is the DC point with the pseudo-resistors settled, which takes minutes at tt. In a recording it is a slow baseline, well under the 1.2 V at which the overload detector fires.
+- The lowest input impedance is at ss_cold, where Cin is highest (capacitors high).
+- The area of the other blocks is not known yet, as they are not drawn. The MIM capacitors of af_fbnet alone are 202 units of 15.6 um x 15.6 um (49,200 um2, counted from its device list).
 
-The output offset is the DC point with the pseudo-resistors settled, which takes minutes at tt; in a recording it is a slow baseline. It leaves at least 1.08 V below the differential output's 1.2 V overload threshold.
+## Reset and timing
 
-## Curves
-
-Gain at the three corners. The lower corner is 0.037 Hz at ff_hot, where the pseudo-resistors are lowest, and far lower at the other corners.
-
-![Gain](gain.png)
-
-Input-referred noise density.
-
-![Noise](noise.png)
-
-Power-up. FS (lower panel) holds the gates on the 0.8 V reference until 417 us to 491 us, after which the gate and output common modes stay within a few millivolts of their final values. The dotted lines mark the ADC's sampling instants at 0.5 ms and 1.5 ms: settling is counted at those instants, and the first settled sample is the one at 1.5 ms at tt and ss_cold (0.5 ms at ff_hot). The spike at 1 ms is the ADC's first reset kick. The bench starts from the circuit's operating point with the supply stepped to 0 V and then ramped, so the gates begin partly charged rather than at 0 V; a start from a fully discharged circuit is not simulated yet.
-
-![Start-up](startup.png)
-
-Overload. A lasting 50 mV step on INP at 2 ms drives the differential output to the rail; after 15 ms to 52 ms there the restore fires FS (lower panel), the gates return to VREF with the new electrode offset stored on Cin, and the output comes back to within 10 mV of its value before the step. Plain 2 pF loads stand in for the ADC here.
-
-![Overload](overload.png)
-
-One synthetic heartbeat (R wave 4 mV) at tt, as the ADC holds it.
-
-![ECG](ecg.png)
-
-## Start-up and fault recovery
-
-At power-up, af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA. While FS is high, both gates are tied to the reference and the outputs are shorted together, so both plates of every feedback capacitor start defined.
+At power-up af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA. While FS is high, both gates are tied to VREF and the outputs are shorted together, so both plates of every feedback capacitor start defined. FS falls 417 us to 491 us after the start of a 100 us supply ramp (CI). The first ADC sample that meets the settle definition (output common mode within 0.8 V +- 30 mV, gate common mode within 30 mV of its final value, supply current within 5%) is the one at 1.5 ms at tt and ss_cold, and at 0.5 ms at ff_hot (CI). Samples from 1.5 ms on are valid at every corner and in every mismatch sample.
 
 Three detectors retrigger the same reset:
 
-- Overload: when the differential output stays beyond about +-1.2 V for about 45 ms, FS is held high for about 12 ms. Anything shorter, such as the ADC's kicks or the ECG itself, does not fire it: a synthetic ECG on a lasting 8 mV step gave no FS pulse over three beats at any corner, and the R wave's gain on a lasting 14 mV step was 39.97 dB to 39.99 dB from the second beat after the step.
-- Output common mode high: when the output common mode passes VREF by 45 mV to 59 mV for about 0.17 ms, the same 12 ms restore follows. This catches a lasting upward step of the body potential that lifts the gates out of the input pair's range, which at sf (1.8 V, 27 C) left the output common mode 70 mV high without this detector. It also fires on the common-mode excursion of a large electrode step, which shortens that overload.
-- Latch-up: if the output common mode sits within about 0.5 V of VDD, FS is retriggered directly.
+| Detector | Fires when | Reset |
+|---|---|---|
+| Overload | the differential output stays beyond about +-1.2 V (1.11 V to 1.18 V, MB) for 29 ms to 52 ms (MB, af_settle alone with a 1.6 V step) | FS high for about 14 ms, then the samples are valid again |
+| Output common mode high | the output common mode passes VREF by 45 mV to 59 mV for about 0.17 ms | the same restore |
+| Latch-up | the output common mode sits within about 0.5 V of VDD | FS retriggered directly |
 
-## Layout
+The overload detector ignores the ADC's kicks and the ECG itself. A synthetic ECG on a lasting 8 mV electrode step gave no FS pulse over three beats at any corner, and the R wave's gain on a lasting 14 mV step was 39.968 dB to 39.987 dB from the second beat after the step (CI).
 
-af_ota, drawn in Magic from the kit's device generators (449.6 um x 390.4 um): the common-centroid input pair in the middle rows, the interdigitated loads and common-mode shares with dummies, and the Miller capacitors and nulling resistors in matched pairs beside the output stage. The other blocks are not drawn yet.
+## Overload and body step
+
+A lasting electrode step larger than about 16 mV drives the differential output to its clipping level. The overload detector then fires, the gates return to VREF with the new electrode offset stored on Cin, and the output comes back. On transistors a 50 mV step recovers in 27.2 ms to 65.8 ms (CI). On the model, steps from 20 mV to 300 mV recover in the same time at each corner, because the detector's timer, not the step's size, sets it:
+
+| Step on one lead | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 20 mV | STEP_TT_20 | STEP_SS_20 | STEP_FF_20 |
+| 300 mV | STEP_TT_300 | STEP_SS_300 | STEP_FF_300 |
+
+(ms, back within 10 mV for good in a 400 ms run, RC.) The model's time differs from the transistors' because the model fires only on the differential output; on transistors the common-mode excursion of a large step also fires the common-mode detector, which shortens the restore.
+
+A lasting upward step of the body potential lifts the gates with it. The common-mode detector catches it: after a 0.5 V body step the output common mode is back within 0.8 V +- 30 mV in 500 us (CI, recover row).
+
+## Curves
+
+Gain at the three corners (CI).
+
+![Gain](gain.png)
+
+Input-referred noise density at the three corners (CI).
+
+![Noise](noise.png)
+
+Power-up with FS (CI). The dotted lines mark the ADC's sampling instants at 0.5 ms and 1.5 ms. The spike at 1 ms is the ADC's first reset kick. The bench starts from the circuit's operating point with the supply stepped to 0 V and then ramped, so the gates begin partly charged rather than at 0 V; a start from a fully discharged circuit is not simulated.
+
+![Start-up](startup.png)
+
+Recovery from a lasting 50 mV electrode step with FS (CI). Plain 2 pF loads stand in for the ADC here, as the output is read continuously.
+
+![Overload](overload.png)
+
+One synthetic heartbeat (R wave 4 mV) at tt as the ADC holds it (CI).
+
+![ECG](ecg.png)
+
+The same beat through the model against the transistors at tt, at the ADC's held samples (CI). The model runs five beats with R waves of 0.5 mV, 1 mV, 2 mV, 3 mV and 4 mV through the electrode model and the ADC; the fifth is drawn. Over all five, its held samples stay within ECG_ERR of the R wave's 0.4 V from 100 times the input filtered by the transistors' measured band edges (MB).
+
+![Model ECG](model_ecg.png)
+
+THD against amplitude at 10 Hz, on the model (RC). Below about -130 dB the figures are at the method's floor.
+
+![Model THD](model_thd.png)
+
+af_ota's layout (L), drawn in Magic from the kit's device generators: the common-centroid input pair in the middle rows, the interdigitated loads and common-mode shares with dummies, and the Miller capacitors and nulling resistors in matched pairs beside the output stage. The other blocks are not drawn yet.
 
 ![af_ota layout](af_ota_layout.png)
 
-The curves are drawn by `tools/plots.py` from the run's data files, and the layout picture by `tools/layout_png.py` from the GDS that `make layout` writes.
+The curves are drawn by `tools/plots.py` from the CI run's data files, the THD curve by `tools/model_records.py`, and the layout picture by `tools/layout_png.py`.
+
+## Behavioural model
+
+`model/af_preamp.va` (module af_preamp_va, compiled by OpenVAF) has af_preamp's pins. It contains:
+
+- the input, feedback and gate capacitors, read from the netlist and the operating point at the corner;
+- the OTA as a Miller integrator: DC gain, dominant pole, a zero and two higher poles from the loaded open-loop run, slew set by the input pair's tanh, and the DC transfer's compression and clipping in the integrator's leak;
+- the pseudo-resistor stacks' I-V at their gate end, g0 ve (exp(u / ve) - 1) with u = vc tanh(v / vc), and their thermal noise 4kT dI/dV, which the kit's models omit (switchable with pr_noise);
+- the off gate switches' leakage and its thermal noise;
+- the input-referred white and 1/f noise fitted to the preamplifier's `.noise` from 0.5 Hz to 200 Hz;
+- the overload restore as RC states: a timer that falls while the outputs are apart by more than the trip level, a kick when FS rises, and a one-shot that holds FS, with the trip level and times from af_settle alone;
+- the supply current and a diode at IBIAS.
+
+It leaves out the latch-up and common-mode detectors, the power-up pulse of FS, the output common-mode loop (the outputs sit at the fitted common mode), supply rejection and mismatch. The model bench (`model/bench.py`) fits it at the corner and writes its card, `af_preamp_fitted.spice`, which defines a subcircuit af_preamp around the model, so a deck can include it in place of the transistors.
+
+Agreement with the transistors at each corner (MB):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Upper corner, model against transistors | MB_FH_TT | MB_FH_SS | MB_FH_FF |
+| Gain at 20 Hz, model | MB_G_TT | MB_G_SS | MB_G_FF |
+| Lower corner, model (transistors) | MB_FL_TT | MB_FL_SS | MB_FL_FF |
+| Noise 0.5 Hz to 100 Hz, model with the pseudo-resistor term (transistors, CI) | MB_N_TT | MB_N_SS | MB_N_FF |
+| THD at 4 mV, 10 Hz, model (transistors, DS) | MB_T_TT | MB_T_SS | MB_T_FF |
+
+At ss_cold the model's lower corner is about three times the transistors'. Both are microhertz, and the stack's small-signal resistance there (about 40 POhm) is read at an operating point that differs slightly from the closed loop's.
+
+## Logic
+
+The preamplifier has no digital logic: its reset timing is the analog one-shot in af_settle. There is no RTL, no logic testbench or reset test, and no OpenROAD flow.
