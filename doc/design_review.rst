@@ -1,7 +1,7 @@
 Design review
 =============
 
-This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit 6d7e61d on 2026-12-25, at tt, ss_cold and ff_hot. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``. CI on commit 02d8175, which changed only the documents, the README table tool and its test, printed the same results table, green in 28 min 17 s.
+This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit a90a9fd on 2026-12-25, at tt, ss_cold and ff_hot; its transistor figures are the same as those of the CI run of commit 6d7e61d, which the earlier sections were written from. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
 
 Findings on the plan
 --------------------
@@ -121,13 +121,13 @@ The review of the first landing (atrial-front design review of the plan, "Review
 Model
 -----
 
-Finding 14 of the plan's review (the second table) was that a model fitted to the closed-loop ac agrees with it by construction, so a model without the input pair's gate capacitance would still read about 0% on the upper corner. The model bench never reads the closed-loop ac for its fit. It builds the band from parts:
+Finding 14 of the plan's review (the second table) was that a model fitted to the closed-loop ac agrees with it by construction, so a model without the input pair's gate capacitance would still read about 0% on the upper corner. The model bench never reads the closed-loop ac for its fit. It builds the band from parts, each read in the model bench's own run at the corner (figures from the CI run named above):
 
 * Cin and Cf from af_fbnet's capacitor instances in the run's netlist, each unit measured alone at the corner (49.6 pF and 0.496 pF at tt).
 * The pair's gate capacitance from the operating point, as the sum of cgg over the transistors whose gate is on GP in af_ota's netlist (the extracted one), plus the plain capacitors on GP in af_ota and af_fbnet (4.06 pF and 0.14 pF at tt). With it, 1/beta is 109.5.
-* The OTA's open-loop response, loaded by the ADC's sampling load, af_cmfb and af_fbnet, from a run of af_ota inside a loop of gain 100 that the bench closes with its own sources, read as the output over the gate difference. The fit gives a0 1.92e6, a dominant pole at 0.029 Hz (GBW 55 kHz), a zero at 28.5 kHz and poles at 2.0 MHz and 2.5 MHz at tt.
+* The OTA's open-loop response, loaded by the ADC's sampling load, af_cmfb and af_fbnet, from a run of af_ota inside a loop of gain 100 that the bench closes with its own sources, read as the output over the gate difference. The fit gives a0 1.95e6, a dominant pole at 0.028 Hz (GBW 55 kHz), a zero at 28.5 kHz and poles at 2.0 MHz and 2.5 MHz at tt.
 
-The closed-loop ac (the ac bench's own deck, run again by the model bench on the transistors) is the reference that model_fh compares with. The model then runs that same deck with its subcircuit in place of af_preamp's. In the model bench's runs at tt, ss_cold and ff_hot (``make records`` on commit 08a8fab, which runs the bench at each corner first) the upper corners agree within 0.15% (model_fh, at most 10%), and the model's midband gain is 39.99 dB at every corner (own row model_gain, 39.5 dB to 40.5 dB). By arithmetic, not by a run, leaving out the gate capacitance would raise the model's corner by about 8.5% (1/beta 101 instead of 109.5), which the 10% row alone would not catch. The gate capacitance is in the model because it is in the circuit, and the bench prints it.
+The closed-loop ac (the ac bench's own deck, run again by the model bench on the transistors) is the reference that model_fh compares with. The model then runs that same deck with its subcircuit in place of af_preamp's. In the CI run named above the upper corners agree within 0.053% (tt, ff_hot) and 0.148% (ss_cold) (model_fh, at most 10%), and the model's midband gain is 39.990 dB to 39.993 dB (own row model_gain, 39.5 dB to 40.5 dB). The stretch rows read a lower corner of 0.037 Hz at worst (ff_hot, against 0.1 Hz) and THD at 4 mV of -100.1 dB at worst (ff_hot, against -60 dB). The datasheet compares the model with the transistors on the rest. By arithmetic, not by a run, leaving out the gate capacitance would raise the model's corner by about 8.5% (1/beta 101 instead of 109.5), which the 10% row alone would not catch. The gate capacitance is in the model because it is in the circuit, and the bench prints it.
 
 Planted circuit faults
 ----------------------
@@ -135,12 +135,12 @@ Planted circuit faults
 Each is a patch that ``signoff run`` applies to a copy of the project; the product never carries it.
 
 * ``fault_cf_two_units`` (tests/faults/cf_two_units.patch): each Cf is two units. gain_20hz failed at every corner, 33.98 dB against 39.5 dB to 40.5 dB.
-* ``fault_cf_two_units_model``, the same patch against the model's gain row: the model reads Cf from the patched netlist, and its gain at 20 Hz is 33.98 dB at tt (a model bench run on a patched copy of commit 1a4c883), against 39.5 dB to 40.5 dB.
+* ``fault_cf_two_units_model``, the same patch against the model's gain row: the model reads Cf from the patched netlist, and model_gain failed at every corner, 33.976 dB to 33.977 dB against 39.5 dB to 40.5 dB.
 * ``fault_cmfb_polarity`` (tests/faults/cmfb_polarity.patch): the common-mode error amplifier's inputs are swapped, so the common-mode loop is positive feedback. vocm failed at every corner, with the output common mode near 0 V against 0.77 V to 0.83 V.
 * ``af_ota``'s layout fault (tests/faults/layout_strap.patch, in signoff/af_ota.toml): one stage-1 load unit's drain strap crossed to the opposite output; LVS failed.
 * The placement test (tests/test_layout_matching.py) applies tests/cases/layout_swap.patch, which swaps two units of the input pair, and requires the matching check to fail.
 
-All four were caught in the CI run named above.
+All five were caught in the CI run named above.
 
 Crossings
 ---------
@@ -191,7 +191,7 @@ The fixed-seed mismatch rows run 30 samples at tt in CI (vocm_mismatch, settle_m
 * CMRR at 50 Hz 79.0 dB worst (limit 50 dB);
 * differential output offset at the operating point (vout_dm_mv, printed by startup, not a row): -90.4 mV to +117.8 mV, sigma 43.0 mV, mean -1.4 mV. It is the DC point that the outputs reach only after the PRs' time constant, minutes at tt, and it is 10% of the 1.2 V differential swing at which the overload detector fires.
 
-One sample stands out for run time, not for its figures: sample 26's power-up transient needs a transient operating point at its start, which takes about 15 minutes, and so sets most of CI's 28 minutes.
+One sample stands out for run time, not for its figures: sample 26's power-up transient needs a transient operating point at its start, which takes about 15 minutes. In the CI run named above it started about 15 minutes in, behind the other benches, and CI took 37 min 40 s.
 
 af_ota drawn
 ------------
@@ -211,4 +211,5 @@ Open
 ----
 
 * af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.
-* The start-up bench takes its power-up's initial point from a transient operating point at full supply (the circuit has a node that only capacitors hold, so Newton's operating point is singular). The supply then steps to 0 V at the start of the ramp, so the run does not begin from a cold, uncharged circuit: the gate common mode starts at 0.45 V to 0.75 V in the datasheet's start-up curve. The settle, fs_release and mismatch figures are from that start. In mismatch sample 26 that takes about 15 minutes, most of CI's 28 minutes. Starting the power-up from a zero state with ``uic`` was tried in a scratch copy and did not start from zero, so it was not adopted.
+* The start-up bench takes its power-up's initial point from a transient operating point at full supply (the circuit has a node that only capacitors hold, so Newton's operating point is singular). The supply then steps to 0 V at the start of the ramp, so the run does not begin from a cold, uncharged circuit: the gate common mode starts at 0.45 V to 0.75 V in the datasheet's start-up curve. The settle, fs_release and mismatch figures are from that start. In mismatch sample 26 that takes about 15 minutes. Starting the power-up from a zero state with ``uic`` was tried in a scratch copy and did not start from zero, so it was not adopted.
+* CI takes about 38 minutes (37 min 40 s in the CI run named above), over its 30-minute aim. Mismatch sample 26 of the start-up bench takes about 15 minutes alone; the model bench takes about 4 minutes at each corner and runs again under its planted fault.

@@ -27,7 +27,7 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
     parameter real vswing = 1.6 from (0:inf);
     parameter real sharpness = 12 from [1:inf);
     parameter real vwall = 1.6 from (0:inf);
-    parameter real npair = 1.4 from (0:inf);
+    parameter real npair = 1.4 from (0:inf);  // slope factor of the pair, not fitted
 
     // pseudo-resistor stack at its gate end, i = g0 ve (exp(u / ve) - 1) with u = vc tanh(v / vc),
     // and the off gate switch
@@ -41,7 +41,7 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
     parameter real white = 1e-16 from [0:inf);
     parameter real flicker = 1e-13 from [0:inf);
 
-    // output, supply and bias pin
+    // output, supply and bias pin; rout, vbias and nbias are not fitted
     parameter real vocm = 0.8;
     parameter real rout = 1e3 from (0:inf);
     parameter real idd = 16e-6 from [0:inf);
@@ -55,7 +55,7 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
     parameter real t_back = 12e-3 from (0:inf);
     parameter real t_release = 0.4e-3 from (0:inf);
     parameter real timer_max = 2.5 from (1:inf);
-    parameter real rswitch = 100e3 from (0:inf);
+    parameter real rswitch = 100e3 from (0:inf);  // reset switches, not fitted
     parameter real rshort = 5e3 from (0:inf);
 
     real vid, drive, leak, vod, fs, overload, fire, rate_up, vpr_p, vpr_n, upr_p, upr_n, vlin;

@@ -59,8 +59,8 @@ def ngspice(folder, name, text, minutes=20):
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         try:
-            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=60 * minutes)
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                  stderr=subprocess.STDOUT, timeout=60 * minutes)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}: ngspice ran past {minutes} minutes")
     output = log.read_text()
@@ -79,13 +79,17 @@ def printed(output, *names):
         found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.M | re.I)
         if not found:
             raise BenchError(f"no value of {name} was printed")
-        values[name] = float(found[-1].rstrip(","))
+        try:
+            values[name] = float(found[-1].rstrip(","))
+        except ValueError:
+            raise BenchError(f"{name} was printed as {found[-1]}, not a number")
     return values
 
 
-# model card parameters, in the order the Verilog-A module declares them
-CARD = ["cin", "cf", "cgate", "a0", "f1", "fz", "f2", "f3", "vswing", "sharpness", "vwall", "g0", "ve", "vc", "gswitch", "pr_noise",
-        "white", "flicker", "vocm", "idd", "vtrip", "t_trip", "kick", "t_back", "t_release", "timer_max"]
+# fitted parameters of the model card
+CARD = ["cin", "cf", "cgate", "a0", "f1", "fz", "f2", "f3", "vswing", "sharpness", "vwall", "g0", "ve", "vc",
+        "gswitch", "pr_noise", "white", "flicker", "vocm", "idd", "vtrip", "t_trip", "kick", "t_back", "t_release",
+        "timer_max"]
 
 
 def unit_capacitance(folder, includes, sizes):

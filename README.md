@@ -18,7 +18,7 @@ atrial-front is a fully differential, capacitively coupled ECG preamplifier for 
 ## Results
 
 <!-- results: typed in by tools/readme_table.py -->
-From the CI run (.ci/run) of commit 6d7e61d on 2026-12-25. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic.
+From the CI run (.ci/run) of commit a90a9fd on 2026-12-25. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,9 +33,9 @@ From the CI run (.ci/run) of commit 6d7e61d on 2026-12-25. af_ota is simulated f
 | Supply current, idle, from a transient | at most 40 | 16.001 | uA | tt | 16.001 | 16.001 | met on the schematic |
 | Gain of a 4 mV, 20 Hz differential sine at the ADC's held samples | at least 39.5, at most 40.5 | 39.991 | dB | ss_cold | 39.991 | 39.994 | met on the schematic |
 | R-wave gain of a synthetic ECG at the ADC's held samples | at least 39.5, at most 40.5 | 39.989 | dB | tt | 39.989 | 39.989 | met on the schematic |
-| Model's upper -3 dB corner against the transistors' at the same corner | at most 10 |  | % |  |  |  | not measured |
-| Lower -3 dB corner, on the model | at most 0.1 |  | Hz |  |  |  | not measured (stretch) |
-| THD of a 4 mV, 10 Hz input, on the model | at most -60 |  | dB |  |  |  | not measured (stretch) |
+| Model's upper -3 dB corner against the transistors' at the same corner | at most 10 | 0.14818 | % | ss_cold | 0.052679 | 0.14818 | met on the schematic |
+| Lower -3 dB corner, on the model | at most 0.1 | 0.037325 | Hz | ff_hot | 7.6849e-06 | 0.037325 | met on the schematic (stretch) |
+| THD of a 4 mV, 10 Hz input, on the model | at most -60 | -100.14 | dB | ff_hot | -167.37 | -100.14 | met on the schematic (stretch) |
 | Phase margin of the outer Miller loop, broken in its branch | at least 60 | 67.26 | deg | ff_hot | 67.26 | 73.73 | met on the schematic |
 | Phase margin of af_vref's loop, broken between its error amplifier and its mirror gates, FS low | at least 60 | 68.15 | deg | tt | 68.15 | 69.86 | met on the schematic |
 | Phase margin of af_vref's loop while FS holds the gates on VREF | at least 60 | 67.34 | deg | ss_cold | 67.34 | 69.8 | met on the schematic |
@@ -50,6 +50,7 @@ From the CI run (.ci/run) of commit 6d7e61d on 2026-12-25. af_ota is simulated f
 | FS pulses over three beats of a synthetic ECG on a lasting 8 mV electrode step | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Gate common mode minus output common mode at the operating point | at least -5, at most 5 | -1.8189 | mV | ff_hot | -1.8189 | 0.18894 | met on the schematic |
 | Held ADC samples against v(OUTP,OUTN) at the opening instants, share of the output amplitude | at most 0.1 | 0.017785 | % | tt | 0.017785 | 0.017785 | met on the schematic |
+| Midband gain of the Verilog-A model at 20 Hz, from the capacitors that af_fbnet holds | at least 39.5, at most 40.5 | 39.99 | dB | ss_cold | 39.99 | 39.993 | met on the schematic |
 | Output common mode at the operating point, every sample of the fixed-seed mismatch run at typical (af_vref and the common-mode loop's offsets together) | at least 0.77, at most 0.83 | 0.78904 | V | tt sample 7 | 0.78904 | 0.80966 | met on the schematic |
 | Settling after power-up, every sample of the fixed-seed mismatch run at typical (af_vref's start-up and the one-shot under mismatch) | at most 2000 | 1500 | us | tt sample 1 | 500 | 1500 | met on the schematic |
 | FS release after power-up, every sample of the fixed-seed mismatch run at typical, so that the first settled ADC sample stays at 1.5 ms | at most 1000 | 529.35 | us | tt sample 21 | 409.73 | 529.35 | met on the schematic |

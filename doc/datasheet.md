@@ -8,10 +8,10 @@ Every figure names where it comes from:
 
 | Mark | Source |
 |---|---|
-| CI | the CI run (`.ci/run`) of commit CI_COMMIT on 2026-12-25: `signoff run signoff/atrial_front.toml`, transistors |
+| CI | the CI run (`.ci/run`) of commit a90a9fd on 2026-12-25: `signoff run signoff/atrial_front.toml`, transistors |
 | DS | `make datasheet` on commit 08a8fab: the psrr, zin, offset and thd benches on transistors, and psrr over 30 mismatch samples at tt |
-| MB | the model bench in `make records` on commit 6f344d9: block runs on transistors at each corner, and the Verilog-A model fitted to them |
-| RC | the records of `make records` on commit 6f344d9, on the fitted model |
+| MB | the model bench in `make records` on commit a90a9fd: block runs on transistors at each corner, and the Verilog-A model fitted to them |
+| RC | the records of the same `make records` run, on the fitted model |
 | L | af_ota's layout from `make layout` |
 
 In every transistor run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and af_bias, af_vref, af_settle, af_cmfb and af_fbnet from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). Min and max are over those corners unless a line names a mismatch run.
@@ -44,10 +44,10 @@ An xschem symbol is in `cells/af_preamp.sym`.
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Gain | 20 Hz, differential | 39.990 | 39.991 | 39.992 | dB | CI |
-| Gain flatness | largest deviation from the 20 Hz gain, 1 Hz to 100 Hz | 0.146 | | 0.178 | dB | CI |
+| Gain flatness | largest deviation from the 20 Hz gain, 1 Hz to 100 Hz | 0.146 | 0.158 | 0.178 | dB | CI |
 | Upper -3 dB corner | | 463.8 | 493.9 | 513.3 | Hz | MB (transistors) |
 | Lower -3 dB corner | | 2.6e-6 | 3.2e-4 | 0.037 | Hz | CI |
-| Input-referred noise | 0.5 Hz to 100 Hz, electrode model in place, with the pseudo-resistors' and off switches' zero-bias thermal noise | 1.846 | | 2.079 | uVrms | CI |
+| Input-referred noise | 0.5 Hz to 100 Hz, electrode model in place, with the pseudo-resistors' and off switches' zero-bias thermal noise | 1.846 | 1.893 | 2.079 | uVrms | CI |
 | Input-referred noise, kit's models alone | same band, without that term | | | 1.98 | uVrms | CI (noise bench, ff_hot) |
 | Input-referred noise at the ADC's samples, estimate | all output noise up to 100 kHz folded into the samples, over the 40 dB gain, electrode not included | 3.09 | 3.28 | 3.57 | uVrms | MB (transistors' .noise) |
 | Same, with the 2 pF sampling capacitor's kT/C | | 3.15 | 3.35 | 3.64 | uVrms | RC |
@@ -58,12 +58,12 @@ An xschem symbol is in `cells/af_preamp.sym`.
 | Output common mode, mismatch | 30 samples at tt | 0.789 | | 0.810 | V | CI |
 | Differential output offset | DC operating point, 30 samples at tt | -90 | sigma 43 | +118 | mV | CI |
 | Output swing, differential | clipping level of the OTA's DC transfer | 1.602 | 1.604 | 1.605 | V | MB (transistors, ota_dc) |
-| Supply current | idle | 15.6 | 16.0 | 16.5 | uA | MB (operating point); CI gives 16.0 uA at tt from a transient |
+| Supply current | idle, averaged over the last ADC period of the power-up run | 15.5 | 16.0 | 16.7 | uA | CI |
 | Input impedance, differential | 50 Hz, per lead at INP | 57.2 | 64.5 | 73.3 | MOhm | DS |
 | Input impedance, common mode | 50 Hz, per lead | 4854 | 5367 | 5940 | MOhm | DS |
 | Electrode DC offset range | gain at 20 Hz with +300 mV and -300 mV on one lead | 39.990 | 39.991 | 39.992 | dB | DS |
 | THD, transistors | 4 mV, 10 Hz, plain 2 pF loads | | below -130 | -100.4 (ff_hot) | dB | DS |
-| THD, model | 4 mV, 10 Hz | | | MODEL_THD_MAX | dB | MB |
+| THD, model | 4 mV, 10 Hz | | below -130 | -100.1 (ff_hot) | dB | MB |
 | Start-up | supply ramp start to settled at the ADC's samples | 500 | 1500 | 1500 | us | CI |
 | FS release after power-up | | 417 | | 491 | us | CI |
 | FS release, mismatch | 30 samples at tt | 410 | | 529 | us | CI |
@@ -74,7 +74,7 @@ Notes on the table:
 
 - The noise figure includes the zero-bias thermal noise of the pseudo-resistor stacks and the off reset switches. The kit's MOS models give these devices no channel noise at zero current, so the noise bench adds 4kT/R for each, with R read from the same run. At tt the term is negligible (1.893 against 1.892 uVrms); at ff_hot, where the stacks are lowest, it adds 0.1 uVrms.
 - The noise at the ADC's samples is an estimate. ngspice has no periodic noise analysis, and its devices are silent in transient, so the estimate integrates the `.noise` output spectrum from 0.1 Hz to 100 kHz and refers it to the input. Above the 500 Hz upper corner the spectrum falls with one pole, so most of it folds into the 0 Hz to 500 Hz band of the samples.
-- Below about -130 dB the THD figures are the bench's numerical floor (step halving at tt moved the transistors' figure by less than 1 dB), so they are given as a bound.
+- Below about -130 dB the THD figures are the bench's numerical floor (in a separate run at tt with the time step halved, the transistors' figure moved by less than 1 dB), so they are given as a bound.
 - The output offset is the DC point with the pseudo-resistors settled, which takes minutes at tt. In a recording it is a slow baseline, well under the 1.2 V at which the overload detector fires.
 - The lowest input impedance is at ss_cold, where Cin is highest (capacitors high).
 - The area of the other blocks is not known yet, as they are not drawn. The MIM capacitors of af_fbnet alone are 202 units of 15.6 um x 15.6 um (49,200 um2, counted from its device list).
@@ -87,22 +87,22 @@ Three detectors retrigger the same reset:
 
 | Detector | Fires when | Reset |
 |---|---|---|
-| Overload | the differential output stays beyond about +-1.2 V (1.11 V to 1.18 V, MB) for 29 ms to 52 ms (MB, af_settle alone with a 1.6 V step) | FS high for about 14 ms, then the samples are valid again |
-| Output common mode high | the output common mode passes VREF by 45 mV to 59 mV for about 0.17 ms | the same restore |
+| Overload | the differential output stays beyond about +-1.2 V (1.11 V to 1.18 V, MB) for 29 ms to 52 ms (MB, af_settle alone with a 1.6 V step) | FS high for 13 ms to 15 ms (MB), then the samples are valid again |
+| Output common mode high | the output common mode passes VREF by 45 mV to 59 mV (DC sweeps of af_settle alone, design review) for about 0.17 ms | the same restore |
 | Latch-up | the output common mode sits within about 0.5 V of VDD | FS retriggered directly |
 
 The overload detector ignores the ADC's kicks and the ECG itself. A synthetic ECG on a lasting 8 mV electrode step gave no FS pulse over three beats at any corner, and the R wave's gain on a lasting 14 mV step was 39.968 dB to 39.987 dB from the second beat after the step (CI).
 
 ## Overload and body step
 
-A lasting electrode step larger than about 16 mV drives the differential output to its clipping level. The overload detector then fires, the gates return to VREF with the new electrode offset stored on Cin, and the output comes back. On transistors a 50 mV step recovers in 27.2 ms to 65.8 ms (CI). On the model, steps from 20 mV to 300 mV recover in the same time at each corner, because the detector's timer, not the step's size, sets it:
+A lasting electrode step larger than about 16 mV drives the differential output to its clipping level (design review, finding R6). The overload detector then fires, the gates return to VREF with the new electrode offset stored on Cin, and the output comes back. On transistors a 50 mV step recovers in 27.2 ms to 65.8 ms (CI). On the model, steps from 20 mV to 300 mV recover in the same time at each corner, because the detector's timer, not the step's size, sets it:
 
 | Step on one lead | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 20 mV | STEP_TT_20 | STEP_SS_20 | STEP_FF_20 |
-| 300 mV | STEP_TT_300 | STEP_SS_300 | STEP_FF_300 |
+| 20 mV | 39.8 | 49.8 | 27.8 |
+| 300 mV | 39.6 | 49.6 | 27.5 |
 
-(ms, back within 10 mV for good in a 400 ms run, RC.) The model's time differs from the transistors' because the model fires only on the differential output; on transistors the common-mode excursion of a large step also fires the common-mode detector, which shortens the restore.
+(ms, back within 10 mV for good in a 400 ms run, RC; 50 mV, 100 mV and 200 mV fall between these.) The model's times are within 5 ms of the transistors' 50 mV figures at tt and ff_hot and 16 ms shorter at ss_cold. Its timer is fitted to af_settle alone with a 1.6 V step, and it leaves out the common-mode detector.
 
 A lasting upward step of the body potential lifts the gates with it. The common-mode detector catches it: after a 0.5 V body step the output common mode is back within 0.8 V +- 30 mV in 500 us (CI, recover row).
 
@@ -128,11 +128,11 @@ One synthetic heartbeat (R wave 4 mV) at tt as the ADC holds it (CI).
 
 ![ECG](ecg.png)
 
-The same beat through the model against the transistors at tt, at the ADC's held samples (CI). The model runs five beats with R waves of 0.5 mV, 1 mV, 2 mV, 3 mV and 4 mV through the electrode model and the ADC; the fifth is drawn. Over all five, its held samples stay within ECG_ERR of the R wave's 0.4 V from 100 times the input filtered by the transistors' measured band edges (MB).
+The same beat through the model against the transistors at tt, at the ADC's held samples (CI). The model runs five beats with R waves of 0.5 mV, 1 mV, 2 mV, 3 mV and 4 mV through the electrode model and the ADC; the fifth is drawn. Over all five, its held samples stay within 0.037% of the R wave's 0.4 V (0.15 mV) from 100 times the input filtered by the transistors' measured band edges (MB). Against the transistors' own beat, the model's held samples sit 0.055 mV to 0.075 mV lower (lower panel).
 
 ![Model ECG](model_ecg.png)
 
-THD against amplitude at 10 Hz, on the model (RC). Below about -130 dB the figures are at the method's floor.
+THD against amplitude at 10 Hz, on the model (RC). It grows by about 40 dB a decade of amplitude. Below about -130 dB the transistors' thd bench reaches its numerical floor, so there the model's figures cannot be compared with the transistors'.
 
 ![Model THD](model_thd.png)
 
@@ -160,13 +160,15 @@ Agreement with the transistors at each corner (MB):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Upper corner, model against transistors | MB_FH_TT | MB_FH_SS | MB_FH_FF |
-| Gain at 20 Hz, model | MB_G_TT | MB_G_SS | MB_G_FF |
-| Lower corner, model (transistors) | MB_FL_TT | MB_FL_SS | MB_FL_FF |
-| Noise 0.5 Hz to 100 Hz, model with the pseudo-resistor term (transistors, CI) | MB_N_TT | MB_N_SS | MB_N_FF |
-| THD at 4 mV, 10 Hz, model (transistors, DS) | MB_T_TT | MB_T_SS | MB_T_FF |
+| Upper corner, model (transistors), Hz | 493.7 (493.9) | 464.5 (463.8) | 513.6 (513.3) |
+| Upper corner error, model_fh row | 0.05% | 0.15% | 0.05% |
+| Gain at 20 Hz, model, dB | 39.992 | 39.990 | 39.993 |
+| Lower corner, model (transistors), Hz | 3.18e-4 (3.17e-4) | 7.7e-6 (2.6e-6) | 0.0373 (0.0373) |
+| Noise 0.5 Hz to 100 Hz, model with the pseudo-resistor term (transistors, CI), uVrms | 1.850 (1.893) | 1.802 (1.846) | 2.039 (2.079) |
+| THD at 4 mV, 10 Hz, model (transistors, DS), dB | -144.6 (-139.6) | -167.4 (-135.8) | -100.1 (-100.4) |
+| Synthetic ECG, largest error of the held samples, share of 0.4 V | 0.032% | 0.031% | 0.037% |
 
-At ss_cold the model's lower corner is about three times the transistors'. Both are microhertz, and the stack's small-signal resistance there (about 40 POhm) is read at an operating point that differs slightly from the closed loop's.
+Below -130 dB the transistors' THD is the bench's numerical floor. At ss_cold the model's lower corner is about three times the transistors'. Both are microhertz, and the stack's small-signal resistance there (about 40 POhm) is read at an operating point that differs slightly from the closed loop's.
 
 ## Logic
 
