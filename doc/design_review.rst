@@ -1,7 +1,7 @@
 Design review
 =============
 
-This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit a90a9fd on 2026-12-25, at tt, ss_cold and ff_hot; its transistor figures are the same as those of the CI run of commit 6d7e61d, which the earlier sections were written from. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
+This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit ff2873c on 2026-12-25, at tt, ss_cold and ff_hot. That run printed the same results table as the CI run of commit a90a9fd, and its transistor figures are the same as those of the CI run of commit 6d7e61d, which the earlier sections were written from. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
 
 Findings on the plan
 --------------------
@@ -191,7 +191,7 @@ The fixed-seed mismatch rows run 30 samples at tt in CI (vocm_mismatch, settle_m
 * CMRR at 50 Hz 79.0 dB worst (limit 50 dB);
 * differential output offset at the operating point (vout_dm_mv, printed by startup, not a row): -90.4 mV to +117.8 mV, sigma 43.0 mV, mean -1.4 mV. It is the DC point that the outputs reach only after the PRs' time constant, minutes at tt, and it is 10% of the 1.2 V differential swing at which the overload detector fires.
 
-One sample stands out for run time, not for its figures: sample 26's power-up transient needs a transient operating point at its start, which takes about 15 minutes. In the CI run named above it started about 15 minutes in, behind the other benches, and CI took 37 min 40 s.
+One sample stands out for run time, not for its figures: sample 26's power-up transient needs a transient operating point at its start, which takes about 15 minutes. The mismatch samples run after every corner's nominal runs, so it started about 14 minutes in, and CI took 34 min 12 s.
 
 af_ota drawn
 ------------
@@ -212,4 +212,4 @@ Open
 
 * af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.
 * The start-up bench takes its power-up's initial point from a transient operating point at full supply (the circuit has a node that only capacitors hold, so Newton's operating point is singular). The supply then steps to 0 V at the start of the ramp, so the run does not begin from a cold, uncharged circuit: the gate common mode starts at 0.45 V to 0.75 V in the datasheet's start-up curve. The settle, fs_release and mismatch figures are from that start. In mismatch sample 26 that takes about 15 minutes. Starting the power-up from a zero state with ``uic`` was tried in a scratch copy and did not start from zero, so it was not adopted.
-* CI takes about 38 minutes (37 min 40 s in the CI run named above), over its 30-minute aim. Mismatch sample 26 of the start-up bench takes about 15 minutes alone; the model bench takes about 4 minutes at each corner and runs again under its planted fault.
+* CI takes about 35 minutes (34 min 12 s in the CI run named above, 37 min 40 s for commit a90a9fd), over its 30-minute aim. Listing the start-up bench first in the configuration did not help, as signoff runs the mismatch samples after the nominal runs. Mismatch sample 26 of the start-up bench takes about 15 minutes alone; the model bench takes about 4 minutes at each corner and runs again under its planted fault.

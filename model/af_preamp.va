@@ -79,8 +79,10 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
         fs = step01((V(oneshot) - 0.5) / 0.02);
 
         // input noise, half the differential density on each lead
-        V(INP, inp_noisy) <+ white_noise(white / 2, "input white") + flicker_noise(flicker / 2, 1, "input flicker");
-        V(INN, inn_noisy) <+ white_noise(white / 2, "input white") + flicker_noise(flicker / 2, 1, "input flicker");
+        V(INP, inp_noisy) <+ white_noise(white / 2, "input white")
+                             + flicker_noise(flicker / 2, 1, "input flicker");
+        V(INN, inn_noisy) <+ white_noise(white / 2, "input white")
+                             + flicker_noise(flicker / 2, 1, "input flicker");
 
         // capacitive feedback, crossed as each side is non-inverting
         I(inp_noisy, gp) <+ ddt(cin * V(inp_noisy, gp));
@@ -128,12 +130,14 @@ module af_preamp_va(VDD, VSS, INP, INN, OUTP, OUTN, IBIAS);
         I(OUTN, VSS) <+ (V(OUTN, VSS) - vocm + vod / 2) / rout;
         I(OUTP, OUTN) <+ fs * V(OUTP, OUTN) / rshort;
 
-        // Overload timer, in units of its trip level. It falls while the outputs are apart by
-        // more than vtrip, is restored at rate_up, and is pushed down by kick when FS rises.
-        overload = step01((abs(V(OUTP, OUTN)) - vtrip) / 0.01) * (1 - step01((V(overload_timer) - timer_max) / 0.05));
+        // Overload timer: how far its node has fallen below VDD, in units of the trip level. It
+        // grows while the outputs are apart by more than vtrip, decays at rate_up otherwise, and
+        // jumps by kick when FS rises.
+        overload = step01((abs(V(OUTP, OUTN)) - vtrip) / 0.01)
+                   * (1 - step01((V(overload_timer) - timer_max) / 0.05));
         rate_up = kick / t_back;
-        I(overload_timer) <+ ddt(V(overload_timer)) - overload / t_trip + (1 - overload) * rate_up * tanh(V(overload_timer) / 0.02)
-                    - kick * ddt(fs);
+        I(overload_timer) <+ ddt(V(overload_timer)) - overload / t_trip
+                             + (1 - overload) * rate_up * tanh(V(overload_timer) / 0.02) - kick * ddt(fs);
 
         // one-shot, set while the timer is past its trip level, then released over t_release
         fire = step01((V(overload_timer) - 1) / 0.02);

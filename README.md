@@ -18,7 +18,7 @@ atrial-front is a fully differential, capacitively coupled ECG preamplifier for 
 ## Results
 
 <!-- results: typed in by tools/readme_table.py -->
-From the CI run (.ci/run) of commit a90a9fd on 2026-12-25. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
+From the CI run (.ci/run) of commit ff2873c on 2026-12-25. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The project needs the tools of the machine image: xschem, ngspice, Magic, Netgen
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-`make` builds the netlists from the schematics and af_ota's layout from its Magic script (`build/af_ota.gds`, never committed).
+`make` builds the netlists from the schematics, af_ota's layout from its Magic script (`build/af_ota.gds`, never committed) and the Verilog-A model (`build/af_preamp.osdi`).
 
 To place the preamplifier in an xschem schematic, add `cells` to `XSCHEM_LIBRARY_PATH` and place `af_preamp.sym` (picture in `doc/af_preamp_symbol.png`, remade by `make doc/af_preamp_symbol.png` with ImageMagick's `convert`). An instance netlists as `X<name> VDD VSS INP INN OUTP OUTN IBIAS af_preamp`, and the netlist includes `cells/af_preamp.spice`; the leaves' netlists, `build/af_*.spice` from `make`, are for the simulation to include.
 
@@ -101,7 +101,7 @@ The preamplifier has no digital logic: its reset timing is the analog one-shot i
 
 ## What is open
 
-The pending list in `signoff/pending` is empty: every row of the specification and every own row is met at every corner it names, with af_ota drawn and extracted. The other blocks are simulated from their schematics with estimated wire loads and are not drawn yet. The start-up bench does not begin from a fully discharged circuit (see the design review).
+The pending list in `signoff/pending` is empty: every row of the specification and every own row is met at every corner it names, with af_ota drawn and extracted. The other blocks are simulated from their schematics with estimated wire loads and are not drawn yet. The start-up bench does not begin from a fully discharged circuit, and CI takes about 35 minutes against its 30-minute aim, most of it one mismatch sample of the start-up bench (see the design review).
 
 The datasheet is in `doc/datasheet.md`, the review findings with the runs that cover them in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
 

@@ -8,7 +8,7 @@ Every figure names where it comes from:
 
 | Mark | Source |
 |---|---|
-| CI | the CI run (`.ci/run`) of commit a90a9fd on 2026-12-25: `signoff run signoff/atrial_front.toml`, transistors |
+| CI | the CI run (`.ci/run`) of commit ff2873c on 2026-12-25: `signoff run signoff/atrial_front.toml`, transistors (the CI run of commit a90a9fd printed the same table) |
 | DS | `make datasheet` on commit 08a8fab: the psrr, zin, offset and thd benches on transistors, and psrr over 30 mismatch samples at tt |
 | MB | the model bench in `make records` on commit a90a9fd: block runs on transistors at each corner, and the Verilog-A model fitted to them |
 | RC | the records of the same `make records` run, on the fitted model |
