@@ -151,7 +151,7 @@ The curves are drawn by `tools/plots.py` from the CI run's data files, the THD c
 - the pseudo-resistor stacks' I-V at their gate end, g0 ve (exp(u / ve) - 1) with u = vc tanh(v / vc), and their thermal noise 4kT dI/dV, which the kit's models omit (switchable with pr_noise);
 - the off gate switches' leakage and its thermal noise;
 - the input-referred white and 1/f noise fitted to the preamplifier's `.noise` from 0.5 Hz to 200 Hz;
-- the overload restore as RC states: a timer that falls while the outputs are apart by more than the trip level, a kick when FS rises, and a one-shot that holds FS, with the trip level and times from af_settle alone;
+- the overload restore as RC states: a timer that runs while the outputs are apart by more than the trip level, a kick when FS rises, and a one-shot that holds FS, with the trip level and times from af_settle alone;
 - the supply current and a diode at IBIAS.
 
 It leaves out the latch-up and common-mode detectors, the power-up pulse of FS, the output common-mode loop (the outputs sit at the fitted common mode), supply rejection and mismatch. The model bench (`model/bench.py`) fits it at the corner and writes its card, `af_preamp_fitted.spice`, which defines a subcircuit af_preamp around the model, so a deck can include it in place of the transistors.
@@ -168,7 +168,7 @@ Agreement with the transistors at each corner (MB):
 | THD at 4 mV, 10 Hz, model (transistors, DS), dB | -144.6 (-139.6) | -167.4 (-135.8) | -100.1 (-100.4) |
 | Synthetic ECG, largest error of the held samples, share of 0.4 V | 0.032% | 0.031% | 0.037% |
 
-Below -130 dB the transistors' THD is the bench's numerical floor. At ss_cold the model's lower corner is about three times the transistors'. Both are microhertz, and the stack's small-signal resistance there (about 40 POhm) is read at an operating point that differs slightly from the closed loop's.
+Below -130 dB the transistors' THD is the bench's numerical floor. At ss_cold the model's lower corner is about three times the transistors'. Both are microhertz. The cause is not found; the stack's small-signal resistance that the model uses there (37 POhm) comes from af_fbnet alone, with its gate and output at 0.8 V.
 
 ## Logic
 
