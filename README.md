@@ -101,7 +101,7 @@ The preamplifier has no digital logic: its reset timing is the analog one-shot i
 
 ## What is open
 
-The pending list in `signoff/pending` is empty: every row of the specification and every own row is met at every corner it names, with af_ota drawn and extracted. The other blocks are simulated from their schematics with estimated wire loads and are not drawn yet. The start-up bench does not begin from a fully discharged circuit, and CI takes about 35 minutes against its 30-minute aim, most of it one mismatch sample of the start-up bench (see the design review).
+In the CI run named under Results, both configurations end with SIGNOFF PASS. The pending list in `signoff/pending` is empty: every row of the specification and every own row is met at every corner it names, with af_ota drawn and extracted. The other blocks are simulated from their schematics with estimated wire loads and are not drawn yet. The start-up bench does not begin from a fully discharged circuit, and CI takes about 35 minutes against its 30-minute aim, most of it one mismatch sample of the start-up bench (see the design review).
 
 The datasheet is in `doc/datasheet.md`, the review findings with the runs that cover them in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
 
