@@ -1,7 +1,7 @@
 Design review
 =============
 
-This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit ff2873c on 2026-12-25, at tt, ss_cold and ff_hot. That run printed the same results table as the CI run of commit a90a9fd, and its transistor figures are the same as those of the CI run of commit 6d7e61d, which the earlier sections were written from. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
+This file keeps the findings of the design reviews of atrial-front, with the fix for each and the run that now covers it. Unless a line says otherwise, the figures come from the CI run (``.ci/run``, which calls ``signoff run signoff/atrial_front.toml``) of commit ff2873c on 2026-12-25, at tt, ss_cold and ff_hot. That run printed the same results table as the CI runs of commit a90a9fd and of commit 247716e (green in 36 min 32 s, after which only documents changed), and its transistor figures are the same as those of the CI run of commit 6d7e61d, which the earlier sections were written from. In that run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The printed figures are in that run's folder, ``build/signoff/atrial_front/spec/BENCH/CORNER/``.
 
 Findings on the plan
 --------------------

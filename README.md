@@ -18,7 +18,7 @@ atrial-front is a fully differential, capacitively coupled ECG preamplifier for 
 ## Results
 
 <!-- results: typed in by tools/readme_table.py -->
-From the CI run (.ci/run) of commit ff2873c on 2026-12-25. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
+From the CI run (.ci/run) of commit 247716e on 2026-12-25. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
