@@ -7,6 +7,8 @@ VDD VDD 0 {vdd}
 VBODY BODY 0 0.9
 VSP CP BODY SIN(0 2m 10)
 VSN CN BODY SIN(0 -2m 10)
+* Plain 2 pF loads stand in for the ADC: the output is read continuously, and the ADC's
+* reset kicks would land in the harmonics.
 XBENCH VDD CP CN OUTP OUTN af_bench_plain
 
 .control
@@ -17,7 +19,7 @@ save outp outn
 optran 1 0 0 2u 4m 100u
 
 * Gear with the step capped at 20 us leaves a numerical floor near -140 dB at tt,
-* and halving the cap moves thd_db by less than 1 dB.
+* where halving the cap moved thd_db by less than 1 dB.
 option method=gear
 tran 20u 300m 0 20u
 let vdm = v(outp) - v(outn)

@@ -6,6 +6,8 @@ VDD VDD 0 {vdd}
 VBODY BODY 0 0.9
 VSP CP BODY PWL(0 0 2m 0 2.01m {step})
 VSN CN BODY 0
+* Plain 2 pF loads stand in for the ADC: the output is read continuously, and the reset
+* kicks would keep it outside a 10 mV band.
 XBENCH VDD CP CN OUTP OUTN af_bench_plain
 
 .control

@@ -6,6 +6,8 @@ VDD VDD 0 {vdd}
 VBODY BODY 0 0.9
 VSP CP BODY SIN(0 {amp / 2} 10)
 VSN CN BODY SIN(0 {-amp / 2} 10)
+* Plain 2 pF loads stand in for the ADC: the output is read continuously, and the ADC's
+* reset kicks would land in the harmonics.
 XBENCH VDD CP CN OUTP OUTN af_bench_plain
 
 .control

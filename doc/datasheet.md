@@ -81,15 +81,15 @@ Notes on the table:
 
 ## Reset and timing
 
-At power-up af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA. While FS is high, both gates are tied to VREF and the outputs are shorted together, so both plates of every feedback capacitor start defined. FS falls 417 us to 491 us after the start of a 100 us supply ramp (CI). The first ADC sample that meets the settle definition (output common mode within 0.8 V +- 30 mV, gate common mode within 30 mV of its final value, supply current within 5%) is the one at 1.5 ms at tt and ss_cold, and at 0.5 ms at ff_hot (CI). Samples from 1.5 ms on are valid at every corner and in every mismatch sample.
+At power-up af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA (design values). While FS is high, both gates are tied to VREF and the outputs are shorted together, so both plates of every feedback capacitor start defined. FS falls 417 us to 491 us after the start of a 100 us supply ramp (CI). The first ADC sample that meets the settle definition (output common mode within 0.8 V +- 30 mV, gate common mode within 30 mV of its final value, supply current within 5%) is the one at 1.5 ms at tt and ss_cold, and at 0.5 ms at ff_hot (CI). Samples from 1.5 ms on are valid at every corner and in every mismatch sample.
 
 Three detectors retrigger the same reset:
 
 | Detector | Fires when | Reset |
 |---|---|---|
 | Overload | the differential output stays beyond about +-1.2 V (1.11 V to 1.18 V, MB) for 29 ms to 52 ms (MB, af_settle alone with a 1.6 V step) | FS high for 13 ms to 15 ms (MB), then the samples are valid again |
-| Output common mode high | the output common mode passes VREF by 45 mV to 59 mV (DC sweeps of af_settle alone, design review) for about 0.17 ms | the same restore |
-| Latch-up | the output common mode sits within about 0.5 V of VDD | FS retriggered directly |
+| Output common mode high | the output common mode passes VREF by 45 mV to 59 mV (scratch DC sweeps of af_settle's schematic alone, noted in doc/failures.md) for about 0.17 ms (design value: 50 nA taking the timer node 0.7 V down) | the same restore |
+| Latch-up | the output common mode sits within about 0.5 V of VDD (design value of the detector, not measured alone) | FS retriggered directly |
 
 The overload detector ignores the ADC's kicks and the ECG itself. A synthetic ECG on a lasting 8 mV electrode step gave no FS pulse over three beats at any corner, and the R wave's gain on a lasting 14 mV step was 39.968 dB to 39.987 dB from the second beat after the step (CI).
 
