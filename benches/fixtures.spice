@@ -50,14 +50,14 @@ XREF VDD IBIAS af_bias_ref
 .subckt af_bench VDD VA CP CN OUTP OUTN HOLDP HOLDN
 XIN VDD CP CN INP INN IBIAS af_inputs
 VIDD VDD VDDA 0
-XDUT VDDA 0 INP INN OUTP OUTN IBIAS af_preamp
+XDUT VDDA 0 INP INN OUTP OUTN IBIAS 0 af_preamp
 XADC OUTP OUTN HOLDP HOLDN VA 0 af_adc
 .ends
 
 * the same with every loop break brought out; the ADC hangs on the load side
 .subckt af_bench_core VDD VA CP CN OUTP OUTN OUTP_L OUTN_L O1P O1N MP MN VLOOP_D VLOOP_L HOLDP HOLDN
 XIN VDD CP CN INP INN IBIAS af_inputs
-XCORE VDD 0 INP INN IBIAS OUTP OUTN OUTP_L OUTN_L O1P O1N MP MN VLOOP_D VLOOP_L af_core
+XCORE VDD 0 INP INN IBIAS OUTP OUTN OUTP_L OUTN_L O1P O1N MP MN VLOOP_D VLOOP_L 0 af_core
 XADC OUTP_L OUTN_L HOLDP HOLDN VA 0 af_adc
 .ends
 
@@ -66,7 +66,7 @@ XADC OUTP_L OUTN_L HOLDP HOLDN VA 0 af_adc
 .subckt af_bench_plain VDD CP CN OUTP OUTN
 XIN VDD CP CN INP INN IBIAS af_inputs
 VIDD VDD VDDA 0
-XDUT VDDA 0 INP INN OUTP OUTN IBIAS af_preamp
+XDUT VDDA 0 INP INN OUTP OUTN IBIAS 0 af_preamp
 XCP OUTP 0 sky130_fd_pr__cap_mim_m3_1 W=31.2 L=31.2 MF=1 m=1
 XCN OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=31.2 L=31.2 MF=1 m=1
 .ends

@@ -11,7 +11,7 @@ VGN GN 0 0.8
 * the gate of the positive side, biased about the output common mode
 VGP GP CM 0
 VCM CM 0 0.8
-xfb VDD 0 INP INP GP GN OUTP OUTN VREF FS FSB af_fbnet
+xfb VDD 0 INP INP GP GN OUTP OUTN VREF FS FSB 0 af_fbnet
 
 .control
 * A dc sweep's slope drowns in the solver's tolerance above 100 TOhm, so each resistance is the

@@ -12,6 +12,7 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=IB_OTA_N}
 C {opin.sym} -400 160 0 0 {name=p5 lab=IB_OTA_P}
 C {opin.sym} -400 200 0 0 {name=p6 lab=IB_CMFB}
 C {opin.sym} -400 240 0 0 {name=p7 lab=IB_SET}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=PD}
 T {NMOS input diode} 440 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNU1_1_1 W=5 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l1 lab=NC1}

@@ -10,6 +10,7 @@ C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {opin.sym} -400 80 0 0 {name=p3 lab=VREF}
 C {opin.sym} -400 120 0 0 {name=p4 lab=LOOP_D}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=LOOP_L}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=PD}
 T {core currents} 440 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP1_1 W=32 L=12 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 30 0 0 {name=l1 lab=A}

@@ -182,7 +182,7 @@ def write_card(folder, name, parameters):
     card = " ".join(f"{key}={parameters[key]:.9g}" for key in CARD)
     text = (f"* af_preamp as its Verilog-A model, parameters fitted by model/bench.py at {os.environ['SIGNOFF_CORNER']}\n"
             f".model {name}_card af_preamp_va {card}\n"
-            ".subckt af_preamp VDD VSS INP INN OUTP OUTN IBIAS\n"
+            ".subckt af_preamp VDD VSS INP INN OUTP OUTN IBIAS PD\n"
             f"N1 VDD VSS INP INN OUTP OUTN IBIAS {name}_card\n"
             ".ends\n")
     path = folder / f"{name}.spice"

@@ -10,8 +10,8 @@ CELLS = os.path.join(ROOT, "cells")
 SYMBOL = os.path.join(CELLS, "af_preamp.sym")
 SUBCIRCUIT = os.path.join(CELLS, "af_preamp.spice")
 SCHEMATIC = os.path.join(ROOT, "tests", "cases", "af_preamp_symbol.sch")
-# labelled in the test schematic on VDD VSS INP INN OUTP OUTN IBIAS
-NETS = ["AVDD", "AVSS", "LEAD_RA", "LEAD_LA", "ADC_P", "ADC_N", "IB_PRE"]
+# labelled in the test schematic on VDD VSS INP INN OUTP OUTN IBIAS PD
+NETS = ["AVDD", "AVSS", "LEAD_RA", "LEAD_LA", "ADC_P", "ADC_N", "IB_PRE", "PD_PRE"]
 
 
 def symbol_pins(path):

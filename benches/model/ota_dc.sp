@@ -6,7 +6,7 @@ atrial-front model fit: af_ota DC transfer, in a loop of gain 100 closed by the 
 * and the gate difference beside the output gives the open-loop curve into saturation.
 VDD VDD 0 {vdd}
 XREF VDD IBIAS af_bias_ref
-xbias VDD 0 IBIAS IB_OTA_N IB_OTA_P IB_CMFB IB_SET af_bias
+xbias VDD 0 IBIAS IB_OTA_N IB_OTA_P IB_CMFB IB_SET 0 af_bias
 VREF VREF 0 0.8
 xota VDD 0 GP GN OUTP OUTN O1P O1N O1P O1N CMC IB_OTA_N IB_OTA_P af_ota
 xcmfb VDD 0 OUTP OUTN VREF CMC IB_CMFB OCM af_cmfb

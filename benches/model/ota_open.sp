@@ -9,11 +9,11 @@ VBODY BODY 0 0.9
 VFS FS 0 0
 VFSB FSB 0 {vdd}
 XREF VDD IBIAS af_bias_ref
-xbias VDD 0 IBIAS IB_OTA_N IB_OTA_P IB_CMFB IB_SET af_bias
-xvref VDD 0 VREF VLOOP VLOOP af_vref
+xbias VDD 0 IBIAS IB_OTA_N IB_OTA_P IB_CMFB IB_SET 0 af_bias
+xvref VDD 0 VREF VLOOP VLOOP 0 af_vref
 xota VDD 0 GP GN OUTP OUTN O1P O1N O1P O1N CMC IB_OTA_N IB_OTA_P af_ota
 xcmfb VDD 0 OUTP OUTN VREF CMC IB_CMFB OCM af_cmfb
-xfbnet VDD 0 BODY BODY GPL GNL OUTP OUTN VREF FS FSB af_fbnet
+xfbnet VDD 0 BODY BODY GPL GNL OUTP OUTN VREF FS FSB 0 af_fbnet
 XADC OUTP OUTN HOLDP HOLDN VA 0 af_adc
 
 * The bench closes a loop of gain 100 around the OTA, as the product does, so the power-up

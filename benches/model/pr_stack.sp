@@ -10,7 +10,7 @@ VOTHER OUTP 0 0.8
 VGN GN 0 0.8
 VGP GP CM 0
 VCM CM 0 0.8
-xfb VDD 0 INP INP GP GN OUTP OUTN VREF FS FSB af_fbnet
+xfb VDD 0 INP INP GP GN OUTP OUTN VREF FS FSB 0 af_fbnet
 
 .control
 set pch = msky130_fd_pr__pfet_01v8

@@ -8,7 +8,7 @@ VSP INP BODY dc 0 ac 1
 VSN INN BODY dc 0
 XREF VDD IBIAS af_bias_ref
 VIDD VDD VDDA 0
-XDUT VDDA 0 INP INN OUTP OUTN IBIAS af_preamp
+XDUT VDDA 0 INP INN OUTP OUTN IBIAS 0 af_preamp
 XADC OUTP OUTN HOLDP HOLDN VA 0 af_adc
 
 * keep the default sparse solver: KLU breaks .noise

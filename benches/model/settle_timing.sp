@@ -4,7 +4,7 @@ atrial-front model fit: af_settle alone, overload trip and restore timing
 * until FS first rises, as the output short would end the overload. SEEN latches that.
 VDD VDD 0 {vdd}
 XREF VDD IBIAS af_bias_ref
-xbias VDD 0 IBIAS IB_OTA_N IB_OTA_P IB_CMFB IB_SET af_bias
+xbias VDD 0 IBIAS IB_OTA_N IB_OTA_P IB_CMFB IB_SET 0 af_bias
 VREF VREF 0 0.8
 VOCM OCM 0 0.8
 VSTEP STEP 0 1.6
@@ -15,7 +15,7 @@ CSEEN SEEN 0 1n
 RSEEN SEEN 0 1e15
 EP OUTP OCM OD 0 0.5
 EN OUTN OCM OD 0 -0.5
-xsettle VDD 0 IB_SET OCM OUTP OUTN FS FSB VREF af_settle
+xsettle VDD 0 IB_SET OCM OUTP OUTN FS FSB VREF 0 af_settle
 
 .control
 op

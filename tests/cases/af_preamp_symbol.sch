@@ -12,3 +12,4 @@ C {ipin.sym} -140 40 0 0 {name=p4 lab=LEAD_LA}
 C {opin.sym} 140 -20 0 0 {name=p5 lab=ADC_P}
 C {opin.sym} 140 20 0 0 {name=p6 lab=ADC_N}
 C {ipin.sym} -40 140 3 0 {name=p7 lab=IB_PRE}
+C {ipin.sym} 40 140 3 0 {name=p8 lab=PD_PRE}
