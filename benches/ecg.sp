@@ -10,13 +10,16 @@ VBODY BODY 0 0.9
 XBEAT CP CN BODY af_ecg_beat
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
+.save v(holdp) v(holdn) v(cp) v(cn)
+
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
 * so the operating point comes from a 4 ms power-up, the way the circuit finds it.
 optran 1 0 0 2u 4m 100u
 * Gear integration: the trapezoidal rule rings at the clock edges by about 1 mV
 option method=gear
-tran 10u 800m 0 20u
+* one beat up to the sample of its R wave, read at 400.51 ms
+tran 10u 401m 0 20u
 set wr_singlescale
 set wr_vecnames
 let hdm = v(holdp) - v(holdn)

@@ -70,3 +70,17 @@ XDUT VDDA 0 INP INN OUTP OUTN IBIAS 0 af_preamp
 XCP OUTP 0 sky130_fd_pr__cap_mim_m3_1 W=31.2 L=31.2 MF=1 m=1
 XCN OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=31.2 L=31.2 MF=1 m=1
 .ends
+
+* the preamplifier with its PD pin brought out, for the power-down benches
+.subckt af_bench_pd VDD VA CP CN OUTP OUTN HOLDP HOLDN PD
+XIN VDD CP CN INP INN IBIAS af_inputs
+VIDD VDD VDDA 0
+XDUT VDDA 0 INP INN OUTP OUTN IBIAS PD af_preamp
+XADC OUTP OUTN HOLDP HOLDN VA 0 af_adc
+.ends
+
+* PD from a kit inverter on the supply, so it is a CMOS level with real edges that
+* follows VDD up at power-up; PDIN low asserts PD
+.subckt af_pd_driver VDD PDIN PD
+XINV PDIN 0 0 VDD VDD PD sky130_fd_sc_hd__inv_2
+.ends

@@ -53,6 +53,10 @@ let r_switch_n = 1 / (abs(@m.{$fbnet}.xmsn.{$pcl}[gds]) + abs(@m.{$fbnet}.xmsn.{
 * the output short's junctions face the rails, so only its channels lie across it
 let r_short = 1 / (abs(@m.{$fbnet}.xmon.{$ncl}[gds]) + abs(@m.{$fbnet}.xmop.{$pcl}[gds]))
 let fs_v = v(xbench.xdut.xcore.fs)
+let vocm_op_v = (v(outp) + v(outn)) / 2
+let gate_offset_mv = 1000 * ((v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2 - vocm_op_v)
+let vout_dm_mv = 1000 * (v(outp) - v(outn))
+print vocm_op_v gate_offset_mv vout_dm_mv
 let r_stack_p_tohm = r_stack_p / 1e12
 let r_stack_n_tohm = r_stack_n / 1e12
 let r_switch_p_tohm = r_switch_p / 1e12

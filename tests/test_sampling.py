@@ -30,10 +30,11 @@ class StartupTest(unittest.TestCase):
         time = np.linspace(0, stop, 50001)
         vocm = np.where(time < settle_at, 0.5, 0.8)
         gate = np.where(time < gate_settle_at, 0.2, 0.79)
+        vref = np.full_like(time, 0.805)
         idd = np.where(time < idd_step_at, 30e-6, 15e-6)
         supply = np.minimum(time / 100e-6, 1) * 1.8
         fs = np.where(time < release_at, supply, 0.0)
-        return {"time": time, "ocm": vocm, "gcm": gate, "idd": idd, "supply": supply, "fs": fs}
+        return {"time": time, "ocm": vocm, "gcm": gate, "vref": vref, "idd": idd, "supply": supply, "fs": fs}
 
     def test_output_settles_at_the_next_instant(self):
         figures = sampling.startup(self.waves(1.2e-3), "x")
@@ -59,6 +60,38 @@ class StartupTest(unittest.TestCase):
         self.assertAlmostEqual(figures["settle_us"], 500)
         self.assertAlmostEqual(figures["vocm_track3_min_v"], 0.4)
 
+    def test_gate_is_judged_against_vref_not_its_own_end(self):
+        # gates released while VREF was low stay there: steady, but 0.4 V off VREF
+        waves = self.waves(0.2e-3)
+        waves["gcm"] = np.full_like(waves["time"], 0.4)
+        self.assertEqual(sampling.startup(waves, "x")["settled_in_run"], 0)
+        # VREF arriving late holds the count back even with the gates steady
+        waves = self.waves(0.2e-3)
+        waves["vref"] = np.where(waves["time"] < 2.2e-3, 0.6, 0.805)
+        self.assertAlmostEqual(sampling.startup(waves, "x")["settle_us"], 2500)
+        waves["vref"] = np.where(waves["time"] < 2.2e-3, 1.0, 0.805)
+        self.assertAlmostEqual(sampling.startup(waves, "x")["settle_us"], 2500)
+
+    def test_fs_held_high_is_not_settled(self):
+        # the switches hold the gates on VREF and the outputs shorted, so the rest looks settled
+        waves = self.waves(0.2e-3, release_at=3.2e-3)
+        self.assertAlmostEqual(sampling.startup(waves, "x")["settle_us"], 3500)
+        waves = self.waves(0.2e-3, release_at=6e-3)
+        self.assertEqual(sampling.startup(waves, "x")["settled_in_run"], 0)
+
+    def test_operating_point_at_the_end(self):
+        waves = self.waves(0.2e-3)
+        waves["ocm"] = np.where(waves["time"] > 4e-3, 0.812, waves["ocm"])
+        figures = sampling.startup(waves, "x")
+        self.assertAlmostEqual(figures["vocm_v"], 0.812)
+        self.assertAlmostEqual(figures["vref_v"], 0.805)
+
+    def test_missing_vref_fails(self):
+        waves = self.waves(0.2e-3)
+        del waves["vref"]
+        with self.assertRaises(WaveError):
+            sampling.startup(waves, "x")
+
     def test_never_settled(self):
         figures = sampling.startup(self.waves(4.9e-3), "x")
         self.assertEqual(figures["settled_in_run"], 0)
@@ -83,6 +116,70 @@ class StartupTest(unittest.TestCase):
     def test_partial_last_period_fails(self):
         with self.assertRaises(WaveError):
             sampling.startup(self.waves(0, stop=4.7e-3), "x")
+
+
+class EventTest(unittest.TestCase):
+    """Settling counted from an event: a ramp's end, a supply dip's end, PD falling."""
+
+    def waves(self, event, back_at, stop=10e-3):
+        time = np.linspace(0, stop, 100001)
+        upset = (time > event - 0.2e-3) & (time < back_at)
+        return {"time": time, "ocm": np.where(upset, 0.3, 0.8), "gcm": np.where(upset, 0.1, 0.79),
+                "vref": np.full_like(time, 0.8), "idd": np.where(upset, 1e-9, 16e-6),
+                "fs": np.where(upset, 1.8, 0.0), "supply": np.full_like(time, 1.8)}
+
+    def test_known_settle_from_each_event(self):
+        early = self.waves(5.12e-3, 6.2e-3)
+        late = self.waves(1e-3, 3.8e-3)
+        figures = sampling.events([(early, "a", "dip", 5.12e-3, 10e-3), (late, "b", "ramp", 1e-3, 10e-3)])
+        # 6.5 ms is clean at its instant, but its period from 6 ms holds 0.2 ms of the upset current
+        self.assertAlmostEqual(figures["dip_settle_us"], 7500 - 5120, places=6)
+        self.assertAlmostEqual(figures["ramp_settle_us"], 3500, places=6)
+        # the same runs in the other order give the same figures
+        swapped = sampling.events([(late, "b", "ramp", 1e-3, 10e-3), (early, "a", "dip", 5.12e-3, 10e-3)])
+        self.assertEqual(figures, swapped)
+
+    def test_window_that_never_settles_reports_its_length(self):
+        figures = sampling.events([(self.waves(1e-3, 20e-3), "a", "slow", 1e-3, 10e-3)])
+        self.assertEqual(figures["slow_settled"], 0)
+        self.assertAlmostEqual(figures["slow_settle_us"], 9000)
+
+    def test_powerdown_current_and_wake(self):
+        waves = self.waves(4e-3, 5.6e-3)
+        time = waves["time"]
+        waves["pd"] = np.where(time < 4e-3, 1.8, 0.0)
+        waves["idd"] = np.where(time < 4e-3, np.where(time < 3e-3, 5e-6, 40e-9), waves["idd"])
+        other = self.waves(4e-3, 7.6e-3)
+        other["pd"] = waves["pd"]
+        other["idd"] = np.where(time < 4e-3, 70e-9, other["idd"])
+        for order in ([(waves, "a", "up", 4e-3, 10e-3), (other, "b", "pulse", 4e-3, 10e-3)],
+                      [(other, "b", "pulse", 4e-3, 10e-3), (waves, "a", "up", 4e-3, 10e-3)]):
+            figures = sampling.powerdown(order)
+            self.assertAlmostEqual(figures["up_idd_pd_na"], 40, delta=0.01)
+            self.assertAlmostEqual(figures["idd_pd_na"], 70, delta=0.01)
+            self.assertAlmostEqual(figures["up_wake_settle_us"], 2500, places=6)
+            self.assertAlmostEqual(figures["wake_settle_us"], 4500, places=6)
+
+    def test_powerdown_without_pd_fails(self):
+        waves = self.waves(4e-3, 5.6e-3)
+        waves["pd"] = np.zeros_like(waves["time"])
+        with self.assertRaises(WaveError):
+            sampling.powerdown([(waves, "a", "up", 4e-3, 10e-3)])
+        del waves["pd"]
+        with self.assertRaises(WaveError):
+            sampling.powerdown([(waves, "a", "up", 4e-3, 10e-3)])
+
+    def test_window_past_the_run_fails(self):
+        with self.assertRaises(WaveError):
+            sampling.events([(self.waves(1e-3, 2e-3), "a", "x", 1e-3, 12e-3)])
+
+    def test_garbled_event_and_file_fail(self):
+        self.assertEqual(run(self, ["events", "no_such.dat:x:1e-3"]), 1)
+        self.assertEqual(run(self, ["events", "no_such.dat:x:1e-3:5e-3"]), 1)
+        path = write_waves(self, ["time", "ocm"], [[0, 1e-3], [0.8, 0.8]])
+        with open(path, "a") as handle:
+            handle.write(" 2e-3 garbled\n")
+        self.assertEqual(run(self, ["events", f"{path}:x:0:2e-3"]), 1)
 
 
 class RecoverTest(unittest.TestCase):

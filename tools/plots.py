@@ -97,10 +97,10 @@ def ecg(spec, out):
 
 
 def model_ecg(spec, out):
-    """The model's 4 mV beat, the fifth of its run, over the transistors' one beat at tt."""
+    """The model's 4 mV beat, the fifth of its run, over the transistors' beat at tt up to its R wave."""
     fig, (axis, difference) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True, height_ratios=(3, 1))
-    instants = np.arange(0.51e-3, 0.8, 1e-3)
     waves = read_wrdata(spec / "ecg" / "tt" / "ecg.dat")
+    instants = np.arange(0.51e-3, need(waves, "time")[-1], 1e-3)
     transistors = np.interp(instants, need(waves, "time"), need(waves, "hdm"))
     waves = read_wrdata(spec / "model" / "tt" / "model_ecg.dat")
     model = np.interp(instants + 3.2, need(waves, "time"), need(waves, "hdm"))

@@ -1,4 +1,4 @@
-"""Figures read at the ADC's sampling instants: start-up settling, recovery, sine gain, R-wave gain."""
+"""Figures read at the ADC's sampling instants: start-up settling, settling after an event, recovery, sine gain, R-wave gain."""
 
 import os
 import sys
@@ -31,8 +31,10 @@ def sample(time, wave, instants):
 
 
 def period_average(time, wave, start, stop):
-    if start < time[0] or stop > time[-1] or stop <= start:
+    # a uic run's first stored point can come a few ns after t = 0
+    if start < time[0] - 1e-6 or stop > time[-1] + 1e-9 or stop <= start:
         raise WaveError(f"no whole period from {start} s to {stop} s in the run")
+    start, stop = max(start, time[0]), min(stop, time[-1])
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     w = np.concatenate((np.interp([start], time, wave), wave[inside], np.interp([stop], time, wave)))
@@ -52,15 +54,40 @@ def release_time(time, fs, supply):
     return float(time[a] + (fs[a] - level) / (fs[a] - fs[b]) * (time[b] - time[a]))
 
 
-def settle_time(instants, vocm, gate_cm, idd):
-    """First instant from which every later instant is settled; None if the last is not."""
+def settle_time(instants, vocm, gate_cm, vref, idd, released):
+    """First instant from which every later instant is settled; None if the last is not.
+    FS still high counts as unsettled: its switches hold the gates on VREF and short the outputs,
+    which would pass the other three tests while the preamplifier does not amplify."""
     settled = ((np.abs(vocm - VOCM_TARGET) <= VOCM_BAND)
-               & (np.abs(gate_cm - gate_cm[-1]) <= GATE_BAND)
-               & (np.abs(idd - idd[-1]) <= IDD_BAND * abs(idd[-1])))
+               & (np.abs(gate_cm - vref) <= GATE_BAND)
+               & (np.abs(idd - idd[-1]) <= IDD_BAND * abs(idd[-1]))
+               & released)
     if not settled[-1]:
         return None
     unsettled = np.nonzero(~settled)[0]
     return float(instants[0] if len(unsettled) == 0 else instants[unsettled[-1] + 1])
+
+
+def settle_window(waves, path, start, stop):
+    """Settling read at the sampling instants from start to stop, each with its clock period's
+    mean supply current. Returns the instants, their samples and the settle instant (or None)."""
+    time = need(waves, "time", path)
+    vocm, gate_cm, vref, idd, fs, supply = (need(waves, name, path)
+                                            for name in ("ocm", "gcm", "vref", "idd", "fs", "supply"))
+    if stop > time[-1] + 1e-9:
+        raise WaveError(f"the window ends at {stop} s, after the run")
+    instants = opening_instants(start, stop)
+    if len(instants) < 2:
+        raise WaveError(f"fewer than two sampling instants from {start} s to {stop} s")
+    periods = [(t - OPENING, t - OPENING + CLOCK_PERIOD) for t in instants]
+    if periods[-1][1] > stop + 1e-9:
+        raise WaveError("a settling window must end on a whole clock period")
+    idd_average = np.array([period_average(time, idd, a, b) for a, b in periods])
+    samples = {"ocm": sample(time, vocm, instants), "gcm": sample(time, gate_cm, instants),
+               "vref": sample(time, vref, instants), "idd": idd_average}
+    released = sample(time, fs, instants) < sample(time, supply, instants) / 2
+    settle = settle_time(instants, samples["ocm"], samples["gcm"], samples["vref"], idd_average, released)
+    return instants, samples, settle
 
 
 def fit_sine(instants, values, frequency):
@@ -76,29 +103,62 @@ def fit_sine(instants, values, frequency):
 
 def startup(waves, path):
     time = need(waves, "time", path)
-    vocm, gate_cm, idd, supply, fs = (need(waves, name, path) for name in ("ocm", "gcm", "idd", "supply", "fs"))
-    instants = opening_instants(0, time[-1])
-    if len(instants) < 2:
-        raise WaveError("the start-up run is shorter than two clock periods")
-    periods = [(t - OPENING, t - OPENING + CLOCK_PERIOD) for t in instants]
-    if periods[-1][1] > time[-1] + 1e-9:
-        raise WaveError("the start-up run must end on a whole clock period")
-    idd_average = np.array([period_average(time, idd, a, b) for a, b in periods])
-    vocm_samples = sample(time, vocm, instants)
-    gate_samples = sample(time, gate_cm, instants)
-    settle = settle_time(instants, vocm_samples, gate_samples, idd_average)
-
+    supply, fs = need(waves, "supply", path), need(waves, "fs", path)
+    instants, samples, settle = settle_window(waves, path, 0, time[-1])
     figures = {"settle_us": (time[-1] if settle is None else settle) * 1e6,
                "fs_release_us": release_time(time, fs, supply) * 1e6,
                "settled_in_run": 0 if settle is None else 1,
-               "idd_ua": idd_average[-1] * 1e6,
-               "gate_cm_final_v": gate_samples[-1]}
+               "idd_ua": samples["idd"][-1] * 1e6,
+               "vocm_v": samples["ocm"][-1],
+               "vref_v": samples["vref"][-1],
+               "gate_cm_final_v": samples["gcm"][-1]}
     if instants[0] <= 2e-3 <= time[-1]:
-        figures["gate_cm_2ms_v"] = float(sample(time, gate_cm, 2e-3)[0])
-    for k, (t, a, b) in enumerate(zip(instants, *zip(*periods))):
-        figures[f"vocm_sample{k}_v"] = vocm_samples[k]
-        track = (time >= a) & (time <= t)
-        figures[f"vocm_track{k}_min_v"] = float(np.min(vocm[track])) if track.any() else vocm_samples[k]
+        figures["gate_cm_2ms_v"] = float(sample(time, need(waves, "gcm", path), 2e-3)[0])
+    vocm = need(waves, "ocm", path)
+    for k, t in enumerate(instants):
+        figures[f"vocm_sample{k}_v"] = samples["ocm"][k]
+        track = (time >= t - OPENING) & (time <= t)
+        figures[f"vocm_track{k}_min_v"] = float(np.min(vocm[track])) if track.any() else samples["ocm"][k]
+    return figures
+
+
+def events(runs):
+    """Settle time after each event: runs are (waves, path, name, event, stop); the figure
+    NAME_settle_us counts from the event, and a window that never settles reports its length."""
+    figures = {}
+    for waves, path, name, event, stop in runs:
+        _, samples, settle = settle_window(waves, path, event, stop)
+        figures[f"{name}_settle_us"] = ((stop if settle is None else settle) - event) * 1e6
+        figures[f"{name}_settled"] = 0 if settle is None else 1
+        figures[f"{name}_vocm_v"] = samples["ocm"][-1]
+        figures[f"{name}_gate_vref_mv"] = (samples["gcm"][-1] - samples["vref"][-1]) * 1e3
+    return figures
+
+
+def powerdown(runs):
+    """Supply current over the last clock period before PD falls, and settling after the fall:
+    runs are (waves, path, name, fall, stop). The rows read the worst run."""
+    figures, currents, wakes = {}, [], []
+    for waves, path, name, fall, stop in runs:
+        time, idd, pd, fs, vocm, supply = (need(waves, vector, path)
+                                           for vector in ("time", "idd", "pd", "fs", "ocm", "supply"))
+        held = (time >= fall - CLOCK_PERIOD) & (time < fall)
+        if not held.any() or np.any(pd[held] < 0.9 * supply[held]):
+            raise WaveError(f"{path}: PD is not high through the period before {fall} s")
+        after = time > fall + 10e-6
+        if np.any(pd[after] > 0.1 * supply[after]):
+            raise WaveError(f"{path}: PD is not low after {fall} s")
+        current = period_average(time, idd, fall - CLOCK_PERIOD, fall)
+        _, samples, settle = settle_window(waves, path, fall, stop)
+        wake = ((stop if settle is None else settle) - fall) * 1e6
+        figures[f"{name}_idd_pd_na"] = current * 1e9
+        figures[f"{name}_fs_pd_v"] = float(np.min(fs[held]))
+        figures[f"{name}_vocm_pd_mv"] = float(np.max(vocm[held])) * 1e3
+        figures[f"{name}_wake_settle_us"] = wake
+        currents.append(current * 1e9)
+        wakes.append(wake)
+    figures["idd_pd_na"] = max(currents)
+    figures["wake_settle_us"] = max(wakes)
     return figures
 
 
@@ -159,10 +219,22 @@ def rwave(waves, path, r_instant, baseline_start, baseline_stop, r_amplitude):
 
 def main(argv):
     if len(argv) < 3:
-        raise SystemExit("usage: sampling.py startup|recover|sine|rwave FILE [numbers]")
-    mode, name, numbers = argv[1], argv[2], [float(x) for x in argv[3:]]
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+        raise SystemExit("usage: sampling.py startup|recover|sine|rwave FILE [numbers] | events|powerdown FILE:NAME:EVENT:STOP ...")
+    mode = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        if mode in ("events", "powerdown"):
+            runs = []
+            for entry in argv[2:]:
+                parts = entry.split(":")
+                if len(parts) != 4:
+                    raise WaveError(f"an event is FILE:NAME:EVENT:STOP, not {entry}")
+                path = os.path.join(folder, parts[0])
+                runs.append((read_wrdata(path), path, parts[1], float(parts[2]), float(parts[3])))
+            print_figures(events(runs) if mode == "events" else powerdown(runs))
+            return 0
+        name, numbers = argv[2], [float(x) for x in argv[3:]]
+        path = os.path.join(folder, name)
         waves = read_wrdata(path)
         if mode == "startup":
             figures = startup(waves, path)
@@ -174,7 +246,7 @@ def main(argv):
             figures = rwave(waves, path, *numbers)
         else:
             raise WaveError(f"unknown mode {mode}")
-    except (WaveError, TypeError) as error:
+    except (WaveError, TypeError, ValueError) as error:
         print(f"sampling: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
