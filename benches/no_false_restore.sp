@@ -5,19 +5,23 @@ atrial-front power-up, then a synthetic ECG on a lasting 8 mV step of one electr
 * before the pseudo-resistors pull the baseline back at the fast corner.
 .include fixtures.spice
 .include ../cells/af_preamp.spice
+
+* power-up from every node at 0 V, the body ramping with the supply
 .include ../tests/cases/ecg_beats.spice
 
-VDD VDD 0 dc {vdd} PWL(0 0 100u {vdd})
-VBODY BODY 0 0.9
+VDD VDD 0 PWL(0 0 100u {vdd})
+VBODY BODY 0 PWL(0 0 100u 0.9)
 XBEATS CPE CN BODY af_ecg_beats
 VSTEP CP CPE PWL(0 0 300m 0 300.01m 8m)
 XBENCH VDD CP CN OUTP OUTN af_bench_plain
+
+.save v(outp) v(outn) v(xbench.xdut.xcore.fs) v(vdd)
 
 .control
 * Gear integration: with the trapezoidal rule the shorted outputs ring from step to step while
 * FS is high, and a restore released on a ringing step stored 144 mV (ff, 1.9 V, 0 C)
 option method=gear
-tran 10u 2.4 0 100u
+tran 10u 2.4 0 100u uic
 set wr_singlescale
 set wr_vecnames
 let vdm = v(outp) - v(outn)

@@ -5,17 +5,20 @@ atrial-front power-up, then a lasting 50 mV step on one electrode
 .include fixtures.spice
 .include ../cells/af_preamp.spice
 
-VDD VDD 0 dc {vdd} PWL(0 0 100u {vdd})
-VBODY BODY 0 0.9
+* power-up from every node at 0 V, the body ramping with the supply
+VDD VDD 0 PWL(0 0 100u {vdd})
+VBODY BODY 0 PWL(0 0 100u 0.9)
 VSP CP BODY PWL(0 0 2m 0 2.01m 50m)
 VSN CN BODY 0
 XBENCH VDD CP CN OUTP OUTN af_bench_plain
+
+.save v(outp) v(outn) v(xbench.xdut.xcore.fs) v(vdd)
 
 .control
 * Gear integration: with the trapezoidal rule the shorted outputs ring from step to step while
 * FS is high, and a restore released on a ringing step stored 144 mV (ff, 1.9 V, 0 C)
 option method=gear
-tran 10u 302m 0 50u
+tran 10u 302m 0 50u uic
 set wr_singlescale
 set wr_vecnames
 let vdm = v(outp) - v(outn)

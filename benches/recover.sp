@@ -3,15 +3,18 @@ atrial-front power-up, then a lasting 0.5 V upward step of the body
 .include fixtures.spice
 .include ../cells/af_preamp.spice
 
-VDD VDD 0 dc {vdd} PWL(0 0 100u {vdd})
-VA VA 0 {vdd}
-VBODY BODY 0 PWL(0 0.9 3m 0.9 3.01m 1.4)
+* power-up from every node at 0 V, the body ramping with the supply
+VDD VDD 0 PWL(0 0 100u {vdd})
+VA VA 0 PWL(0 0 100u {vdd})
+VBODY BODY 0 PWL(0 0 100u 0.9 3m 0.9 3.01m 1.4)
 VSP CP BODY 0
 VSN CN BODY 0
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
+.save v(outp) v(outn) v(xbench.xdut.xcore.gp) v(xbench.xdut.xcore.gn) v(xbench.xdut.xcore.fs)
+
 .control
-tran 2u 10m 0 5u
+tran 2u 10m 0 5u uic
 set wr_singlescale
 set wr_vecnames
 let ocm = (v(outp) + v(outn)) / 2

@@ -10,6 +10,8 @@ VSP CP BODY SIN(0 2m 20)
 VSN CN BODY SIN(0 -2m 20)
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
+.save v(outp) v(outn) v(holdp) v(holdn)
+
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
 * so the operating point comes from a 4 ms power-up, the way the circuit finds it.
