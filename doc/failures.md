@@ -117,3 +117,11 @@ In the same records run every step from 20 mV to 300 mV left the model's output 
 ## Model missed the distortion at ff_hot
 
 With the stack's I-V fitted as an exponential, the model's THD at 4 mV and 10 Hz was -153 dB at ff_hot (model bench at ff_hot in `make records` on commit 08a8fab), where the transistors give -100.4 dB (thd bench in `make datasheet` on the same commit), mostly third harmonic. At tt the current at the gate end grows when the gate is above the output and levels off below it, as the wells leak to the substrate. At ff_hot it levels off both ways (56 fA at +-0.8 V against 82 fA for the small-signal resistance), which an exponential cannot follow, so the fit ran to its linear end. Part of the signal current flows through the stack at 10 Hz, and that compression is the transistors' third harmonic. The stack is now fitted as g0 ve (exp(u / ve) - 1) with u = vc tanh(v / vc). The model then gives -100.1 dB at ff_hot (model bench at ff_hot on the working tree after commit 08a8fab).
+
+## Power-up read as settled while FS still held the gates
+
+The first cut of the ramp bench (powerup at tt, commit 2ccd57b's parent, with af_settle as it stood at f107436) read 500 us of settling after a 10 ms supply ramp, yet FS was still high at the end of the 14 ms run. While FS is high the gates sit on VREF and the outputs are shorted at the common-mode loop's level, so the three settle tests (output common mode, gate common mode against VREF, supply current) all pass while the preamplifier does not amplify. Settled now also requires FS low at the sampling instant (commit 2ccd57b), and a test of the post script covers a run whose FS stays high.
+
+## Start-up took its initial state from a transient operating point
+
+The start-up bench took a 4 ms transient operating point at full supply and then stepped the supply to 0 V before its ramp, so the power-up did not begin from a discharged circuit (the gates started at 0.45 V to 0.75 V), and in mismatch sample 26 the second operating point failed and ngspice's transient fallback ran for about 15 minutes of CI. An earlier `uic` trial kept the body source fixed at 0.9 V, which put the electrodes at 0.9 V from t = 0. Every power-up bench now runs `tran ... uic` with no operating point, with the body, the ADC's supply and the bias reference ramping with VDD (commits 2ccd57b and e379549). The start-up run at tt takes about 10 s instead of about a minute. The gate offset row, which needs the true DC point, moved to the noise bench's operating point.
