@@ -120,7 +120,7 @@ With the stack's I-V fitted as an exponential, the model's THD at 4 mV and 10 Hz
 
 ## Power-up read as settled while FS still held the gates
 
-The first cut of the ramp bench (powerup at tt, commit 2ccd57b's parent, with af_settle as it stood at f107436) read 500 us of settling after a 10 ms supply ramp, yet FS was still high at the end of the 14 ms run. While FS is high the gates sit on VREF and the outputs are shorted at the common-mode loop's level, so the three settle tests (output common mode, gate common mode against VREF, supply current) all pass while the preamplifier does not amplify. Settled now also requires FS low at the sampling instant (commit 2ccd57b), and a test of the post script covers a run whose FS stays high.
+The first cut of the ramp bench (powerup at tt, on the working tree just before commit 2ccd57b, with af_settle as it stood at f107436) read 500 us of settling after a 10 ms supply ramp, yet FS was still high at the end of the 14 ms run. While FS is high the gates sit on VREF and the outputs are shorted at the common-mode loop's level, so the three settle tests (output common mode, gate common mode against VREF, supply current) all pass while the preamplifier does not amplify. Settled now also requires FS low at the sampling instant (commit 2ccd57b), and a test of the post script covers a run whose FS stays high.
 
 ## Start-up took its initial state from a transient operating point
 
