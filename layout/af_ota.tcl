@@ -69,8 +69,13 @@ set ports {VDD VSS GP GN OUTP OUTN O1P O1N MP MN CMC IB_N IB_P}
 # grounded shield (-) on either side: side by side, such spines coupled 20 to 50 fF across stages
 # and took 12 deg from the outer Miller loop at ss_cold. The stage 1 and stage 2 outputs sit
 # nearest the rows, where their tracks are shortest.
-set order {VDD IB_N CN Z2P - Z2N CP Z1P - Z1N LN OUTP - OUTN LP MP - MN IB_P GP - GN NB UP_P - UP_N CMC O2P - O2N TAIL O1P - O1N VSS}
+set order {VDD IB_N CN Z2P - Z2N CP Z1P - Z1N LN OUTP - OUTN LP MP - MN IB_P - GP - GN - NB UP_P - UP_N CMC O2P - O2N TAIL O1P - O1N VSS}
 set signals {GP GN O1P O1N MP MN O2P O2N UP_P UP_N OUTP OUTN Z1P Z1N Z2P Z2N}
+
+# The gates see the common mode through 50 pF each, so every capacitance on GP must be matched
+# on GN to within a fraction of a femtofarad. Their tracks, spines and shields are drawn alike,
+# and the two pair rows take the gates in opposite order.
+set gate_pair {GP GN}
 
 # track and spine pitch, gaps around the passives
 set track 1.2
@@ -145,6 +150,25 @@ proc stack_tracks {nets start} {
     return [list $tracks $y]
 }
 
+# the pair's gate channel: both gate tracks between shields, the first nearer the row below
+proc gate_pair_tracks {first second start} {
+    global track shields pair_heights
+    set tracks [dict create]
+    set y $start
+    foreach net [list - $first - $second -] {
+        set y [expr {$y + $track}]
+        if {$net eq "-"} {
+            lappend shields $y
+        } else {
+            dict set tracks $net $y
+        }
+        # Kept on the grid, as the taps are. An unrounded height missed its match, which left
+        # one gate's track 5 um longer and 0.5 fF heavier to VSS than its partner's.
+        lappend pair_heights [grid $y]
+    }
+    return [list $tracks $y]
+}
+
 # shields laid so far run out to the right end of their channel
 proc close_shields {right} {
     global shields
@@ -159,6 +183,8 @@ units internal
 snap internal
 set taps [dict create]
 set shields {}
+set pair_heights {}
+set gate_order $gate_pair
 
 # MOS rows, bottom up: gate channel, units, drain and source channel
 set y 0.0
@@ -174,7 +200,13 @@ for {set row 0} {$row <= 9} {incr row} {
         }
         lappend sd_nets $body
     }
-    lassign [stack_tracks $gate_nets $y] gate_tracks gate_top
+    set pair_row [expr {[lsort -unique $gate_nets] eq [lsort $gate_pair]}]
+    if {$pair_row} {
+        lassign [gate_pair_tracks {*}$gate_order $y] gate_tracks gate_top
+        set gate_order [lreverse $gate_order]
+    } else {
+        lassign [stack_tracks $gate_nets $y] gate_tracks gate_top
+    }
     set gate_shields $shields
     set shields {}
     set bottom [expr {$gate_top + 1.0}]
@@ -221,6 +253,11 @@ for {set row 0} {$row <= 9} {incr row} {
     lassign [stack_tracks $sd_nets [expr {$top + 1.0}]] sd_tracks sd_top
     lappend shields {*}$gate_shields
     close_shields $x
+    if {$pair_row} {
+        dict for {net height} $gate_tracks {
+            attach $net metal2 $x $height
+        }
+    }
     channel $down $gate_tracks
     channel $up $sd_tracks
     set y [expr {$sd_top + 2.0}]
@@ -319,6 +356,11 @@ foreach shield_x $shield_spines {
     attach VSS metal2 $shield_x $strap_y
 }
 
+# Every track of the pair's gate channels, shields too, runs on past the outer shield spine, so
+# that both gate spines cross the same tracks, and both gate spines span the heights of both gates.
+set pair_left [expr {min([dict get $spines [lindex $gate_pair 0]], [dict get $spines [lindex $gate_pair 1]]) - $spine_pitch - 0.6}]
+set pair_span [lsort -real [lmap tap [concat {*}[lmap net $gate_pair {dict get $taps $net}]] {lindex $tap 2}]]
+
 # every height of a net is one horizontal wire, from its spine or between its ends
 dict for {net points} $taps {
     set heights [lsort -unique -real [lmap tap $points {lindex $tap 2}]]
@@ -329,7 +371,11 @@ dict for {net points} $taps {
         set half [expr {$layer eq "metal2" ? 0.1 : 0.5}]
         if {[dict exists $spines $net]} {
             set spine_x [dict get $spines $net]
-            rect $layer [expr {min($spine_x, [lindex $xs 0]) - 0.3}] [expr {$height - $half}] [expr {max($spine_x, [lindex $xs end]) + 0.13}] [expr {$height + $half}]
+            set left [expr {min($spine_x, [lindex $xs 0]) - 0.3}]
+            if {$height in $pair_heights} {
+                set left [expr {min($left, $pair_left)}]
+            }
+            rect $layer $left [expr {$height - $half}] [expr {max($spine_x, [lindex $xs end]) + 0.13}] [expr {$height + $half}]
             via [expr {$layer eq "metal2" ? 2 : 3}] $spine_x $height
         } else {
             rect $layer [expr {[lindex $xs 0] - 0.13}] [expr {$height - $half}] [expr {[lindex $xs end] + 0.13}] [expr {$height + $half}]
@@ -337,6 +383,9 @@ dict for {net points} $taps {
     }
     if {[dict exists $spines $net]} {
         set spine_x [dict get $spines $net]
+        if {$net in $gate_pair} {
+            set heights $pair_span
+        }
         rect metal3 [expr {$spine_x - 0.3}] [expr {[lindex $heights 0] - 0.5}] [expr {$spine_x + 0.3}] [expr {[lindex $heights end] + 0.5}]
     }
 }
