@@ -20,7 +20,8 @@ CROSSINGS = [
     ("sf", "sf", 1.8, 27, None),
     ("fs", "fs", 1.8, 27, None),
 ]
-BENCHES = ["ac", "noise", "stb_dm", "stb_cm", "stb_miller", "stb_vref", "pr_iv", "headroom", "startup", "recover", "overload"]
+BENCHES = ["ac", "noise", "stb_dm", "stb_cm", "stb_miller", "stb_vref", "pr_iv", "headroom", "startup", "powerup",
+           "powerdown", "recover", "overload"]
 
 
 def rows_everywhere(text):
