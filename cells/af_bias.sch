@@ -422,20 +422,69 @@ C {lab_pin.sym} 1980 9680 0 1 {name=l308 lab=PCAS}
 C {lab_pin.sym} 2020 9650 0 0 {name=l309 lab=PC4}
 C {lab_pin.sym} 2020 9680 0 0 {name=l310 lab=VDD}
 T {cascode at MP1's current density} 2090 9670 0 0 0.2 0.2 {}
-T {wire loads} 2440 -120 0 0 0.4 0.4 {}
-C {capa.sym} 2500 0 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 2500 -30 0 0 {name=l311 lab=NG}
-C {lab_pin.sym} 2500 30 0 0 {name=l312 lab=VSS}
-T {wire} 2590 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2500 220 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 2500 190 0 0 {name=l313 lab=IBIAS}
-C {lab_pin.sym} 2500 250 0 0 {name=l314 lab=VSS}
-T {wire} 2590 210 0 0 0.2 0.2 {}
-C {capa.sym} 2500 440 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 2500 410 0 0 {name=l315 lab=PG}
-C {lab_pin.sym} 2500 470 0 0 {name=l316 lab=VSS}
-T {wire} 2590 430 0 0 0.2 0.2 {}
-C {capa.sym} 2500 660 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 2500 630 0 0 {name=l317 lab=PCAS}
-C {lab_pin.sym} 2500 690 0 0 {name=l318 lab=VSS}
-T {wire} 2590 650 0 0 0.2 0.2 {}
+T {power-down} 2440 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MPI W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 30 0 0 {name=l311 lab=PDB}
+C {lab_pin.sym} 2480 0 0 1 {name=l312 lab=PD}
+C {lab_pin.sym} 2520 -30 0 0 {name=l313 lab=VDD}
+C {lab_pin.sym} 2520 0 0 0 {name=l314 lab=VDD}
+T {PD inverter; L=1, as a pfet at L=0.15 leaks about 25 nA when off at ff_hot} 2590 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 220 0 0 {name=MNI W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 190 0 0 {name=l315 lab=PDB}
+C {lab_pin.sym} 2480 220 0 1 {name=l316 lab=PD}
+C {lab_pin.sym} 2520 250 0 0 {name=l317 lab=VSS}
+C {lab_pin.sym} 2520 220 0 0 {name=l318 lab=VSS}
+T {same as MPI} 2590 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 440 0 0 {name=MNS W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 410 0 0 {name=l319 lab=IBIAS}
+C {lab_pin.sym} 2480 440 0 1 {name=l320 lab=PD}
+C {lab_pin.sym} 2520 470 0 0 {name=l321 lab=VSS}
+C {lab_pin.sym} 2520 440 0 0 {name=l322 lab=VSS}
+T {sinks the reference's 1 uA within a few mV of VSS, so the cascode gates and, through RN, the mirror gates are off} 2590 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 660 0 0 {name=MNC W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 630 0 0 {name=l323 lab=NC1}
+C {lab_pin.sym} 2480 660 0 1 {name=l324 lab=PD}
+C {lab_pin.sym} 2520 690 0 0 {name=l325 lab=VSS}
+C {lab_pin.sym} 2520 660 0 0 {name=l326 lab=VSS}
+T {holds the input stack at VSS; left floating, its nodes creep through 0 V on femtoamperes and stall ngspice for minutes at ff_hot} 2590 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 880 0 0 {name=MPS W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 910 0 0 {name=l327 lab=PG}
+C {lab_pin.sym} 2480 880 0 1 {name=l328 lab=PDB}
+C {lab_pin.sym} 2520 850 0 0 {name=l329 lab=VDD}
+C {lab_pin.sym} 2520 880 0 0 {name=l330 lab=VDD}
+T {PMOS mirror gates to VDD, and through RP the cascode gates too} 2590 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1100 0 0 {name=MPC W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 1130 0 0 {name=l331 lab=PC1}
+C {lab_pin.sym} 2480 1100 0 1 {name=l332 lab=PDB}
+C {lab_pin.sym} 2520 1070 0 0 {name=l333 lab=VDD}
+C {lab_pin.sym} 2520 1100 0 0 {name=l334 lab=VDD}
+T {holds the PMOS diode stack at VDD, as MNC does the input stack} 2590 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1320 0 0 {name=MPO W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 1350 0 0 {name=l335 lab=IB_OTA_N}
+C {lab_pin.sym} 2480 1320 0 1 {name=l336 lab=PDB}
+C {lab_pin.sym} 2520 1290 0 0 {name=l337 lab=VDD}
+C {lab_pin.sym} 2520 1320 0 0 {name=l338 lab=VDD}
+T {af_ota's PMOS diode to VDD; left alone, its gate charge keeps the stage-2 loads on, and the output stage then draws microamperes for many ms} 2590 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1540 0 0 {name=MNO W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 1510 0 0 {name=l339 lab=IB_SET}
+C {lab_pin.sym} 2480 1540 0 1 {name=l340 lab=PD}
+C {lab_pin.sym} 2520 1570 0 0 {name=l341 lab=VSS}
+C {lab_pin.sym} 2520 1540 0 0 {name=l342 lab=VSS}
+T {af_settle's diode to VSS, so its sinks and its bias-good copy are off at once} 2590 1530 0 0 0.2 0.2 {}
+T {wire loads} 2940 -120 0 0 0.4 0.4 {}
+C {capa.sym} 3000 0 0 0 {name=CW1 m=1 value=5f}
+C {lab_pin.sym} 3000 -30 0 0 {name=l343 lab=NG}
+C {lab_pin.sym} 3000 30 0 0 {name=l344 lab=VSS}
+T {wire} 3090 -10 0 0 0.2 0.2 {}
+C {capa.sym} 3000 220 0 0 {name=CW2 m=1 value=5f}
+C {lab_pin.sym} 3000 190 0 0 {name=l345 lab=IBIAS}
+C {lab_pin.sym} 3000 250 0 0 {name=l346 lab=VSS}
+T {wire} 3090 210 0 0 0.2 0.2 {}
+C {capa.sym} 3000 440 0 0 {name=CW3 m=1 value=5f}
+C {lab_pin.sym} 3000 410 0 0 {name=l347 lab=PG}
+C {lab_pin.sym} 3000 470 0 0 {name=l348 lab=VSS}
+T {wire} 3090 430 0 0 0.2 0.2 {}
+C {capa.sym} 3000 660 0 0 {name=CW4 m=1 value=5f}
+C {lab_pin.sym} 3000 630 0 0 {name=l349 lab=PCAS}
+C {lab_pin.sym} 3000 690 0 0 {name=l350 lab=VSS}
+T {wire} 3090 650 0 0 0.2 0.2 {}

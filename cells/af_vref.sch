@@ -578,9 +578,9 @@ T {start-up} 2440 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MS1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 30 0 0 {name=l411 lab=S}
 C {lab_pin.sym} 2480 0 0 1 {name=l412 lab=C}
-C {lab_pin.sym} 2520 -30 0 0 {name=l413 lab=VDD}
+C {lab_pin.sym} 2520 -30 0 0 {name=l413 lab=SV}
 C {lab_pin.sym} 2520 0 0 0 {name=l414 lab=VDD}
-T {weak, off once C reaches 0.8 V} 2590 -10 0 0 0.2 0.2 {}
+T {weak, off once C reaches 0.8 V; fed through MSE} 2590 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 220 0 0 {name=MS2 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 190 0 0 {name=l415 lab=S}
 C {lab_pin.sym} 2480 220 0 1 {name=l416 lab=C}
@@ -593,94 +593,125 @@ C {lab_pin.sym} 2480 440 0 1 {name=l420 lab=S}
 C {lab_pin.sym} 2520 470 0 0 {name=l421 lab=VSS}
 C {lab_pin.sym} 2520 440 0 0 {name=l422 lab=VSS}
 T {pulls the mirror gates down while C is low} 2590 430 0 0 0.2 0.2 {}
-T {output buffer} 2940 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP5_1 W=24 L=12 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 30 0 0 {name=l423 lab=T2}
-C {lab_pin.sym} 2980 0 0 1 {name=l424 lab=LOOP_L}
-C {lab_pin.sym} 3020 -30 0 0 {name=l425 lab=MP5_n1}
+T {power-down} 2940 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MPI W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 30 0 0 {name=l423 lab=PDB}
+C {lab_pin.sym} 2980 0 0 1 {name=l424 lab=PD}
+C {lab_pin.sym} 3020 -30 0 0 {name=l425 lab=VDD}
 C {lab_pin.sym} 3020 0 0 0 {name=l426 lab=VDD}
-T {tail 1.05 uA, three quarters of MP1} 3090 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 220 0 0 {name=MP5_2 W=24 L=12 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 250 0 0 {name=l427 lab=MP5_n1}
-C {lab_pin.sym} 2980 220 0 1 {name=l428 lab=LOOP_L}
-C {lab_pin.sym} 3020 190 0 0 {name=l429 lab=VDD}
-C {lab_pin.sym} 3020 220 0 0 {name=l430 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 440 0 0 {name=MB1 W=48 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3020 470 0 0 {name=l431 lab=N2}
-C {lab_pin.sym} 2980 440 0 1 {name=l432 lab=C}
-C {lab_pin.sym} 3020 410 0 0 {name=l433 lab=T2}
+T {PD inverter; L=1, as a pfet at L=0.15 leaks about 25 nA when off at ff_hot} 3090 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 220 0 0 {name=MNI W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 190 0 0 {name=l427 lab=PDB}
+C {lab_pin.sym} 2980 220 0 1 {name=l428 lab=PD}
+C {lab_pin.sym} 3020 250 0 0 {name=l429 lab=VSS}
+C {lab_pin.sym} 3020 220 0 0 {name=l430 lab=VSS}
+T {same as MPI} 3090 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 440 0 0 {name=MPS W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 470 0 0 {name=l431 lab=LOOP_L}
+C {lab_pin.sym} 2980 440 0 1 {name=l432 lab=PDB}
+C {lab_pin.sym} 3020 410 0 0 {name=l433 lab=VDD}
 C {lab_pin.sym} 3020 440 0 0 {name=l434 lab=VDD}
-T {wide lvt pair for tail headroom, 288 um2 as its offset reaches VREF whole} 3090 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 660 0 0 {name=MB2 W=48 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3020 690 0 0 {name=l435 lab=VREF}
-C {lab_pin.sym} 2980 660 0 1 {name=l436 lab=VREF}
-C {lab_pin.sym} 3020 630 0 0 {name=l437 lab=T2}
+T {mirror gates to VDD, so the core and both tails are off} 3090 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 660 0 0 {name=MSE W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 690 0 0 {name=l435 lab=SV}
+C {lab_pin.sym} 2980 660 0 1 {name=l436 lab=PD}
+C {lab_pin.sym} 3020 630 0 0 {name=l437 lab=VDD}
 C {lab_pin.sym} 3020 660 0 0 {name=l438 lab=VDD}
-T {same as MB1} 3090 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 880 0 0 {name=MB3_1 W=6 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 850 0 0 {name=l439 lab=N2}
-C {lab_pin.sym} 2980 880 0 1 {name=l440 lab=N2}
-C {lab_pin.sym} 3020 910 0 0 {name=l441 lab=MB3_n1}
+T {feeds MS1, open in power-down, where C sits at VSS and MS1 would be on} 3090 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 880 0 0 {name=MSH W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 850 0 0 {name=l439 lab=S}
+C {lab_pin.sym} 2980 880 0 1 {name=l440 lab=PD}
+C {lab_pin.sym} 3020 910 0 0 {name=l441 lab=VSS}
 C {lab_pin.sym} 3020 880 0 0 {name=l442 lab=VSS}
-T {mirror load, long L for gain, 144 um2 for matching} 3090 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1100 0 0 {name=MB3_2 W=6 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1070 0 0 {name=l443 lab=MB3_n1}
-C {lab_pin.sym} 2980 1100 0 1 {name=l444 lab=N2}
-C {lab_pin.sym} 3020 1130 0 0 {name=l445 lab=VSS}
-C {lab_pin.sym} 3020 1100 0 0 {name=l446 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1320 0 0 {name=MB4_1 W=6 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1290 0 0 {name=l447 lab=VREF}
-C {lab_pin.sym} 2980 1320 0 1 {name=l448 lab=N2}
-C {lab_pin.sym} 3020 1350 0 0 {name=l449 lab=MB4_n1}
-C {lab_pin.sym} 3020 1320 0 0 {name=l450 lab=VSS}
-T {same as MB3} 3090 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1540 0 0 {name=MB4_2 W=6 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1510 0 0 {name=l451 lab=MB4_n1}
-C {lab_pin.sym} 2980 1540 0 1 {name=l452 lab=N2}
-C {lab_pin.sym} 3020 1570 0 0 {name=l453 lab=VSS}
-C {lab_pin.sym} 3020 1540 0 0 {name=l454 lab=VSS}
-T {wire loads} 3440 -120 0 0 0.4 0.4 {}
-C {capa.sym} 3500 0 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 3500 -30 0 0 {name=l455 lab=A}
-C {lab_pin.sym} 3500 30 0 0 {name=l456 lab=VSS}
-T {wire} 3590 -10 0 0 0.2 0.2 {}
-C {capa.sym} 3500 220 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 3500 190 0 0 {name=l457 lab=B}
-C {lab_pin.sym} 3500 250 0 0 {name=l458 lab=VSS}
-T {wire} 3590 210 0 0 0.2 0.2 {}
-C {capa.sym} 3500 440 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 3500 410 0 0 {name=l459 lab=C}
-C {lab_pin.sym} 3500 470 0 0 {name=l460 lab=VSS}
-T {wire} 3590 430 0 0 0.2 0.2 {}
-C {capa.sym} 3500 660 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 3500 630 0 0 {name=l461 lab=LOOP_D}
-C {lab_pin.sym} 3500 690 0 0 {name=l462 lab=VSS}
-T {wire} 3590 650 0 0 0.2 0.2 {}
-C {capa.sym} 3500 880 0 0 {name=CW5 m=1 value=5f}
-C {lab_pin.sym} 3500 850 0 0 {name=l463 lab=LOOP_L}
-C {lab_pin.sym} 3500 910 0 0 {name=l464 lab=VSS}
-T {wire} 3590 870 0 0 0.2 0.2 {}
-C {capa.sym} 3500 1100 0 0 {name=CW6 m=1 value=5f}
-C {lab_pin.sym} 3500 1070 0 0 {name=l465 lab=N1}
-C {lab_pin.sym} 3500 1130 0 0 {name=l466 lab=VSS}
-T {wire} 3590 1090 0 0 0.2 0.2 {}
-C {capa.sym} 3500 1320 0 0 {name=CW7 m=1 value=5f}
-C {lab_pin.sym} 3500 1290 0 0 {name=l467 lab=T1}
-C {lab_pin.sym} 3500 1350 0 0 {name=l468 lab=VSS}
-T {wire} 3590 1310 0 0 0.2 0.2 {}
-C {capa.sym} 3500 1540 0 0 {name=CW11 m=1 value=5f}
-C {lab_pin.sym} 3500 1510 0 0 {name=l469 lab=NB}
-C {lab_pin.sym} 3500 1570 0 0 {name=l470 lab=VSS}
-T {wire} 3590 1530 0 0 0.2 0.2 {}
-C {capa.sym} 3500 1760 0 0 {name=CW8 m=1 value=5f}
-C {lab_pin.sym} 3500 1730 0 0 {name=l471 lab=N2}
-C {lab_pin.sym} 3500 1790 0 0 {name=l472 lab=VSS}
-T {wire} 3590 1750 0 0 0.2 0.2 {}
-C {capa.sym} 3500 1980 0 0 {name=CW9 m=1 value=5f}
-C {lab_pin.sym} 3500 1950 0 0 {name=l473 lab=T2}
-C {lab_pin.sym} 3500 2010 0 0 {name=l474 lab=VSS}
-T {wire} 3590 1970 0 0 0.2 0.2 {}
-C {capa.sym} 3500 2200 0 0 {name=CW10 m=1 value=5f}
-C {lab_pin.sym} 3500 2170 0 0 {name=l475 lab=S}
-C {lab_pin.sym} 3500 2230 0 0 {name=l476 lab=VSS}
-T {wire} 3590 2190 0 0 0.2 0.2 {}
+T {holds S at VSS, so MS3 cannot pull the mirror gates down against MPS} 3090 870 0 0 0.2 0.2 {}
+T {output buffer} 3440 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MP5_1 W=24 L=12 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 30 0 0 {name=l443 lab=T2}
+C {lab_pin.sym} 3480 0 0 1 {name=l444 lab=LOOP_L}
+C {lab_pin.sym} 3520 -30 0 0 {name=l445 lab=MP5_n1}
+C {lab_pin.sym} 3520 0 0 0 {name=l446 lab=VDD}
+T {tail 1.05 uA, three quarters of MP1} 3590 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 220 0 0 {name=MP5_2 W=24 L=12 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 250 0 0 {name=l447 lab=MP5_n1}
+C {lab_pin.sym} 3480 220 0 1 {name=l448 lab=LOOP_L}
+C {lab_pin.sym} 3520 190 0 0 {name=l449 lab=VDD}
+C {lab_pin.sym} 3520 220 0 0 {name=l450 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 440 0 0 {name=MB1 W=48 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 470 0 0 {name=l451 lab=N2}
+C {lab_pin.sym} 3480 440 0 1 {name=l452 lab=C}
+C {lab_pin.sym} 3520 410 0 0 {name=l453 lab=T2}
+C {lab_pin.sym} 3520 440 0 0 {name=l454 lab=VDD}
+T {wide lvt pair for tail headroom, 288 um2 as its offset reaches VREF whole} 3590 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 660 0 0 {name=MB2 W=48 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 690 0 0 {name=l455 lab=VREF}
+C {lab_pin.sym} 3480 660 0 1 {name=l456 lab=VREF}
+C {lab_pin.sym} 3520 630 0 0 {name=l457 lab=T2}
+C {lab_pin.sym} 3520 660 0 0 {name=l458 lab=VDD}
+T {same as MB1} 3590 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 880 0 0 {name=MB3_1 W=6 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 850 0 0 {name=l459 lab=N2}
+C {lab_pin.sym} 3480 880 0 1 {name=l460 lab=N2}
+C {lab_pin.sym} 3520 910 0 0 {name=l461 lab=MB3_n1}
+C {lab_pin.sym} 3520 880 0 0 {name=l462 lab=VSS}
+T {mirror load, long L for gain, 144 um2 for matching} 3590 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1100 0 0 {name=MB3_2 W=6 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1070 0 0 {name=l463 lab=MB3_n1}
+C {lab_pin.sym} 3480 1100 0 1 {name=l464 lab=N2}
+C {lab_pin.sym} 3520 1130 0 0 {name=l465 lab=VSS}
+C {lab_pin.sym} 3520 1100 0 0 {name=l466 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1320 0 0 {name=MB4_1 W=6 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1290 0 0 {name=l467 lab=VREF}
+C {lab_pin.sym} 3480 1320 0 1 {name=l468 lab=N2}
+C {lab_pin.sym} 3520 1350 0 0 {name=l469 lab=MB4_n1}
+C {lab_pin.sym} 3520 1320 0 0 {name=l470 lab=VSS}
+T {same as MB3} 3590 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1540 0 0 {name=MB4_2 W=6 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1510 0 0 {name=l471 lab=MB4_n1}
+C {lab_pin.sym} 3480 1540 0 1 {name=l472 lab=N2}
+C {lab_pin.sym} 3520 1570 0 0 {name=l473 lab=VSS}
+C {lab_pin.sym} 3520 1540 0 0 {name=l474 lab=VSS}
+T {wire loads} 3940 -120 0 0 0.4 0.4 {}
+C {capa.sym} 4000 0 0 0 {name=CW1 m=1 value=5f}
+C {lab_pin.sym} 4000 -30 0 0 {name=l475 lab=A}
+C {lab_pin.sym} 4000 30 0 0 {name=l476 lab=VSS}
+T {wire} 4090 -10 0 0 0.2 0.2 {}
+C {capa.sym} 4000 220 0 0 {name=CW2 m=1 value=5f}
+C {lab_pin.sym} 4000 190 0 0 {name=l477 lab=B}
+C {lab_pin.sym} 4000 250 0 0 {name=l478 lab=VSS}
+T {wire} 4090 210 0 0 0.2 0.2 {}
+C {capa.sym} 4000 440 0 0 {name=CW3 m=1 value=5f}
+C {lab_pin.sym} 4000 410 0 0 {name=l479 lab=C}
+C {lab_pin.sym} 4000 470 0 0 {name=l480 lab=VSS}
+T {wire} 4090 430 0 0 0.2 0.2 {}
+C {capa.sym} 4000 660 0 0 {name=CW4 m=1 value=5f}
+C {lab_pin.sym} 4000 630 0 0 {name=l481 lab=LOOP_D}
+C {lab_pin.sym} 4000 690 0 0 {name=l482 lab=VSS}
+T {wire} 4090 650 0 0 0.2 0.2 {}
+C {capa.sym} 4000 880 0 0 {name=CW5 m=1 value=5f}
+C {lab_pin.sym} 4000 850 0 0 {name=l483 lab=LOOP_L}
+C {lab_pin.sym} 4000 910 0 0 {name=l484 lab=VSS}
+T {wire} 4090 870 0 0 0.2 0.2 {}
+C {capa.sym} 4000 1100 0 0 {name=CW6 m=1 value=5f}
+C {lab_pin.sym} 4000 1070 0 0 {name=l485 lab=N1}
+C {lab_pin.sym} 4000 1130 0 0 {name=l486 lab=VSS}
+T {wire} 4090 1090 0 0 0.2 0.2 {}
+C {capa.sym} 4000 1320 0 0 {name=CW7 m=1 value=5f}
+C {lab_pin.sym} 4000 1290 0 0 {name=l487 lab=T1}
+C {lab_pin.sym} 4000 1350 0 0 {name=l488 lab=VSS}
+T {wire} 4090 1310 0 0 0.2 0.2 {}
+C {capa.sym} 4000 1540 0 0 {name=CW11 m=1 value=5f}
+C {lab_pin.sym} 4000 1510 0 0 {name=l489 lab=NB}
+C {lab_pin.sym} 4000 1570 0 0 {name=l490 lab=VSS}
+T {wire} 4090 1530 0 0 0.2 0.2 {}
+C {capa.sym} 4000 1760 0 0 {name=CW8 m=1 value=5f}
+C {lab_pin.sym} 4000 1730 0 0 {name=l491 lab=N2}
+C {lab_pin.sym} 4000 1790 0 0 {name=l492 lab=VSS}
+T {wire} 4090 1750 0 0 0.2 0.2 {}
+C {capa.sym} 4000 1980 0 0 {name=CW9 m=1 value=5f}
+C {lab_pin.sym} 4000 1950 0 0 {name=l493 lab=T2}
+C {lab_pin.sym} 4000 2010 0 0 {name=l494 lab=VSS}
+T {wire} 4090 1970 0 0 0.2 0.2 {}
+C {capa.sym} 4000 2200 0 0 {name=CW10 m=1 value=5f}
+C {lab_pin.sym} 4000 2170 0 0 {name=l495 lab=S}
+C {lab_pin.sym} 4000 2230 0 0 {name=l496 lab=VSS}
+T {wire} 4090 2190 0 0 0.2 0.2 {}
