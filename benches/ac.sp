@@ -12,8 +12,8 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
-optran 1 0 0 2u 4m 100u
+* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
+optran 1 0 0 2u 2m 100u
 ac dec 50 1n 100k
 let gain = db(v(outp) - v(outn))
 let phase = 180 / pi * cph(v(outp) - v(outn))

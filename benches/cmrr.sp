@@ -12,16 +12,16 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
+* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
 * A second power-up in one session finds no state, so each further run starts from reset.
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 ac lin 1 50 50
 let differential = mag(v(outp) - v(outn))
 reset
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 alter @vbody[acmag] = 1
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 ac lin 1 50 50
 let common = mag(v(outp) - v(outn))
 let cmrr_50hz_db = db(ac1.differential / common)

@@ -14,8 +14,8 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
-optran 1 0 0 2u 4m 100u
+* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
+optran 1 0 0 2u 2m 100u
 * Gear integration: the trapezoidal rule rings at the clock edges by about 1 mV
 option method=gear
 * one beat up to the sample of its R wave, read at 400.51 ms

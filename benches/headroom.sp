@@ -21,7 +21,7 @@ set nch = msky130_fd_pr__nfet_01v8
 
 * The whole preamplifier at each end of the supply range, at the corner's process and temperature.
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so each operating point comes from a 4 ms power-up. Parallel copies share their nodes,
+* so each operating point comes from a 2 ms power-up. Parallel copies share their nodes,
 * so the first copy of each stands for all. A source built of units in series saturates when
 * its drain-side unit does, and extra drain voltage falls across that unit alone, so the
 * drain-side unit's margin (the _1 unit) is the margin of the whole source.
@@ -29,7 +29,7 @@ set tag = lo
 foreach supply 1.7 1.9
   alterparam vdd = $supply
   reset
-  optran 1 0 0 2u 4m 100u
+  optran 1 0 0 2u 2m 100u
   op
 
   let vref_now = v(xbench.xdut.xcore.vref)

@@ -30,8 +30,8 @@ GSHORT outp outn ZWO 0 0
 * keep the default sparse solver: KLU breaks .noise
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
-optran 1 0 0 2u 4m 100u
+* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
+optran 1 0 0 2u 2m 100u
 
 * small-signal resistance of each stack and switch at the operating point
 op
@@ -77,7 +77,7 @@ set gains = ( $&g_stack_p $&g_stack_n $&g_switch_p $&g_switch_n $&g_short )
 * A second power-up in one session finds no state, so each noise run starts from reset.
 * the kit's models alone
 reset
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 noise v(outp, outn) vsp dec 50 0.5 100 1
 let vn_in_kit_uvrms = inoise_total * 1e6
 let vn_out_kit_uvrms = onoise_total * 1e6
@@ -91,7 +91,7 @@ alter @gstackn[gain] = $gains[2]
 alter @gswitchp[gain] = $gains[3]
 alter @gswitchn[gain] = $gains[4]
 alter @gshort[gain] = $gains[5]
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 noise v(outp, outn) vsp dec 50 0.5 100 1
 let vn_in_uvrms = inoise_total * 1e6
 let vn_out_uvrms = onoise_total * 1e6

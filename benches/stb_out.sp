@@ -18,7 +18,7 @@ IINJN 0 YN dc 0 ac 0
 
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
+* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
 * A second power-up in one session finds no state, so each further run starts from reset.
 set wr_singlescale
 set wr_vecnames
@@ -28,7 +28,7 @@ alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = -1
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 ac dec 20 0.1 100meg
 wrdata dm_v.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
 reset
@@ -36,7 +36,7 @@ alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = -1
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 ac dec 20 0.1 100meg
 wrdata dm_i.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
 
@@ -46,7 +46,7 @@ alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 ac dec 20 0.1 100meg
 wrdata cm_v.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
 reset
@@ -54,7 +54,7 @@ alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 ac dec 20 0.1 100meg
 wrdata cm_i.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
 .endc

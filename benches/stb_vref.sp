@@ -18,26 +18,26 @@ IINJP 0 YP dc 0 ac 0
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
 * so the operating point comes from a power-up, the way the circuit finds it.
 * A second power-up in one session finds no state, so each further run starts from reset.
-* FS low: 4 ms after the supply ramp. FS high: 0.25 ms after it, while the gates sit on VREF.
+* FS low: 2 ms after the supply ramp. FS high: 0.25 ms after it, while the gates sit on VREF.
 set wr_singlescale
 set wr_vecnames
 
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 op
 let fs_low_v = v(xbench.xcore.fs)
 print fs_low_v
 if fs_low_v > 0.2
-  echo "stb_vref: FS is not low 4 ms after power-up"
+  echo "stb_vref: FS is not low 2 ms after power-up"
   quit 1
 end
 reset
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 ac dec 20 1 1g
 wrdata low_v.dat v(xp) v(yp) i(vinjp)
 reset
 alter @vinjp[acmag] = 0
 alter @iinjp[acmag] = 1
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 ac dec 20 1 1g
 wrdata low_i.dat v(xp) v(yp) i(vinjp)
 

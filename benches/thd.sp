@@ -15,8 +15,8 @@ XBENCH VDD CP CN OUTP OUTN af_bench_plain
 save outp outn
 
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
-optran 1 0 0 2u 4m 100u
+* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
+optran 1 0 0 2u 2m 100u
 
 * Gear with the step capped at 20 us leaves a numerical floor near -140 dB at tt,
 * where halving the cap moved thd_db by less than 1 dB.

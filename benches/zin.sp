@@ -16,9 +16,9 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 save xbench.inp xbench.inn vsp#branch vsn#branch
 
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 4 ms power-up, the way the circuit finds it.
+* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
 * A second power-up in one session finds no state, so the common-mode run starts from reset.
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 ac lin 1 50 50
 let current_p = mag(i(vsp))
 let current_n = mag(i(vsn))
@@ -36,7 +36,7 @@ reset
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 alter @vbody[acmag] = 1
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 ac lin 1 50 50
 let current_p = mag(i(vsp))
 let current_n = mag(i(vsn))

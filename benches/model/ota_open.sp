@@ -26,7 +26,7 @@ EGN GN VREF VOL='-0.5*(V(AC)-0.01*V(OUTP,OUTN))'
 .control
 * The operating point comes from the power-up alone. A first Newton iteration converged at
 * ff_hot to a state whose small-signal matrix had the input pair off, and the ac gain read zero.
-optran 0 0 0 2u 4m 100u
+optran 0 0 0 2u 2m 100u
 op
 let vocm_v = (v(outp) + v(outn)) / 2
 let vgate_v = v(gp)

@@ -13,7 +13,7 @@ XADC OUTP OUTN HOLDP HOLDN VA 0 af_adc
 
 * keep the default sparse solver: KLU breaks .noise
 .control
-optran 1 0 0 2u 4m 100u
+optran 1 0 0 2u 2m 100u
 op
 let idd_ua = i(vidd) * 1e6
 let vocm_v = (v(outp) + v(outn)) / 2
