@@ -125,3 +125,39 @@ The first cut of the ramp bench (powerup at tt, on the working tree just before 
 ## Start-up took its initial state from a transient operating point
 
 The start-up bench took a 4 ms transient operating point at full supply and then stepped the supply to 0 V before its ramp, so the power-up did not begin from a discharged circuit (the gates started at 0.45 V to 0.75 V), and in mismatch sample 26 the second operating point failed and ngspice's transient fallback ran for about 15 minutes of CI. An earlier `uic` trial kept the body source fixed at 0.9 V, which put the electrodes at 0.9 V from t = 0. Every power-up bench now runs `tran ... uic` with no operating point, with the body, the ADC's supply and the bias reference ramping with VDD (commits 2ccd57b and e379549). The start-up run at tt takes about 10 s instead of about a minute. The gate offset row, which needs the true DC point, moved to the noise bench's operating point.
+
+## af_ota's gate nets drawn unequally
+
+Both gates shared one channel under each pair row, with GP always on the track nearest the row below and its spine one shield further out. In af_ota's extraction GP to VSS was 32.1 fF against GN's 28.6 fF and GP to O1N 1.3 fF against GN to O1P 0.2 fF, and the CMRR row's worst of 30 fell to 78.95 dB (CI run of ff2873c). Each pair row's gate channel is now shield, gate, shield, gate, shield, the gates in the opposite order in the second row, with equal track lengths and equal spines between shield spines. A first cut of that still had GP's track 5 um longer in one row (0.52 fF more to VSS), because the channel heights were stored unrounded while the taps sat on the 5 nm grid; the heights are now rounded the same way. `tools/gate_symmetry.py` holds every gate-to-net pair within 0.5 fF in the unit tests.
+
+## Power-down from operation kept af_ota's output stage on
+
+With PD raised from operation (powerdown at tt, working tree before commit 337057a), af_ota's PMOS bias diode kept its gate charge, so the stage-2 loads kept feeding the stage-3 driver and the output stage drove the pull-downs: 1.8 uA 10 ms after PD, still rising. af_bias now takes IB_OTA_N to VDD in power-down (MPO).
+
+## Power-down bench at ff_hot did not finish
+
+af_bias's input stack floated in power-down. Channel charge drove it about 50 mV below VSS as its gate fell, and it then crept back on femtoamperes while ngspice's steps fell to nanoseconds, so the run passed 30 minutes (scratch copy, working tree before commit 337057a). MNC and MPC now hold the NMOS input stack at VSS and the PMOS diode stack at VDD. Clamping af_ota's and af_cmfb's NMOS diodes to VSS as well slowed the run again (214 s at ff_hot), through the floating midpoints of af_ota's load stacks, so those diodes are left to discharge through themselves (54 s, and 0.17 nA more at ff_hot).
+
+## FSB's driver leaked 25 nA in power-down
+
+af_settle's FSB pull-up (MP5, W=1 L=0.15) is off while FS is high, which is always the case in power-down, and at ff_hot it leaked 25.1 nA of the 26.3 nA the powerdown bench read (commit 337057a). At L=1 it leaks picoamperes.
+
+## Supply-good replica trusted VREF
+
+A first replica of af_vref's output stage, with its pair's gate on VREF, tripped at 1.16 V at tt while VREF was still 0.37 V, and at ff_hot VREF regulated 60 mV after the output stage had its margin (af_settle alone in scratch decks). af_vref's error-amplifier pair is what limits regulation. A second replica of that pair, with its input on a PNP's Vbe and no use of VREF, is now ANDed with the output-stage replica.
+
+## Gates left 115 mV off VREF after a 10 ms ramp
+
+Releasing on supply-good alone let FS fall at 1.58 V on a 10 ms ramp at tt, while the body kept ramping and coupled through Cin into the floating gates (scratch decks). A ramp detector now holds FS high while VDD rises faster than about 0.12 V/ms. It can only hold an FS that is already high, so a supply step in operation cannot start a reset.
+
+## FS released late after the ramp detector went in
+
+With the ramp detector presetting CT, FS fell 1.09 ms after the start of the 100 us ramp at tt and 1.17 ms at ss_cold (startup at tt on the working tree, fs_release row at most 1 ms), because the one-shot started only after the detector released. The detector now holds FS at the output driver while the one-shot runs, and fs_release is 543 us to 634 us over the corners.
+
+## Replica outputs read from the Schmitt inverter's node
+
+A new inverter's output was named NA, the name of the Schmitt inverter's internal node, so the xschem netlist joined the two and the replicas seemed to trip at the wrong supply and chatter (scratch runs of af_settle). The nets are now STAGE_BAD and CORE_BAD.
+
+## Entering power-down left the core replica on
+
+The core replica's PNP emitter kept its charge when PD rose from operation, so 50 nA ran through its load and pair (powerdown at tt, scratch copy). MOV empties the emitter in power-down.
