@@ -118,6 +118,63 @@ The review of the first landing (atrial-front design review of the plan, "Review
      - af_settle got an overload restore (commit eaedfe8): a comparator on the differential output (about +-1.2 V), a 45 ms timer on a MIM capacitor that ignores the ADC's kicks and anything short, and a retrigger of FS that holds about 12 ms. Own rows overload, overload_ecg and no_false_restore.
      - overload: 35.2 ms (tt), 65.8 ms (ss_cold), 27.2 ms (ff_hot), one FS pulse each, and 21 ms to 53 ms at the crossings. overload_ecg: R-wave gain 39.968 dB to 39.987 dB. no_false_restore: 0 FS pulses at every corner.
 
+Modes and power-up repairs
+--------------------------
+
+The review of main f107436 and of the plan for modes (atrial-front design review of the plan, third table) found the cases below. The figures come from the CI run named in the README unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 16
+     - af_ota's gate nets were drawn unequally (GP to VSS 32.1 fF against GN's 28.6 fF), which cost about 25 dB of CMRR.
+     - serious
+     - Under each pair row the gate channel is now shield, gate, shield, gate, shield, with the gates' order reversed in the second row, equal track lengths and equal spines between shield spines.
+     - tests/test_gate_symmetry.py on af_ota's extraction: every gate-to-net capacitance within 0.011 fF of its partner's (limit 0.5 fF), and the planted tests/cases/gate_asymmetric.spice rejected. cmrr row: 96.92 dB worst of 30 at tt (sample 7) with af_ota extracted, against 78.95 dB before.
+   * - 17
+     - A slow supply ramp held FS for many milliseconds, because af_settle's timing nodes hang from VDD and lagged the supply.
+     - serious
+     - af_settle holds FS high and presets CT and D until PD is low, its bias copy is good and the supply-good replica has tripped.
+     - powerup bench, every corner: settled 490 us to 1490 us after the end of 10 us, 1 ms and 10 ms ramps (rows settle_ramp_10us, settle_ramp_1ms, settle_ramp_10ms, at most 2000 us).
+   * - 18
+     - A one-shot started on bias alone would release the gates at a VREF near 0.35 V on a 10 ms ramp.
+     - blocking
+     - The supply-good replica copies af_vref's output stage and af_ota's tail with about 50 mV of margin, and settled now judges the gate common mode against VREF and requires FS low.
+     - powerup, 10 ms ramp: gate common mode within 0.04 mV of VREF at the end at every corner; tests/test_sampling.py holds a run whose gates sit 0.4 V off VREF and one whose FS stays high as unsettled.
+   * - 19
+     - The start-up bench did not start from a discharged circuit, and one mismatch sample needed a 15-minute transient operating point.
+     - serious
+     - Every power-up bench runs ``tran ... uic`` with no operating point, the body, the ADC's supply and the bias reference ramping with VDD. gate_offset moved to the noise bench's operating point.
+     - startup, every corner and 30 mismatch samples: settle 1500 us at every corner and in every sample, FS released 544 us to 635 us over the corners and 560 us to 657 us over the samples, output common mode 0.788 V to 0.813 V over the samples. gate_offset: -1.82 mV to +0.17 mV.
+   * - 22
+     - CI ran 39 to 41 minutes against its 30-minute aim.
+     - serious
+     - The ecg bench runs one beat up to its R wave and saves four nodes, the power-ups start discharged, transient operating points run 2 ms, and af_ota's configuration runs beside the main one.
+     - The bench-time table below, from the CI run named in the README.
+   * - 25
+     - New pins on af_preamp would fail the symbol's test and the model's wrapper.
+     - serious
+     - The symbol carries PD, its test schematic labels it, and the model's af_preamp wrapper takes PD unread.
+     - tests/test_preamp_symbol.py (the symbol's pins equal af_preamp's); the model bench at every corner.
+   * - 27
+     - Moving every start-up row to a discharged start would blind gate_offset.
+     - serious
+     - gate_offset reads the noise bench's operating point, which comes from a transient power-up followed by Newton at full supply.
+     - noise, every corner: -1.82 mV to +0.17 mV.
+
+Power-down
+----------
+
+PD high turns af_bias's input diode off and holds IBIAS at VSS, takes every mirror gate and af_ota's and af_settle's bias diodes to their off rails, holds af_vref's core and start-up branch off, and pulls both outputs to VSS while af_settle holds FS high. The powerdown bench runs two cases at every corner from a discharged circuit: PD held high through the power-up and released at 4 ms, and PD raised for 10 ms from operation. idd_pd reads the worse of the two, over the last clock period before PD falls, and wake_settle the slower wake-up. In the CI run named in the README, idd_pd read 0.32 nA (tt), 0.35 nA (ss_cold) and 1.19 nA (ff_hot) against 100 nA, and wake_settle 1500 us, 1500 us and 500 us against 2000 us. The pd_ecg bench (``make datasheet``, not in CI) raises PD for 10 ms in a heartbeat's flat segment; it was run only with af_settle's earlier cut, before power-down was built, so its figure is not a record yet.
+
+The planted fault ``fault_vref_pd_switch`` (tests/faults/pd_switch.patch) leaves out af_vref's mirror-gate switch. Its core then keeps running when PD rises from operation. In scratch copies of the tree with the patch applied (af_ota from its schematic), the supply current in power-down read 5.6 uA, 5.2 uA and 6.2 uA (tt, ss_cold, ff_hot), and the CI run's faults group caught it.
+
 Model
 -----
 

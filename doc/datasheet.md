@@ -1,6 +1,6 @@
 # atrial-front datasheet
 
-atrial-front is a fully differential ECG preamplifier for SKY130. It amplifies the difference of two electrodes by 100 (40 dB), set by the ratio of 50 pF input capacitors to 0.5 pF feedback capacitors, and drives the chip's 2 pF, 1 kS/s sampling ADC at a 0.8 V output common mode. The inputs are AC coupled, so an electrode's DC offset of up to +-300 mV is blocked, and pseudo-resistors bias the OTA's gates so that the band starts far below 0.5 Hz. A one-shot resets the gates and outputs at power-up and after a lasting overload. The block needs a 1 uA reference current and no clock or logic.
+atrial-front is a fully differential ECG preamplifier for SKY130. It amplifies the difference of two electrodes by 100 (40 dB), set by the ratio of 50 pF input capacitors to 0.5 pF feedback capacitors, and drives the chip's 2 pF, 1 kS/s sampling ADC at a 0.8 V output common mode. The inputs are AC coupled, so an electrode's DC offset of up to +-300 mV is blocked, and pseudo-resistors bias the OTA's gates so that the band starts far below 0.5 Hz. A one-shot resets the gates and outputs at power-up, on waking from power-down and after a lasting overload. The block needs a 1 uA reference current and no clock or logic.
 
 ## Sources of the figures
 
@@ -8,7 +8,7 @@ Every figure names where it comes from:
 
 | Mark | Source |
 |---|---|
-| CI | the CI run (`.ci/run`) of commit ff2873c on 2026-12-25: `signoff run signoff/atrial_front.toml`, transistors (the CI run of commit a90a9fd printed the same table) |
+| CI | the CI run (`.ci/run`) of commit cd44a81 on 2026-12-25 in a fresh clone with an empty HOME: `signoff run signoff/atrial_front.toml`, transistors. The start-up, power-down, CMRR, supply current, output common mode and overload rows are from this run. The other CI rows are from the CI run of ff2873c; in the new run's table (README) gain, flatness, noise and the lower corner differ from them by at most 0.001 dB, 0.001 dB, 0.001 uVrms and 0.01 mHz, and the differential offset under mismatch was not printed again |
 | DS | `make datasheet` on commit 08a8fab: the psrr, zin, offset and thd benches on transistors, and psrr over 30 mismatch samples at tt |
 | MB | the model bench in `make records` on commit a90a9fd: block runs on transistors at each corner, and the Verilog-A model fitted to them |
 | RC | the records of the same `make records` run, on the fitted model |
@@ -22,7 +22,8 @@ In every transistor run af_ota is simulated from its layout, extracted by Magic 
 |---|---|---|
 | INP, INN | input | electrodes, through the on-chip 50 pF capacitors |
 | OUTP, OUTN | output | differential output to the ADC, 0.8 V common mode; a 4 mV R wave gives 0.4 V differential |
-| IBIAS | input | 1 uA from the chip's bias block, flowing into the pin |
+| IBIAS | input | 1 uA from the chip's bias block, flowing into the pin; held at VSS through a switch in power-down |
+| PD | input | high for power-down; a CMOS level in the VDD domain, which must never float |
 | VDD, VSS | supply | 1.7 V to 1.9 V, ground |
 
 An xschem symbol is in `cells/af_preamp.sym`.
@@ -51,11 +52,11 @@ An xschem symbol is in `cells/af_preamp.sym`.
 | Input-referred noise, kit's models alone | same band, without that term | | | 1.98 | uVrms | CI (noise bench, ff_hot) |
 | Input-referred noise at the ADC's samples, estimate | all output noise up to 100 kHz folded into the samples, over the 40 dB gain, electrode not included | 3.09 | 3.28 | 3.57 | uVrms | MB (transistors' .noise) |
 | Same, with the 2 pF sampling capacitor's kT/C | | 3.15 | 3.35 | 3.64 | uVrms | RC |
-| CMRR | 50 Hz, 30 mismatch samples at tt, untrimmed | 78.95 | | | dB | CI |
+| CMRR | 50 Hz, 30 mismatch samples at tt, untrimmed | 96.92 | | | dB | CI |
 | PSRR, differential | 50 Hz, 30 mismatch samples at tt | 111.7 | | | dB | DS |
 | PSRR, output common mode | 50 Hz, supply to (OUTP + OUTN) / 2 against the differential gain | 97.0 | 99.1 | 104.3 | dB | DS |
 | Output common mode | operating point | 0.793 | 0.800 | 0.805 | V | CI |
-| Output common mode, mismatch | 30 samples at tt | 0.789 | | 0.810 | V | CI |
+| Output common mode, mismatch | 30 samples at tt | 0.788 | | 0.813 | V | CI |
 | Differential output offset | DC operating point, 30 samples at tt | -90 | sigma 43 | +118 | mV | CI |
 | Output swing, differential | clipping level of the OTA's DC transfer | 1.602 | 1.604 | 1.605 | V | MB (transistors, ota_dc) |
 | Supply current | idle, averaged over the last ADC period of the power-up run | 15.5 | 16.0 | 16.7 | uA | CI |
@@ -64,10 +65,11 @@ An xschem symbol is in `cells/af_preamp.sym`.
 | Electrode DC offset range | gain at 20 Hz with +300 mV and -300 mV on one lead | 39.990 | 39.991 | 39.992 | dB | DS |
 | THD, transistors | 4 mV, 10 Hz, plain 2 pF loads | | below -130 | -100.4 (ff_hot) | dB | DS |
 | THD, model | 4 mV, 10 Hz | | below -130 | -100.1 (ff_hot) | dB | MB |
-| Start-up | supply ramp start to settled at the ADC's samples | 500 | 1500 | 1500 | us | CI |
-| FS release after power-up | | 417 | | 491 | us | CI |
-| FS release, mismatch | 30 samples at tt | 410 | | 529 | us | CI |
-| Overload recovery | lasting 50 mV step on one electrode, back within 10 mV | 27.2 | 35.2 | 65.8 | ms | CI |
+| Start-up | supply ramp start to settled at the ADC's samples | 1500 | 1500 | 1500 | us | CI |
+| FS release after power-up | | 544 | 590 | 635 | us | CI |
+| FS release, mismatch | 30 samples at tt | 560 | | 657 | us | CI |
+| Supply current, power-down | PD high | 0.32 | 0.32 | 1.19 | nA | CI |
+| Overload recovery | lasting 50 mV step on one electrode, back within 10 mV | 31.4 | 37.8 | 66.9 | ms | CI |
 | Area of af_ota | drawn | | 449.6 x 390.4 | | um | L |
 
 Notes on the table:
@@ -81,7 +83,18 @@ Notes on the table:
 
 ## Reset and timing
 
-At power-up af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA (design values). While FS is high, both gates are tied to VREF and the outputs are shorted together, so both plates of every feedback capacitor start defined. FS falls 417 us to 491 us after the start of a 100 us supply ramp (CI). The first ADC sample that meets the settle definition (output common mode within 0.8 V +- 30 mV, gate common mode within 30 mV of its final value, supply current within 5%) is the one at 1.5 ms at tt and ss_cold, and at 0.5 ms at ff_hot (CI). Samples from 1.5 ms on are valid at every corner and in every mismatch sample.
+At power-up af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA (design values). While FS is high, both gates are tied to VREF and the outputs are shorted together, so both plates of every feedback capacitor start defined. The one-shot starts only once three things hold together: PD is low, af_settle's copy of the bias current is good, and two supply-good replicas have tripped (one of af_vref's error-amplifier pair, which needs no VREF, and one of af_vref's output stage). A ramp detector also holds FS while VDD is still rising faster than about 0.12 V/ms, so the gates are not released while the body, which ramps with the supply, is still moving them through Cin. The replicas trip at 1.52 V, 1.64 V and 1.42 V of VDD (tt, ss_cold, ff_hot, af_settle alone in scratch decks), where af_vref regulates within 3 mV.
+
+FS falls 544 us to 635 us after the start of a 100 us supply ramp from a discharged circuit (CI), and 560 us to 657 us over 30 mismatch samples at tt. The first ADC sample that meets the settle definition is the one at 1.5 ms at every corner and in every mismatch sample (CI). Settled means, at an ADC sampling instant: FS low, the output common mode within 0.8 V +- 30 mV, the gate common mode within 30 mV of VREF, and the supply current within 5% of its final value.
+
+| Supply event, from a discharged circuit | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 us ramp, settled after the ramp's end | 1490 | 1490 | 490 |
+| 1 ms ramp | 500 | 500 | 500 |
+| 10 ms ramp | 500 | 500 | 500 |
+| dip to 1.0 V for 100 us, after the dip's end | 1380 | 1380 | 1380 |
+
+(us, CI, powerup bench.) Ramps slower than about 15 ms (below about 0.12 V/ms) are not covered: the ramp detector may then release FS while the body is still ramping.
 
 Three detectors retrigger the same reset:
 
@@ -93,9 +106,20 @@ Three detectors retrigger the same reset:
 
 The overload detector ignores the ADC's kicks and the ECG itself. A synthetic ECG on a lasting 8 mV electrode step gave no FS pulse over three beats at any corner, and the R wave's gain on a lasting 14 mV step was 39.968 dB to 39.987 dB from the second beat after the step (CI).
 
+## Power-down
+
+PD high takes every bias current to zero: af_bias turns its input diode off and holds IBIAS at VSS through a switch, so a bias source that stays on sinks its 1 uA there, outside af_preamp's own supply. Every mirror gate goes to its off rail, af_vref's core and start-up branch are held off, af_settle holds FS high (the output short closed) and both outputs are pulled to VSS. The gates float on Cin. PD falling runs the power-up sequence.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| Supply current, PD high | worst of PD held through power-up and PD raised from operation, last clock period before PD falls | 0.32 | 0.35 | 1.19 | nA | CI |
+| Settled after PD falls | ADC samples, settle definition above | 1500 | 1500 | 500 | us | CI |
+
+The Verilog-A model has no power-down yet: its af_preamp wrapper takes PD and leaves it unread, so the model always amplifies.
+
 ## Overload and body step
 
-A lasting electrode step larger than about 16 mV drives the differential output to its clipping level (design review, finding R6). The overload detector then fires, the gates return to VREF with the new electrode offset stored on Cin, and the output comes back. On transistors a 50 mV step recovers in 27.2 ms to 65.8 ms (CI). On the model, steps from 20 mV to 300 mV recover in the same time at each corner, because the detector's timer, not the step's size, sets it:
+A lasting electrode step larger than about 16 mV drives the differential output to its clipping level (design review, finding R6). The overload detector then fires, the gates return to VREF with the new electrode offset stored on Cin, and the output comes back. On transistors a 50 mV step recovers in 31.4 ms to 66.9 ms (CI). On the model, steps from 20 mV to 300 mV recover in the same time at each corner, because the detector's timer, not the step's size, sets it:
 
 | Step on one lead | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -116,7 +140,7 @@ Input-referred noise density at the three corners (CI).
 
 ![Noise](noise.png)
 
-Power-up with FS (CI). The dotted lines mark the ADC's sampling instants at 0.5 ms and 1.5 ms. The spike at 1 ms is the ADC's first reset kick. The bench starts from the circuit's operating point with the supply stepped to 0 V and then ramped, so the gates begin partly charged rather than at 0 V; a start from a fully discharged circuit is not simulated.
+Power-up with FS from a discharged circuit, every node at 0 V and the body and bias reference ramping with the supply (CI). The dotted lines mark the ADC's sampling instants at 0.5 ms and 1.5 ms. The spike at 1 ms is the ADC's first reset kick.
 
 ![Start-up](startup.png)
 
