@@ -1,13 +1,13 @@
-atrial-front one synthetic heartbeat through the ADC's sampling load
+atrial-front one synthetic heartbeat, from after its P wave, through the ADC's sampling load
 
 .include fixtures.spice
 .include ../cells/af_preamp.spice
-.include ../tests/cases/ecg_beat.spice
+.include ../tests/cases/ecg_rwave.spice
 
 VDD VDD 0 {vdd}
 VA VA 0 {vdd}
 VBODY BODY 0 0.9
-XBEAT CP CN BODY af_ecg_beat
+XBEAT CP CN BODY af_ecg_rwave
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
 .save v(holdp) v(holdn) v(cp) v(cn)
@@ -18,8 +18,8 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 optran 1 0 0 2u 2m 100u
 * Gear integration: the trapezoidal rule rings at the clock edges by about 1 mV
 option method=gear
-* one beat up to the sample of its R wave, read at 400.51 ms
-tran 10u 401m 0 20u
+* up to the sample of the R wave, read at 150.51 ms
+tran 10u 151m 0 20u
 set wr_singlescale
 set wr_vecnames
 let hdm = v(holdp) - v(holdn)

@@ -168,6 +168,40 @@ The review of main f107436 and of the plan for modes (atrial-front design review
      - gate_offset reads the noise bench's operating point, which comes from a transient power-up followed by Newton at full supply.
      - noise, every corner: -1.82 mV to +0.17 mV.
 
+CI time
+-------
+
+The CI run of commit cd44a81 (fresh clone, empty HOME, 8 cores) was green in 53 min 4 s. Per bench, from its run folders (``python3 tools/bench_times.py build/signoff/atrial_front``; each run is one ngspice thread, so its wall time is its CPU time):
+
+.. code-block:: text
+
+   | Run | Bench | Runs | Total (s) | Longest (s) |
+   |---|---|---|---|---|
+   | atrial_front | cmrr, mismatch samples | 30 | 1965 | 147 |
+   | atrial_front | ecg | 1 | 1765 | 1765 |
+   | atrial_front | tran | 3 | 1264 | 805 |
+   | atrial_front | noise | 3 | 952 | 823 |
+   | atrial_front | startup, mismatch samples | 30 | 907 | 38 |
+   | atrial_front | model | 3 | 722 | 298 |
+   | atrial_front | no_false_restore | 3 | 587 | 206 |
+   | atrial_front | stb_vref | 3 | 480 | 312 |
+   | atrial_front | stb_dm | 3 | 416 | 255 |
+   | atrial_front | stb_cm | 3 | 377 | 225 |
+   | atrial_front | overload_ecg | 3 | 350 | 136 |
+   | atrial_front | powerup | 3 | 324 | 123 |
+   | atrial_front | powerdown | 3 | 232 | 90 |
+   | atrial_front | overload | 3 | 185 | 67 |
+   | atrial_front | ac | 3 | 136 | 84 |
+   | atrial_front | stb_miller | 3 | 125 | 50 |
+   | atrial_front | recover | 3 | 115 | 51 |
+   | atrial_front | headroom | 3 | 105 | 47 |
+   | atrial_front | startup | 3 | 82 | 33 |
+   | atrial_front | pr_iv | 3 | 7 | 3 |
+   | atrial_front | all | 112 | 11095 | |
+   | all runs | | | 11095 (3.08 core-hours) | |
+
+The planted faults' reruns added 2,587 s (0.72 core-hours), so the run used 3.80 core-hours against the aim of 3, and its wall time is set by the ecg bench (1,765 s alone at tt). This finding stays open. The power-ups from a discharged circuit removed the 15-minute transient operating point and made the start-up samples cheap (907 s for all 30), and the 2 ms transient operating points shortened every AC bench, but af_settle's new replicas and ramp detector about doubled the time of every long transient (recover at tt took 29 s of CPU against 13 s with the previous af_settle, the same tree otherwise). After this run the ecg bench was cut to the beat from after its P wave, which took 733 s alone at tt instead of 1,765 s; that saves about 17 minutes of the critical path, but a whole CI run with it was not made.
+
 Power-down
 ----------
 

@@ -1,6 +1,6 @@
 # atrial-front
 
-atrial-front is a fully differential, capacitively coupled ECG preamplifier for SKY130. It takes two electrodes through 50 pF input capacitors, gives 40 dB from a capacitor ratio, and drives the chip's 1 kS/s SAR ADC (2 pF per side). It runs from 1.7 V to 1.9 V over 0 C to 70 C on a 1 uA reference current and draws 16.0 uA at tt (the run below). After a lasting electrode step that overloads its output, it restores itself within 70 ms.
+atrial-front is a fully differential, capacitively coupled ECG preamplifier for SKY130. It takes two electrodes through 50 pF input capacitors, gives 40 dB from a capacitor ratio, and drives the chip's 1 kS/s SAR ADC (2 pF per side). It runs from 1.7 V to 1.9 V over 0 C to 70 C on a 1 uA reference current and draws 16.0 uA at tt (the run below), and about 1 nA with PD high. After a lasting electrode step that overloads its output, it restores itself within 70 ms.
 
 ```
             Cin                    +-----------+
@@ -12,48 +12,55 @@ atrial-front is a fully differential, capacitively coupled ECG preamplifier for 
                   +---------[ Cf || PR ]------------+
 
  af_bias (IBIAS in) feeds every block. af_cmfb senses OUTP and OUTN and holds
- them at af_vref's 0.8 V. af_settle resets the gates and outputs at power-up.
+ them at af_vref's 0.8 V. af_settle resets the gates and outputs at power-up,
+ after PD falls and after an overload. PD turns every block off.
 ```
 
 ## Results
 
 <!-- results: typed in by tools/readme_table.py -->
-From the CI run (.ci/run) of commit 247716e on 2026-12-25. af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
+From the CI run (.ci/run) of commit cd44a81 on 2026-12-25, in a fresh clone with an empty HOME (green, 53 min 4 s; both configurations SIGNOFF PASS). af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Midband gain at 20 Hz | at least 39.5, at most 40.5 | 39.99 | dB | ss_cold | 39.99 | 39.992 | met on the schematic |
-| Largest gain deviation from the 20 Hz gain, 1 Hz to 100 Hz | at most 1 | 0.17834 | dB | ss_cold | 0.14583 | 0.17834 | met on the schematic |
-| Input-referred noise, 0.5 Hz to 100 Hz, from .noise with the electrode model in place | at most 5 | 2.0792 | uVrms | ff_hot | 1.8463 | 2.0792 | met on the schematic |
+| Largest gain deviation from the 20 Hz gain, 1 Hz to 100 Hz | at most 1 | 0.17842 | dB | ss_cold | 0.14592 | 0.17842 | met on the schematic |
+| Input-referred noise, 0.5 Hz to 100 Hz, from .noise with the electrode model in place | at most 5 | 2.0796 | uVrms | ff_hot | 1.8467 | 2.0796 | met on the schematic |
 | Phase margin of the differential loop | at least 60 | 90.78 | deg | ff_hot | 90.78 | 91.08 | met on the schematic |
 | Phase margin of the common-mode loop | at least 60 | 80.96 | deg | ff_hot | 80.96 | 85.35 | met on the schematic |
-| CMRR at 50 Hz, worst of the fixed-seed mismatch run at typical, untrimmed | at least 50 | 78.952 | dB | tt sample 14 | 78.952 | 82.428 | met on the schematic |
-| Output common mode at the operating point | at least 0.77, at most 0.83 | 0.79327 | V | ff_hot | 0.79327 | 0.80463 | met on the schematic |
-| Time from the start of the supply ramp until bias and output common mode have settled | at most 2000 | 1500 | us | tt | 500 | 1500 | met on the schematic |
-| Supply current, idle, from a transient | at most 40 | 16.001 | uA | tt | 16.001 | 16.001 | met on the schematic |
+| CMRR at 50 Hz, worst of the fixed-seed mismatch run at typical, untrimmed | at least 50 | 96.921 | dB | tt sample 7 | 96.921 | 124.66 | met on the schematic |
+| Output common mode at the operating point | at least 0.77, at most 0.83 | 0.79324 | V | ff_hot | 0.79324 | 0.80454 | met on the schematic |
+| Time from the start of the supply ramp until bias and output common mode have settled | at most 2000 | 1500 | us | tt | 1500 | 1500 | met on the schematic |
+| Supply current, idle, from a transient | at most 40 | 16.028 | uA | tt | 16.028 | 16.028 | met on the schematic |
 | Gain of a 4 mV, 20 Hz differential sine at the ADC's held samples | at least 39.5, at most 40.5 | 39.991 | dB | ss_cold | 39.991 | 39.994 | met on the schematic |
 | R-wave gain of a synthetic ECG at the ADC's held samples | at least 39.5, at most 40.5 | 39.989 | dB | tt | 39.989 | 39.989 | met on the schematic |
-| Model's upper -3 dB corner against the transistors' at the same corner | at most 10 | 0.14818 | % | ss_cold | 0.052679 | 0.14818 | met on the schematic |
-| Lower -3 dB corner, on the model | at most 0.1 | 0.037325 | Hz | ff_hot | 7.6849e-06 | 0.037325 | met on the schematic (stretch) |
-| THD of a 4 mV, 10 Hz input, on the model | at most -60 | -100.14 | dB | ff_hot | -167.37 | -100.14 | met on the schematic (stretch) |
-| Phase margin of the outer Miller loop, broken in its branch | at least 60 | 67.26 | deg | ff_hot | 67.26 | 73.73 | met on the schematic |
-| Phase margin of af_vref's loop, broken between its error amplifier and its mirror gates, FS low | at least 60 | 68.15 | deg | tt | 68.15 | 69.86 | met on the schematic |
-| Phase margin of af_vref's loop while FS holds the gates on VREF | at least 60 | 67.34 | deg | ss_cold | 67.34 | 69.8 | met on the schematic |
-| Pseudo-resistor stack alone at 0 V, gmin 1e-18 (the configuration's) against gmin 1e-21 | at most 5 | 0.35465 | % | ss_cold | 0.00040874 | 0.35465 | met on the schematic |
-| Lower -3 dB corner of the closed loop, set by the pseudo-resistor stack and Cf | at most 0.05 | 0.037308 | Hz | ff_hot | 2.5975e-06 | 0.037308 | met on the schematic |
+| Model's upper -3 dB corner against the transistors' at the same corner | at most 10 | 0.14615 | % | ss_cold | 0.049499 | 0.14615 | met on the schematic |
+| Lower -3 dB corner, on the model | at most 0.1 | 0.037324 | Hz | ff_hot | 7.674e-06 | 0.037324 | met on the schematic (stretch) |
+| THD of a 4 mV, 10 Hz input, on the model | at most -60 | -100.14 | dB | ff_hot | -167.41 | -100.14 | met on the schematic (stretch) |
+| Phase margin of the outer Miller loop, broken in its branch | at least 60 | 67.19 | deg | ff_hot | 67.19 | 73.65 | met on the schematic |
+| Phase margin of af_vref's loop, broken between its error amplifier and its mirror gates, FS low | at least 60 | 67.46 | deg | ss_cold | 67.46 | 69.69 | met on the schematic |
+| Phase margin of af_vref's loop while FS holds the gates on VREF | at least 60 | 67.85 | deg | ss_cold | 67.85 | 69.69 | met on the schematic |
+| Pseudo-resistor stack alone at 0 V, gmin 1e-18 (the configuration's) against gmin 1e-21 | at most 5 | 0.050047 | % | ss_cold | 0.0039589 | 0.050047 | met on the schematic |
+| Lower -3 dB corner of the closed loop, set by the pseudo-resistor stack and Cf | at most 0.05 | 0.037304 | Hz | ff_hot | 2.6112e-06 | 0.037304 | met on the schematic |
 | Least saturation margin, \|vds\| - \|vdsat\|, over every current source of af_vref and af_bias, at VDD 1.7 V and 1.9 V | at least 50 | 96.638 | mV | ss_cold | 96.638 | 120.09 | met on the schematic |
 | VREF at VDD 1.9 V minus VREF at 1.7 V. VREF sets the output common mode, and 5 mV of the vocm row's 30 mV leaves the rest to the reference's spread over the corners, the CMFB's offset and the mismatch | at least -5, at most 5 | 0.096 | mV | ss_cold | 0.076 | 0.096 | met on the schematic |
 | Output common mode back within 0.8 V +- 30 mV after a lasting 0.5 V upward body step | at most 3000 | 500 | us | tt | 500 | 500 | met on the schematic |
-| Time from the start of the supply ramp until FS falls for the last time | at most 1000 | 491.3 | us | ss_cold | 416.76 | 491.3 | met on the schematic |
-| Differential output back within 10 mV of its value before a lasting 50 mV step on one electrode, for good in a 300 ms run | at most 100 | 65.832 | ms | ss_cold | 27.23 | 65.832 | met on the schematic |
+| Time from the start of the supply ramp until FS falls for the last time | at most 1000 | 634.97 | us | ss_cold | 544.13 | 634.97 | met on the schematic |
+| Differential output back within 10 mV of its value before a lasting 50 mV step on one electrode, for good in a 300 ms run | at most 100 | 66.883 | ms | ss_cold | 31.382 | 66.883 | met on the schematic |
 | R-wave gain of a synthetic ECG on a lasting 14 mV electrode step, second beat after the step | at least 39.5, at most 40.5 | 39.968 | dB | ff_hot | 39.968 | 39.987 | met on the schematic |
 | FS pulses over three beats of a synthetic ECG on a lasting 8 mV electrode step | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Gate common mode minus output common mode at the operating point | at least -5, at most 5 | -1.8189 | mV | ff_hot | -1.8189 | 0.18894 | met on the schematic |
+| Gate common mode minus output common mode at the operating point | at least -5, at most 5 | -1.8249 | mV | ff_hot | -1.8249 | 0.16976 | met on the schematic |
 | Held ADC samples against v(OUTP,OUTN) at the opening instants, share of the output amplitude | at most 0.1 | 0.017785 | % | tt | 0.017785 | 0.017785 | met on the schematic |
+| Settled after a 10 us supply ramp from a discharged circuit, counted from the ramp's end | at most 2000 | 1490 | us | tt | 490 | 1490 | met on the schematic |
+| Settled after a 1 ms supply ramp from a discharged circuit, counted from the ramp's end | at most 2000 | 500 | us | tt | 500 | 500 | met on the schematic |
+| Settled after a 10 ms supply ramp from a discharged circuit, counted from the ramp's end | at most 2000 | 500 | us | tt | 500 | 500 | met on the schematic |
+| Settled after a supply dip to 1.0 V for 100 us, counted from the dip's end | at most 2000 | 1380 | us | tt | 1380 | 1380 | met on the schematic |
+| af_preamp's own supply current with PD high, from a transient, worst of PD held through power-up and PD raised from operation | at most 100 | 1.1897 | nA | ff_hot | 0.32464 | 1.1897 | met on the schematic |
+| Settled after PD falls, worst of PD held through power-up and a 10 ms PD pulse from operation | at most 2000 | 1500 | us | tt | 500 | 1500 | met on the schematic |
 | Midband gain of the Verilog-A model at 20 Hz, from the capacitors that af_fbnet holds | at least 39.5, at most 40.5 | 39.99 | dB | ss_cold | 39.99 | 39.993 | met on the schematic |
-| Output common mode at the operating point, every sample of the fixed-seed mismatch run at typical (af_vref and the common-mode loop's offsets together) | at least 0.77, at most 0.83 | 0.78904 | V | tt sample 7 | 0.78904 | 0.80966 | met on the schematic |
-| Settling after power-up, every sample of the fixed-seed mismatch run at typical (af_vref's start-up and the one-shot under mismatch) | at most 2000 | 1500 | us | tt sample 1 | 500 | 1500 | met on the schematic |
-| FS release after power-up, every sample of the fixed-seed mismatch run at typical, so that the first settled ADC sample stays at 1.5 ms | at most 1000 | 529.35 | us | tt sample 21 | 409.73 | 529.35 | met on the schematic |
+| Output common mode at the operating point, every sample of the fixed-seed mismatch run at typical (af_vref and the common-mode loop's offsets together) | at least 0.77, at most 0.83 | 0.81328 | V | tt sample 7 | 0.78788 | 0.81328 | met on the schematic |
+| Settling after power-up, every sample of the fixed-seed mismatch run at typical (af_vref's start-up and the one-shot under mismatch) | at most 2000 | 1500 | us | tt sample 1 | 1500 | 1500 | met on the schematic |
+| FS release after power-up, every sample of the fixed-seed mismatch run at typical, so that the first settled ADC sample stays at 1.5 ms | at most 1000 | 657.24 | us | tt sample 6 | 559.51 | 657.24 | met on the schematic |
 <!-- end of results -->
 
 ## Pins
@@ -61,9 +68,19 @@ From the CI run (.ci/run) of commit 247716e on 2026-12-25. af_ota is simulated f
 | Pin | Direction | Description |
 |---|---|---|
 | INP, INN | input | electrodes, AC coupled |
-| OUTP, OUTN | output | to the ADC, 0.8 V common mode |
-| IBIAS | input | 1 uA into the pin |
+| OUTP, OUTN | output | to the ADC, 0.8 V common mode; pulled to VSS in power-down |
+| IBIAS | input | 1 uA into the pin; held at VSS through a switch in power-down |
+| PD | input | high for power-down; a CMOS level in the VDD domain, never left floating |
 | VDD, VSS | supply | 1.7 V to 1.9 V, ground |
+
+## Modes
+
+| Mode | PD | Supply current | Outputs |
+|---|---|---|---|
+| Amplify | low | 16 uA at tt | signal, 0.8 V common mode |
+| Power-down | high | at most 100 nA at every corner | at VSS |
+
+In power-down every bias current is off, af_settle holds FS high (the output short closed) and both outputs are pulled to VSS. The gates float on Cin. PD falling runs the power-up sequence, so the ADC's samples are valid again within 2 ms. Lead-off detection (LOD, LOFFP and LOFFN) is not built yet.
 
 ## Use
 
@@ -75,9 +92,9 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
 `make` builds the netlists from the schematics, af_ota's layout from its Magic script (`build/af_ota.gds`, never committed) and the Verilog-A model (`build/af_preamp.osdi`).
 
-To place the preamplifier in an xschem schematic, add `cells` to `XSCHEM_LIBRARY_PATH` and place `af_preamp.sym` (picture in `doc/af_preamp_symbol.png`, remade by `make doc/af_preamp_symbol.png` with ImageMagick's `convert`). An instance netlists as `X<name> VDD VSS INP INN OUTP OUTN IBIAS af_preamp`, and the netlist includes `cells/af_preamp.spice`; the leaves' netlists, `build/af_*.spice` from `make`, are for the simulation to include.
+To place the preamplifier in an xschem schematic, add `cells` to `XSCHEM_LIBRARY_PATH` and place `af_preamp.sym` (picture in `doc/af_preamp_symbol.png`, remade by `make doc/af_preamp_symbol.png` with ImageMagick's `convert`). An instance netlists as `X<name> VDD VSS INP INN OUTP OUTN IBIAS PD af_preamp`, and the netlist includes `cells/af_preamp.spice`; the leaves' netlists, `build/af_*.spice` from `make`, are for the simulation to include.
 
-Simulate every bench at the typical corner and print the table (26 minutes on 8 cores in a fresh clone of commit ff2873c with an empty HOME):
+Simulate every bench at the typical corner and print the table (26 minutes on 8 cores in a fresh clone of commit ff2873c with an empty HOME, before the power-up and power-down benches and the new af_settle; not timed since):
 
     make tt
 
@@ -90,18 +107,25 @@ Run the tests (the command that CI runs):
 | Target | What it runs |
 |---|---|
 | `make crossings` | the short benches at the crossings of the supply, temperature, process and passive ranges (table in the design review) |
-| `make datasheet` | supply rejection, input impedance, electrode offset range and THD on transistors at the three corners, and supply rejection over 30 mismatch samples |
+| `make datasheet` | supply rejection, input impedance, electrode offset range, THD and PD raised for 10 ms in a heartbeat, on transistors at the three corners, and supply rejection over 30 mismatch samples |
 | `make records` | the model fitted at each corner, then THD against amplitude, recovery against electrode step and the noise at the ADC's samples on it (`build/records/CORNER`) |
 
 ## Behavioural model
 
-`model/af_preamp.va` is a Verilog-A model of the whole preamplifier for system simulation, compiled with OpenVAF. Its pins are af_preamp's. It holds the input and feedback capacitors, the pair's gate capacitance, the OTA as a Miller integrator with its poles, zero, compression and clipping, the pseudo-resistor stacks' I-V curve and thermal noise, the input-referred white and 1/f noise, and the overload restore as RC states. The `model` bench (`model/bench.py`, run by signoff at every corner) simulates the blocks on transistors at the corner, fits the parameters (`model/fit.py`), compiles the model, runs it through the same fixtures as the transistors, and prints the rows. Its fitted card, `af_preamp_fitted.spice` in the bench's run folder, wraps the model as a subcircuit named af_preamp, so a deck that includes it in place of `cells/af_preamp.spice` runs on the model. What the model leaves out is listed in the datasheet.
+`model/af_preamp.va` is a Verilog-A model of the whole preamplifier for system simulation, compiled with OpenVAF. It has af_preamp's pins but no power-down yet: its af_preamp wrapper takes PD and leaves it unread, so the model's decks and the transistor benches share one set of fixtures. It holds the input and feedback capacitors, the pair's gate capacitance, the OTA as a Miller integrator with its poles, zero, compression and clipping, the pseudo-resistor stacks' I-V curve and thermal noise, the input-referred white and 1/f noise, and the overload restore as RC states. The `model` bench (`model/bench.py`, run by signoff at every corner) simulates the blocks on transistors at the corner, fits the parameters (`model/fit.py`), compiles the model, runs it through the same fixtures as the transistors, and prints the rows. Its fitted card, `af_preamp_fitted.spice` in the bench's run folder, wraps the model as a subcircuit named af_preamp, so a deck that includes it in place of `cells/af_preamp.spice` runs on the model. What the model leaves out is listed in the datasheet.
 
-The preamplifier has no digital logic: its reset timing is the analog one-shot in af_settle. So there is no RTL, no logic testbench or reset test, and no OpenROAD flow.
+The preamplifier has no digital logic: its reset timing is the analog one-shot in af_settle, and PD is a static level. So there is no RTL, no logic testbench or reset test, and no OpenROAD flow.
 
 ## What is open
 
-In the CI run named under Results, both configurations end with SIGNOFF PASS. The pending list in `signoff/pending` is empty: every row of the specification and every own row is met at every corner it names, with af_ota drawn and extracted. The other blocks are simulated from their schematics with estimated wire loads and are not drawn yet. The start-up bench does not begin from a fully discharged circuit, and CI takes about 35 minutes against its 30-minute aim, most of it one mismatch sample of the start-up bench (see the design review).
+In the CI run named under Results (commit cd44a81), both configurations end with SIGNOFF PASS and the pending list in `signoff/pending` is empty. That run took 53 min 4 s on 8 cores and 3.80 core-hours of simulation (3.08 in the rows' benches, 0.72 in the planted faults' reruns, summed from the run folders by `tools/bench_times.py`), over CI's aim of 30 minutes and 3 core-hours, though inside the 120-minute limit. The new af_settle's replicas roughly double the time of every long transient, and the ecg bench alone took 29.4 minutes at tt, just under its 30-minute limit. After that run the ecg bench was shortened to the beat from after its P wave (R wave at 150.5 ms instead of 400.5 ms); that shortened bench was run alone at tt (`signoff sim ... ecg --corner tt`, 12.2 minutes, R-wave gain 39.9885 dB as before), not in a whole CI run. The per-bench times are in the design review.
+
+Still open:
+
+- Lead-off detection (af_leadoff, LOD, LOFFP, LOFFN) is not built.
+- af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads. Only af_ota is drawn.
+- Supply ramps slower than about 15 ms are not covered by af_settle's ramp detector, and the detector's mismatch has not been run.
+- The Verilog-A model has no power-down.
 
 The datasheet is in `doc/datasheet.md`, the review findings with the runs that cover them in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
 
@@ -115,8 +139,8 @@ The datasheet is in `doc/datasheet.md`, the review findings with the runs that c
 | cells/af_preamp.sym | xschem symbol of the top level, for placing it in a schematic |
 | benches/ | ngspice testbenches, fixtures and the measurement scripts in benches/post |
 | layout/af_ota.tcl | af_ota's layout: a Magic script placing the kit's device generators, with its placement table |
-| tests/ | unit tests of the measurement scripts, the placement check and the symbol; planted faults in tests/faults, test inputs in tests/cases |
+| tests/ | unit tests of the measurement scripts, the placement check, the gate-net symmetry check on af_ota's extraction and the symbol; planted faults in tests/faults, test inputs in tests/cases |
 | signoff/ | the sign-off configurations (the whole preamplifier, and af_ota as drawn), the locked limits and the pending list |
 | doc/ | datasheet with its curves, design review, failures |
 | model/ | the Verilog-A model, its fit and the model bench |
-| tools/ | datasheet curves, the layout picture, the placement check, the crossings runner, the model records and the README's results table |
+| tools/ | datasheet curves, the layout picture, the placement check, the gate-net symmetry check, the crossings runner, the model records, the bench times and the README's results table |

@@ -148,7 +148,7 @@ Recovery from a lasting 50 mV electrode step with FS (CI). Plain 2 pF loads stan
 
 ![Overload](overload.png)
 
-One synthetic heartbeat (R wave 4 mV) at tt as the ADC holds it (CI).
+One synthetic heartbeat (R wave 4 mV) at tt as the ADC holds it (CI run of ff2873c). The ecg bench now runs the same beat from 250 ms on, after its P wave, up to the sample of its R wave.
 
 ![ECG](ecg.png)
 
