@@ -580,7 +580,7 @@ C {lab_pin.sym} 2520 30 0 0 {name=l411 lab=S}
 C {lab_pin.sym} 2480 0 0 1 {name=l412 lab=C}
 C {lab_pin.sym} 2520 -30 0 0 {name=l413 lab=SV}
 C {lab_pin.sym} 2520 0 0 0 {name=l414 lab=VDD}
-T {weak, off once C reaches 0.8 V; fed through MSE} 2590 -10 0 0 0.2 0.2 {}
+T {weak and long, so MS2 overpowers it once C is up, though it still passes tens of nA at ff_hot; fed through MSE} 2590 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 220 0 0 {name=MS2 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 190 0 0 {name=l415 lab=S}
 C {lab_pin.sym} 2480 220 0 1 {name=l416 lab=C}

@@ -145,7 +145,7 @@ The review of main f107436 and of the plan for modes (atrial-front design review
    * - 18
      - A one-shot started on bias alone would release the gates at a VREF near 0.35 V on a 10 ms ramp.
      - blocking
-     - The supply-good replica copies af_vref's output stage and af_ota's tail with about 50 mV of margin, and settled now judges the gate common mode against VREF and requires FS low.
+     - Two supply-good replicas, one of af_vref's error-amplifier pair (on a PNP's Vbe, not on VREF) and one of its output stage, each with about 50 mV of margin; af_ota's tail is not copied, as at 1.7 V and ss_cold it keeps 355 mV of margin against the output stage's 97 mV (af_settle's scratch runs), and settled now judges the gate common mode against VREF and requires FS low.
      - powerup, 10 ms ramp: gate common mode within 0.04 mV of VREF at the end at every corner; tests/test_sampling.py holds a run whose gates sit 0.4 V off VREF and one whose FS stays high as unsettled.
    * - 19
      - The start-up bench did not start from a discharged circuit, and one mismatch sample needed a 15-minute transient operating point.
