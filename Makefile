@@ -69,7 +69,7 @@ clean:
 
 # datasheet benches at the three corners, then supply rejection under mismatch at typical
 # (no row reads them, so neither CI nor the tt target runs them)
-DATASHEET_BENCHES := psrr zin offset thd pd_ecg
+DATASHEET_BENCHES := psrr zin offset thd pd_ecg gate_drift
 datasheet: all
 	signoff sim signoff/atrial_front.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot -j3 --out build/signoff/datasheet
 	signoff sim signoff/atrial_front.toml psrr --corner tt --samples 30 -j3 --out build/signoff/datasheet_psrr_mismatch
