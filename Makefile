@@ -2,7 +2,7 @@
 
 SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := af_bias af_vref af_settle af_ota af_cmfb af_fbnet
+CELLS := af_pdin af_bias af_vref af_settle af_ota af_cmfb af_fbnet
 NETLISTS := $(CELLS:%=build/%.spice)
 # worker count for make crossings
 JOBS ?= 5
