@@ -14,6 +14,9 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
 .save v(outp) v(outn) v(vdd) v.xbench.vidd#branch v(xbench.xdut.xcore.gp) v(xbench.xdut.xcore.gn)
 + v(xbench.xdut.xcore.vref) v(xbench.xdut.xcore.fs)
+.save @m.xbench.xdut.xcore.xsettle.xmrd_1.msky130_fd_pr__pfet_01v8[id]
++ @m.xbench.xdut.xcore.xsettle.xmnc.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xbench.xdut.xcore.xsettle.xmrk_1.msky130_fd_pr__nfet_01v8[id]
 
 .control
 tran 2u 5m 0 5u uic
@@ -26,5 +29,20 @@ let idd = i(v.xbench.vidd)
 let supply = v(vdd)
 let fs = v(xbench.xdut.xcore.fs)
 wrdata startup.dat ocm gcm vref idd supply fs
+
+* supply-good replicas' trip margins at full supply, share of each trip level
+* MRD's current stands for MRA's (same stack, same gate) and, by 10/9, for MRE's nine units
+* before the trip; MRK's stack has MRK2 in series once tripped, so by 13/12 it gives the
+* sink before the trip. The mismatch of MRE's and MRA's own units is therefore not in them.
+let last = length(time) - 1
+let replica_gate_na = 1e9 * abs(@m.xbench.xdut.xcore.xsettle.xmrd_1.msky130_fd_pr__pfet_01v8[id][last])
+let replica_core_sink_na = 1e9 * abs(@m.xbench.xdut.xcore.xsettle.xmnc.msky130_fd_pr__nfet_01v8_lvt[id][last])
+let replica_stage_sink_na = 1e9 * abs(@m.xbench.xdut.xcore.xsettle.xmrk_1.msky130_fd_pr__nfet_01v8[id][last])
+let core_trip_na = replica_gate_na * 10 / 9
+let stage_trip_na = replica_stage_sink_na * 13 / 12
+let replica_core_margin_pct = 100 * (core_trip_na - replica_core_sink_na) / core_trip_na
+let replica_stage_margin_pct = 100 * (replica_gate_na - stage_trip_na) / stage_trip_na
+print replica_gate_na replica_core_sink_na replica_stage_sink_na
+print replica_core_margin_pct replica_stage_margin_pct
 .endc
 .end
