@@ -16,7 +16,10 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 + v(xbench.xdut.xcore.vref) v(xbench.xdut.xcore.fs)
 .save @m.xbench.xdut.xcore.xsettle.xmrd_1.msky130_fd_pr__pfet_01v8[id]
 + @m.xbench.xdut.xcore.xsettle.xmnc.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xbench.xdut.xcore.xsettle.xmnc.msky130_fd_pr__nfet_01v8_lvt[gds]
 + @m.xbench.xdut.xcore.xsettle.xmrk_1.msky130_fd_pr__nfet_01v8[id]
++ @m.xbench.xdut.xcore.xsettle.xmrk_1.msky130_fd_pr__nfet_01v8[gds]
++ v(xbench.xdut.xcore.xsettle.core_ok) v(xbench.xdut.xcore.xsettle.stage_ok)
 
 .control
 tran 2u 5m 0 5u uic
@@ -30,19 +33,25 @@ let supply = v(vdd)
 let fs = v(xbench.xdut.xcore.fs)
 wrdata startup.dat ocm gcm vref idd supply fs
 
-* supply-good replicas' trip margins at full supply, share of each trip level
+* supply-good replicas' trip margins at full supply, share of each trip level.
 * MRD's current stands for MRA's (same stack, same gate) and, by 10/9, for MRE's nine units
-* before the trip; MRK's stack has MRK2 in series once tripped, so by 13/12 it gives the
-* sink before the trip. The mismatch of MRE's and MRA's own units is therefore not in them.
+* before the trip, so the mismatch of MRE's and MRA's own units is not in these figures.
+* MRK's stack has MRK2 in series once tripped, so by 13/12 it gives the sink before the trip.
+* Both sinks are read with their drain near VDD, so each is taken back along its own gds to
+* half the supply, near where the inverter after it switches.
 let last = length(time) - 1
-let replica_gate_na = 1e9 * abs(@m.xbench.xdut.xcore.xsettle.xmrd_1.msky130_fd_pr__pfet_01v8[id][last])
-let replica_core_sink_na = 1e9 * abs(@m.xbench.xdut.xcore.xsettle.xmnc.msky130_fd_pr__nfet_01v8_lvt[id][last])
-let replica_stage_sink_na = 1e9 * abs(@m.xbench.xdut.xcore.xsettle.xmrk_1.msky130_fd_pr__nfet_01v8[id][last])
-let core_trip_na = replica_gate_na * 10 / 9
-let stage_trip_na = replica_stage_sink_na * 13 / 12
-let replica_core_margin_pct = 100 * (core_trip_na - replica_core_sink_na) / core_trip_na
-let replica_stage_margin_pct = 100 * (replica_gate_na - stage_trip_na) / stage_trip_na
-print replica_gate_na replica_core_sink_na replica_stage_sink_na
+set settle = xbench.xdut.xcore.xsettle
+let top = v(vdd)[last]
+let gate_na = 1e9 * abs(@m.{$settle}.xmrd_1.msky130_fd_pr__pfet_01v8[id][last])
+let core_sink_na = 1e9 * (abs(@m.{$settle}.xmnc.msky130_fd_pr__nfet_01v8_lvt[id][last])
++ - @m.{$settle}.xmnc.msky130_fd_pr__nfet_01v8_lvt[gds][last] * (v({$settle}.core_ok)[last] - top / 2))
+let stage_sink_na = 1e9 * (abs(@m.{$settle}.xmrk_1.msky130_fd_pr__nfet_01v8[id][last])
++ - @m.{$settle}.xmrk_1.msky130_fd_pr__nfet_01v8[gds][last] * (v({$settle}.stage_ok)[last] - top / 2))
+let core_trip_na = gate_na * 10 / 9
+let stage_trip_na = stage_sink_na * 13 / 12
+let replica_core_margin_pct = 100 * (core_trip_na - core_sink_na) / core_trip_na
+let replica_stage_margin_pct = 100 * (gate_na - stage_trip_na) / stage_trip_na
+print gate_na core_sink_na stage_sink_na
 print replica_core_margin_pct replica_stage_margin_pct
 .endc
 .end
