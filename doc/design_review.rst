@@ -207,6 +207,8 @@ Power-down
 
 PD high turns af_bias's input diode off and holds IBIAS at VSS, takes every mirror gate and af_ota's and af_settle's bias diodes to their off rails, holds af_vref's core and start-up branch off, and pulls both outputs to VSS while af_settle holds FS high. The powerdown bench runs two cases at every corner from a discharged circuit: PD held high through the power-up and released at 4 ms, and PD raised for 10 ms from operation. idd_pd reads the worse of the two, over the last clock period before PD falls, and wake_settle the slower wake-up. In the CI run named in the README, idd_pd read 0.32 nA (tt), 0.35 nA (ss_cold) and 1.19 nA (ff_hot) against 100 nA, and wake_settle 1500 us, 1500 us and 500 us against 2000 us. The pd_ecg bench (``make datasheet``, not in CI) raises PD for 10 ms in a heartbeat's flat segment; it was run only with af_settle's earlier cut, before power-down was built, so its figure is not a record yet.
 
+PD enters through af_pdin, a Schmitt inverter and a buffer, and the buffered level drives every gate that used to read the pin: af_bias's reference sink and stack clamps and its inverter, af_vref's start-up gates and its inverter, af_settle's bias-good reference and replica clamps, and af_fbnet's output pull-downs. So every block changes mode at one input level. Alone (``signoff sim signoff/atrial_front.toml pdin --corner tt,ss_cold,ff_hot``), the stage rises at 59% to 60% of the supply and falls at 39% to 40%, with 320 mV to 352 mV of hysteresis. It adds about 0.3 nA at ff_hot to the supply current in power-down: on commit c21a187 idd_pd read 0.34 nA, 0.37 nA and 1.49 nA (tt, ss_cold, ff_hot; ``signoff sim signoff/atrial_front.toml powerdown --corner C``), and wake_settle was unchanged.
+
 The planted fault ``fault_vref_pd_switch`` (tests/faults/pd_switch.patch) leaves out af_vref's mirror-gate switch. Its core then keeps running when PD rises from operation. In scratch copies of the tree with the patch applied (af_ota from its schematic), the supply current in power-down read 5.6 uA, 5.2 uA and 6.2 uA (tt, ss_cold, ff_hot), and the CI run's faults group caught it.
 
 Model
@@ -301,6 +303,6 @@ The plan put the common-mode crossover at or below 5 kHz at the fastest corner. 
 Open
 ----
 
-* af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.
+* af_pdin, af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.
 * The start-up bench takes its power-up's initial point from a transient operating point at full supply (the circuit has a node that only capacitors hold, so Newton's operating point is singular). The supply then steps to 0 V at the start of the ramp, so the run does not begin from a cold, uncharged circuit: the gate common mode starts at 0.45 V to 0.75 V in the datasheet's start-up curve. The settle, fs_release and mismatch figures are from that start. In mismatch sample 26 that takes about 15 minutes. Starting the power-up from a zero state with ``uic`` was tried in a scratch copy and did not start from zero, so it was not adopted.
 * CI takes about 35 minutes (34 min 12 s in the CI run named above, 37 min 40 s for commit a90a9fd), over its 30-minute aim. Listing the start-up bench first in the configuration did not help, as signoff runs the mismatch samples after the nominal runs. Mismatch sample 26 of the start-up bench takes about 15 minutes alone; the model bench takes about 4 minutes at each corner and runs again under its planted fault.

@@ -123,7 +123,7 @@ In the CI run named under Results (commit cd44a81), both configurations end with
 Still open:
 
 - Lead-off detection (af_leadoff, LOD, LOFFP, LOFFN) is not built.
-- af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads. Only af_ota is drawn.
+- af_pdin, af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads. Only af_ota is drawn.
 - Supply ramps slower than about 15 ms are not covered by af_settle's ramp detector, and the detector's mismatch has not been run.
 - The Verilog-A model has no power-down.
 

@@ -13,6 +13,7 @@ Every figure names where it comes from:
 | MB | the model bench in `make records` on commit a90a9fd: block runs on transistors at each corner, and the Verilog-A model fitted to them |
 | RC | the records of the same `make records` run, on the fitted model |
 | L | af_ota's layout from `make layout` |
+| PI | `signoff sim signoff/atrial_front.toml pdin --corner tt,ss_cold,ff_hot` on commit c21a187: af_pdin alone, PD raised and lowered over 1 ms each, on transistors |
 
 In every transistor run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and af_bias, af_vref, af_settle, af_cmfb and af_fbnet from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). Min and max are over those corners unless a line names a mismatch run.
 
@@ -108,12 +109,16 @@ The overload detector ignores the ADC's kicks and the ECG itself. A synthetic EC
 
 ## Power-down
 
-PD high takes every bias current to zero: af_bias turns its input diode off and holds IBIAS at VSS through a switch, so a bias source that stays on sinks its 1 uA there, outside af_preamp's own supply. Every mirror gate goes to its off rail, af_vref's core and start-up branch are held off, af_settle holds FS high (the output short closed) and both outputs are pulled to VSS. The gates float on Cin. PD falling runs the power-up sequence.
+PD enters through one Schmitt inverter (af_pdin), whose buffered output drives every power-down gate in af_bias, af_vref, af_settle and af_fbnet, so every block changes mode at the same input level. PD high takes every bias current to zero: af_bias turns its input diode off and holds IBIAS at VSS through a switch, so a bias source that stays on sinks its 1 uA there, outside af_preamp's own supply. Every mirror gate goes to its off rail, af_vref's core and start-up branch are held off, af_settle holds FS high (the output short closed) and both outputs are pulled to VSS. The gates float on Cin. PD falling runs the power-up sequence.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
 | Supply current, PD high | worst of PD held through power-up and PD raised from operation, last clock period before PD falls | 0.32 | 0.35 | 1.19 | nA | CI |
 | Settled after PD falls | ADC samples, settle definition above | 1500 | 1500 | 500 | us | CI |
+| PD rising trip point | af_pdin alone, PD raised over 1 ms | 1.064 | 1.022 | 1.085 | V | PI |
+| PD falling trip point | af_pdin alone, PD lowered over 1 ms | 0.728 | 0.670 | 0.765 | V | PI |
+| PD hysteresis | | 336 | 352 | 320 | mV | PI |
+| af_pdin's own supply current | PD low, PD high | 0.7, 1.6 | 0.4, 0.1 | 3.1, 299 | pA | PI |
 
 The Verilog-A model has no power-down yet: its af_preamp wrapper takes PD and leaves it unread, so the model always amplifies.
 

@@ -161,3 +161,15 @@ A new inverter's output was named NA, the name of the Schmitt inverter's interna
 ## Entering power-down left the core replica on
 
 The core replica's PNP emitter kept its charge when PD rose from operation, so 50 nA ran through its load and pair (powerdown at tt, scratch copy). MOV empties the emitter in power-down.
+
+## PD input stage's falling trip point below the CMOS low level
+
+The first cut of af_pdin, a Schmitt inverter of standard devices at W/L = 0.42/1 with its feedback devices at L=4 and L=2, fell at 0.51 V at tt and 0.48 V at ss_cold, 28% of the supply, below the 30% that a CMOS low may reach (`signoff sim signoff/atrial_front.toml pdin --corner tt,ss_cold,ff_hot`, working tree after commit b57ee46). The standard pfet's threshold near 1 V leaves the pull-up side too weak, and wider pfets hardly moved it. MP1 and MP2 are now pfet_01v8_lvt, which puts the trip points near 40% and 60% of the supply at every corner. At L=1 the lvt pair leaked 0.95 nA at ff_hot with PD high, so it is at L=2 (0.3 nA).
+
+## PD stage bench printed its hysteresis as a waveform
+
+In the first pdin deck the thresholds were divided by `{vdd}` inside the control block, where `vdd` names the supply node, so each figure became a vector over the whole run and signoff read none of them (same run as above). The deck now takes the supply from a measure.
+
+## Core replica's margin read as negative
+
+The first cut of the start-up bench's margins read the core replica at -0.35% at tt (`signoff sim signoff/atrial_front.toml startup --corner tt --samples 0`, commit 933baa5), although it trips in every run. It read MNC's current with CORE_OK near VDD, as it sits once tripped, and MNC's output conductance adds about 1.1 nA to its 5 nA there. At the trip CORE_OK is near the inverter's threshold, so the bench now takes each sink back along its own gds to half the supply, and the core replica reads 17.5% at tt.
