@@ -34,7 +34,7 @@ let fs = v(xbench.xdut.xcore.fs)
 wrdata startup.dat ocm gcm vref idd supply fs
 
 * supply-good replicas' trip margins at full supply, share of each trip level.
-* MRD's current stands for MRA's (same stack, same gate) and, by 10/9, for MRE's nine units
+* MRD's current stands for MRA's (same stack, same gate) and, by 10/9, for MRE with MRE2
 * before the trip, so the mismatch of MRE's and MRA's own units is not in these figures.
 * MRK's stack has MRK2 in series once tripped, so by 13/12 it gives the sink before the trip.
 * Both sinks are read with their drain near VDD, so each is taken back along its own gds to
