@@ -15,7 +15,7 @@ C {lab_pin.sym} 520 30 0 0 {name=l1 lab=PA}
 C {lab_pin.sym} 480 0 0 1 {name=l2 lab=PD}
 C {lab_pin.sym} 520 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 520 0 0 0 {name=l4 lab=VDD}
-T {lvt, as a standard pfet's threshold near 1 V would pull both trip points below 35% of VDD; L=2 keeps its leakage with PD high near 0.3 nA at ff_hot} 590 -10 0 0 0.2 0.2 {}
+T {lvt, as with a standard pfet's threshold near 1 V the falling trip point sat near 30% of VDD, the CMOS low level; L=2 keeps its leakage with PD high near 0.3 nA at ff_hot} 590 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 220 0 0 {name=MP2 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 250 0 0 {name=l5 lab=PD_N}
 C {lab_pin.sym} 480 220 0 1 {name=l6 lab=PD}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1020 190 0 0 {name=l29 lab=PD_BUF}
 C {lab_pin.sym} 980 220 0 1 {name=l30 lab=PD_N}
 C {lab_pin.sym} 1020 250 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 1020 220 0 0 {name=l32 lab=VSS}
-T {same load as MP4, which it outdrives at equal size} 1090 210 0 0 0.2 0.2 {}
+T {pulls PD_BUF low; at 0.42 it about matches MP4's drive at W=1} 1090 210 0 0 0.2 0.2 {}
 T {wire loads} 1440 -120 0 0 0.4 0.4 {}
 C {capa.sym} 1500 0 0 0 {name=CW1 m=1 value=3f}
 C {lab_pin.sym} 1500 -30 0 0 {name=l33 lab=PD_N}
