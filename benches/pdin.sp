@@ -16,11 +16,15 @@ let idd = -i(vdd)
 * the node, so the supply's value comes from a measure
 meas tran supply find v(vdd) at=1m
 let half = supply / 2
+
+* A failed measure keeps the value before it, so each starts below zero and is checked.
+let pdin_rise_v = -1
+let pdin_fall_v = -1
 meas tran pdin_rise_v find v(pd) when v(pd_buf)=half rise=1
 meas tran pdin_fall_v find v(pd) when v(pd_buf)=half fall=1
 meas tran idd_low avg idd from=0.1m to=0.2m
 meas tran idd_high avg idd from=1.3m to=1.4m
-if length(pdin_rise_v) = 0 or length(pdin_fall_v) = 0
+if pdin_rise_v < 0 or pdin_fall_v < 0
   echo "pdin: the output did not cross half the supply both ways"
   quit 1
 end
