@@ -200,7 +200,7 @@ The CI run of commit cd44a81 (fresh clone, empty HOME, 8 cores) was green in 53 
    | atrial_front | all | 112 | 11095 | |
    | all runs | | | 11095 (3.08 core-hours) | |
 
-The planted faults' reruns added 2,587 s (0.72 core-hours), so the run used 3.80 core-hours against the aim of 3, and its wall time is set by the ecg bench (1,765 s alone at tt). This finding stays open. The power-ups from a discharged circuit removed the 15-minute transient operating point and made the start-up samples cheap (907 s for all 30), and the 2 ms transient operating points shortened every AC bench, but af_settle's new replicas and ramp detector about doubled the time of every long transient (recover at tt took 29 s of CPU against 13 s with the previous af_settle, the same tree otherwise). Most of that cost sat in the first 0.2 ms of each power-up, in Newton iterations on the inner nodes of the new nanoampere stacks, and building RGATE's stacks and the core replica's load of L=20 units took about a fifth of the iterations out again (Design failures, "af_settle's replicas tripled the power-up's cost"). After this run the ecg bench was cut to the beat from after its P wave, which took 733 s alone at tt instead of 1,765 s; that saves about 17 minutes of the critical path, but a whole CI run with it was not made.
+The planted faults' reruns added 2,587 s (0.72 core-hours), so the run used 3.80 core-hours against the aim of 3, and its wall time is set by the ecg bench (1,765 s alone at tt). This finding stays open. The power-ups from a discharged circuit removed the 15-minute transient operating point and made the start-up samples cheap (907 s for all 30), and the 2 ms transient operating points shortened every AC bench, but af_settle's new replicas and ramp detector about doubled the time of every long transient (recover at tt took 29 s of CPU against 13 s with the previous af_settle, the same tree otherwise). Most of that cost sat in the first 0.2 ms of each power-up, in Newton iterations on the inner nodes of the new nanoampere stacks,. Longer units in those stacks did not lower it reliably, and the finding stays open (Design failures, "af_settle's new stacks slow every power-up"). After this run the ecg bench was cut to the beat from after its P wave, which took 733 s alone at tt instead of 1,765 s; that saves about 17 minutes of the critical path, but a whole CI run with it was not made.
 
 Power-down
 ----------
