@@ -161,3 +161,21 @@ A new inverter's output was named NA, the name of the Schmitt inverter's interna
 ## Entering power-down left the core replica on
 
 The core replica's PNP emitter kept its charge when PD rose from operation, so 50 nA ran through its load and pair (powerdown at tt, scratch copy). MOV empties the emitter in power-down.
+
+## PD input stage's falling trip point below the CMOS low level
+
+The first cut of af_pdin, a Schmitt inverter of standard devices at W/L = 0.42/1 with its feedback devices at L=4 and L=2, fell at 0.51 V at tt and 0.48 V at ss_cold, 28% of the supply, below the 30% that a CMOS low may reach (`signoff sim signoff/atrial_front.toml pdin --corner tt,ss_cold,ff_hot`, working tree after commit b57ee46). The standard pfet's threshold near 1 V leaves the pull-up side too weak, and wider pfets hardly moved it. MP1 and MP2 are now pfet_01v8_lvt, which puts the trip points near 40% and 60% of the supply at every corner. At L=1 the lvt pair leaked 0.95 nA at ff_hot with PD high, so it is at L=2 (0.3 nA).
+
+## PD stage bench printed its hysteresis as a waveform
+
+In the first pdin deck the thresholds were divided by `{vdd}` inside the control block, where `vdd` names the supply node, so each figure became a vector over the whole run and signoff read none of them (same run as above). The deck now takes the supply from a measure.
+
+## Core replica's margin read as negative
+
+The first cut of the start-up bench's margins read the core replica at -0.35% at tt (`signoff sim signoff/atrial_front.toml startup --corner tt --samples 0`, commit 933baa5), although it trips in every run. It read MNC's current with CORE_OK near VDD, as it sits once tripped, and MNC's output conductance adds about 1.1 nA to its 5 nA there. At the trip CORE_OK is near the inverter's threshold, so the bench now takes each sink back along its own gds to half the supply, and the core replica reads 17.5% at tt.
+
+## af_settle's new stacks slow every power-up
+
+recover at tt took 38.6 s of CPU on commit b57ee46 against 15.6 s with af_settle as it stood at 9c72657, the same tree otherwise (each run folder's deck rerun under /usr/bin/time with ngspice's `rusage`, two runs side by side on a shared machine, so the seconds move by about 15% from run to run). The number of time points hardly changed (3106 against 3021), but the Newton iterations rose from 10786 to 17753, and 6676 of the 6967 extra ones fall in the first 0.2 ms, where the supply ramp ends and the bias comes up. Saving every node of af_settle there showed the inner nodes of its nanoampere stacks (RGATE's MRD, MRA and MRE, the core replica's load MRC, and the bias-good reference MBR) jumping by up to 2 V from one step to the next, some to -1.8 V. At a few picoamperes and with gmin at 1e-18 S such a node is held by almost nothing, so Newton can place it almost anywhere within its current tolerance, and the stacks' neighbours then fail to converge. Taking out all four new groups (replicas, bias-good, ramp detector) brought the first 0.2 ms back to 2142 iterations, against 2088 with the old af_settle.
+
+We tried building the pfet stacks on RGATE and MRC of L=20 units, the longest the kit's models take (L=40 finds no model), at the same width and total length, which halves their inner nodes and keeps every ratio. Without af_pdin the run fell to 14308 iterations. With af_pdin in place it rose to 20782, against 18217 with the stacks as they were (commits 5659dbc and c21a187, side by side), so the count follows small changes of the power-up's path more than the number of nodes, and the stacks are back in L=10 units. Moving MBS below MBR, so that MBR's channels hold its inner nodes at VDD once released, cut the first 0.3 ms by 12% but added iterations over the whole run, and was left out too. This finding stays open: a fix must give these nodes a real conductance or fewer of them without moving any ratio, and it should be judged by ngspice's iteration count over several benches, as one bench's count moves by 15% with unrelated changes.
