@@ -1,11 +1,11 @@
 atrial-front input-referred noise with the electrode model in place
 
 .include fixtures.spice
+.include operating_point.spice
 .include ../cells/af_preamp.spice
 
-VDD VDD 0 {vdd}
-VA VA 0 {vdd}
-VBODY BODY 0 0.9
+VDD VDD VDD_RAMP 0
+VBODY BODY BODY_RAMP 0
 VSP CP BODY dc 0 ac 1
 VSN CN BODY dc 0
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
@@ -29,9 +29,11 @@ GSHORT outp outn ZWO 0 0
 
 * keep the default sparse solver: KLU breaks .noise
 .control
-* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
-optran 1 0 0 2u 2m 100u
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
+* each analysis takes its operating point from a 1.2 ms power-up from a discharged circuit
+* (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
+* FS falls by about 0.66 ms at every corner and in every mismatch sample.
+optran 0 0 0 2u 1.2m 0
 
 * small-signal resistance of each stack and switch at the operating point
 op
@@ -53,52 +55,58 @@ let r_switch_n = 1 / (abs(@m.{$fbnet}.xmsn.{$pcl}[gds]) + abs(@m.{$fbnet}.xmsn.{
 * the output short's junctions face the rails, so only its channels lie across it
 let r_short = 1 / (abs(@m.{$fbnet}.xmon.{$ncl}[gds]) + abs(@m.{$fbnet}.xmop.{$pcl}[gds]))
 let fs_v = v(xbench.xdut.xcore.fs)
+let vref_v = v(xbench.xdut.xcore.vref)
 let vocm_op_v = (v(outp) + v(outn)) / 2
-let gate_offset_mv = 1000 * ((v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2 - vocm_op_v)
 let vout_dm_mv = 1000 * (v(outp) - v(outn))
-print vocm_op_v gate_offset_mv vout_dm_mv
 let r_stack_p_tohm = r_stack_p / 1e12
 let r_stack_n_tohm = r_stack_n / 1e12
 let r_switch_p_tohm = r_switch_p / 1e12
 let r_switch_n_tohm = r_switch_n / 1e12
 let r_short_tohm = r_short / 1e12
-print fs_v r_stack_p_tohm r_stack_n_tohm r_switch_p_tohm r_switch_n_tohm r_short_tohm
+print fs_v vref_v vocm_op_v vout_dm_mv
+print r_stack_p_tohm r_stack_n_tohm r_switch_p_tohm r_switch_n_tohm r_short_tohm
 if fs_v > 0.2
   echo "noise: FS is not low at the operating point"
   quit 1
 end
+
+* Gate offset at DC, from the balance at each gate. The power-up leaves the gates where FS
+* released them, and they reach their DC point only over minutes, through the stacks and
+* the off switches. Newton does not converge here, so each gate's DC voltage is the one
+* that balances its stack (to the opposite output) against its switch (to VREF), at the
+* two resistances above. Nothing else passes DC into a gate: the kit's FET models carry
+* no gate current (igcmod = igbmod = 0) and Cin, Cf and the wires are capacitors.
+let gate_p_dc = (v(outn) / r_stack_p + vref_v / r_switch_p) / (1 / r_stack_p + 1 / r_switch_p)
+let gate_n_dc = (v(outp) / r_stack_n + vref_v / r_switch_n) / (1 / r_stack_n + 1 / r_switch_n)
+let gate_offset_mv = 1000 * ((gate_p_dc + gate_n_dc) / 2 - vocm_op_v)
+let gate_offset_powerup_mv = 1000 * ((v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2 - vocm_op_v)
+print gate_offset_mv gate_offset_powerup_mv
+
+* Zero-bias terms at the resistances above. Their contributions come out of the same run
+* by name, so the kit's models alone are the rest of the total.
 let g_stack_p = 1 / sqrt(r_stack_p)
 let g_stack_n = 1 / sqrt(r_stack_n)
 let g_switch_p = 1 / sqrt(r_switch_p)
 let g_switch_n = 1 / sqrt(r_switch_n)
 let g_short = 1 / sqrt(r_short)
-set gains = ( $&g_stack_p $&g_stack_n $&g_switch_p $&g_switch_n $&g_short )
-
-* A second power-up in one session finds no state, so each noise run starts from reset.
-* the kit's models alone
-reset
-optran 1 0 0 2u 2m 100u
-noise v(outp, outn) vsp dec 50 0.5 100 1
-let vn_in_kit_uvrms = inoise_total * 1e6
-let vn_out_kit_uvrms = onoise_total * 1e6
-print vn_in_kit_uvrms vn_out_kit_uvrms
-set kit_in = $&vn_in_kit_uvrms
-
-* with the zero-bias terms
-reset
-alter @gstackp[gain] = $gains[1]
-alter @gstackn[gain] = $gains[2]
-alter @gswitchp[gain] = $gains[3]
-alter @gswitchn[gain] = $gains[4]
-alter @gshort[gain] = $gains[5]
-optran 1 0 0 2u 2m 100u
+alter @gstackp[gain] = $&g_stack_p
+alter @gstackn[gain] = $&g_stack_n
+alter @gswitchp[gain] = $&g_switch_p
+alter @gswitchn[gain] = $&g_switch_n
+alter @gshort[gain] = $&g_short
 noise v(outp, outn) vsp dec 50 0.5 100 1
 let vn_in_uvrms = inoise_total * 1e6
 let vn_out_uvrms = onoise_total * 1e6
-let vn_in_zero_bias_uvrms = sqrt(vn_in_uvrms^2 - $kit_in^2)
-print vn_in_uvrms vn_out_uvrms vn_in_zero_bias_uvrms
+let zero_bias_sq = inoise_total_rzsp^2 + inoise_total_rzsn^2 + inoise_total_rzwp^2 + inoise_total_rzwn^2 + inoise_total_rzwo^2
+if zero_bias_sq = 0
+  echo "noise: the zero-bias terms made no noise"
+  quit 1
+end
+let vn_in_zero_bias_uvrms = sqrt(zero_bias_sq) * 1e6
+let vn_in_kit_uvrms = sqrt(inoise_total^2 - zero_bias_sq) * 1e6
+print vn_in_uvrms vn_out_uvrms vn_in_zero_bias_uvrms vn_in_kit_uvrms
 print all > noise_contributions.txt
-setplot noise3
+setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat inoise_spectrum
