@@ -1,11 +1,11 @@
 atrial-front saturation margin of the reference and bias current sources, and VREF over the supply range
 
 .include fixtures.spice
+.include operating_point.spice
 .include ../cells/af_preamp.spice
 
-VDD VDD 0 {vdd}
-VA VA 0 {vdd}
-VBODY BODY 0 0.9
+VDD VDD VDD_RAMP 0
+VBODY BODY BODY_RAMP 0
 VSP CP BODY 0
 VSN CN BODY 0
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
@@ -20,8 +20,10 @@ set pcl = msky130_fd_pr__pfet_01v8_lvt
 set nch = msky130_fd_pr__nfet_01v8
 
 * The whole preamplifier at each end of the supply range, at the corner's process and temperature.
-* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so each operating point comes from a 2 ms power-up. Parallel copies share their nodes,
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
+* each operating point comes from a 1.2 ms power-up from a discharged circuit (Newton
+* skipped), the supplies and body rising through the RC of operating_point.spice, whose
+* parameters follow vdd after the reset. Parallel copies share their nodes,
 * so the first copy of each stands for all. A source built of units in series saturates when
 * its drain-side unit does, and extra drain voltage falls across that unit alone, so the
 * drain-side unit's margin (the _1 unit) is the margin of the whole source.
@@ -29,7 +31,7 @@ set tag = lo
 foreach supply 1.7 1.9
   alterparam vdd = $supply
   reset
-  optran 1 0 0 2u 2m 100u
+  optran 0 0 0 2u 1.2m 0
   op
 
   let vref_now = v(xbench.xdut.xcore.vref)

@@ -1,14 +1,14 @@
 atrial-front supply rejection at 50 Hz, differential input then 1 V on the preamplifier's supply
 
 .include fixtures.spice
+.include operating_point.spice
 .include ../cells/af_preamp.spice
 
 * VA feeds only the ADC's clock and switches, so it stays quiet while VDD carries the ripple.
 * The bias reference's source is clamped flat at full supply, so the ripple reaches IBIAS
 * only through the reference's 50 MOhm, 20 nA per volt.
-VDD VDD 0 dc {vdd} ac 0
-VA VA 0 {vdd}
-VBODY BODY 0 0.9
+VDD VDD VDD_RAMP dc 0 ac 0
+VBODY BODY BODY_RAMP 0
 VSP CP BODY dc 0 ac 0.5
 VSN CN BODY dc 0 ac -0.5
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
@@ -16,18 +16,16 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 .control
 save outp outn
 
-* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
-* A second power-up in one session finds no state, so the supply run starts from reset.
-optran 1 0 0 2u 2m 100u
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
+* each analysis takes its operating point from a 1.2 ms power-up from a discharged circuit
+* (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
+optran 0 0 0 2u 1.2m 0
 ac lin 1 50 50
 let differential = mag(v(outp) - v(outn))
 
-reset
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 alter @vdd[acmag] = 1
-optran 1 0 0 2u 2m 100u
 ac lin 1 50 50
 let supply_dm = mag(v(outp) - v(outn))
 let supply_cm = mag((v(outp) + v(outn)) / 2)

@@ -1,11 +1,11 @@
 atrial-front differential and common-mode loops, double injection at the OTA output break
 
 .include fixtures.spice
+.include operating_point.spice
 .include ../cells/af_preamp.spice
 
-VDD VDD 0 {vdd}
-VA VA 0 {vdd}
-VBODY BODY 0 0.9
+VDD VDD VDD_RAMP 0
+VBODY BODY BODY_RAMP 0
 VSP CP BODY 0
 VSN CN BODY 0
 XBENCH VDD VA CP CN XP XN YP YN O1P O1N O1P O1N VLOOP VLOOP HOLDP HOLDN af_bench_core
@@ -17,9 +17,10 @@ IINJP 0 YP dc 0 ac 0
 IINJN 0 YN dc 0 ac 0
 
 .control
-* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
-* A second power-up in one session finds no state, so each further run starts from reset.
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
+* each analysis takes its operating point from a 1.2 ms power-up from a discharged circuit
+* (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
+optran 0 0 0 2u 1.2m 0
 set wr_singlescale
 set wr_vecnames
 
@@ -28,33 +29,32 @@ alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = -1
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
-optran 1 0 0 2u 2m 100u
 ac dec 20 0.1 100meg
+* FS from its inverter's gate, as the ac plot holds no operating point
+let fs_v = @m.xbench.xcore.xsettle.xmn5.msky130_fd_pr__nfet_01v8[vgs]
+if fs_v > 0.2
+  echo "stb_out: FS is not low at the operating point"
+  quit 1
+end
 wrdata dm_v.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
-reset
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = -1
-optran 1 0 0 2u 2m 100u
 ac dec 20 0.1 100meg
 wrdata dm_i.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
 
 * common mode: in phase
-reset
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
-optran 1 0 0 2u 2m 100u
 ac dec 20 0.1 100meg
 wrdata cm_v.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
-reset
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
-optran 1 0 0 2u 2m 100u
 ac dec 20 0.1 100meg
 wrdata cm_i.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
 .endc

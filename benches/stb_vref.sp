@@ -1,11 +1,11 @@
 atrial-front reference loop, double injection between af_vref's error amplifier and its mirror gates
 
 .include fixtures.spice
+.include operating_point.spice
 .include ../cells/af_preamp.spice
 
-VDD VDD 0 {vdd}
-VA VA 0 {vdd}
-VBODY BODY 0 0.9
+VDD VDD VDD_RAMP 0
+VBODY BODY BODY_RAMP 0
 VSP CP BODY 0
 VSN CN BODY 0
 XBENCH VDD VA CP CN OUTP OUTN OUTP OUTN O1P O1N O1P O1N XP YP HOLDP HOLDN af_bench_core
@@ -15,49 +15,42 @@ VINJP YP XP dc 0 ac 1
 IINJP 0 YP dc 0 ac 0
 
 .control
-* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a power-up, the way the circuit finds it.
-* A second power-up in one session finds no state, so each further run starts from reset.
-* FS low: 2 ms after the supply ramp. FS high: 0.25 ms after it, while the gates sit on VREF.
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
+* each analysis takes its operating point from a power-up from a discharged circuit
+* (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
+* FS low: 1.2 ms into the power-up. FS high: 0.3 ms into it, while the gates sit on VREF
+* and the supply is within 0.2 mV of its value.
 set wr_singlescale
 set wr_vecnames
 
-optran 1 0 0 2u 2m 100u
-op
-let fs_low_v = v(xbench.xcore.fs)
-print fs_low_v
-if fs_low_v > 0.2
-  echo "stb_vref: FS is not low 2 ms after power-up"
-  quit 1
-end
-reset
-optran 1 0 0 2u 2m 100u
+optran 0 0 0 2u 1.2m 0
 ac dec 20 1 1g
 wrdata low_v.dat v(xp) v(yp) i(vinjp)
-reset
+* FS from its inverter's gate, as the ac plot holds no operating point
+let fs_low_v = @m.xbench.xcore.xsettle.xmn5.msky130_fd_pr__nfet_01v8[vgs]
+print fs_low_v
+if fs_low_v > 0.2
+  echo "stb_vref: FS is not low 1.2 ms into the power-up"
+  quit 1
+end
 alter @vinjp[acmag] = 0
 alter @iinjp[acmag] = 1
-optran 1 0 0 2u 2m 100u
 ac dec 20 1 1g
 wrdata low_i.dat v(xp) v(yp) i(vinjp)
 
-reset
-optran 1 0 0 2u 250u 100u
-op
-let fs_high_v = v(xbench.xcore.fs)
-print fs_high_v
-if fs_high_v < 1.5
-  echo "stb_vref: FS is not high 0.25 ms after power-up"
-  quit 1
-end
-reset
-optran 1 0 0 2u 250u 100u
+optran 0 0 0 2u 300u 0
+alter @vinjp[acmag] = 1
+alter @iinjp[acmag] = 0
 ac dec 20 1 1g
 wrdata high_v.dat v(xp) v(yp) i(vinjp)
-reset
+let fs_high_v = @m.xbench.xcore.xsettle.xmn5.msky130_fd_pr__nfet_01v8[vgs]
+print fs_high_v
+if fs_high_v < 1.5
+  echo "stb_vref: FS is not high 0.3 ms into the power-up"
+  quit 1
+end
 alter @vinjp[acmag] = 0
 alter @iinjp[acmag] = 1
-optran 1 0 0 2u 250u 100u
 ac dec 20 1 1g
 wrdata high_i.dat v(xp) v(yp) i(vinjp)
 .endc

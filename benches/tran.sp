@@ -1,11 +1,11 @@
 atrial-front 4 mV, 20 Hz differential sine through the ADC's sampling load
 
 .include fixtures.spice
+.include operating_point.spice
 .include ../cells/af_preamp.spice
 
-VDD VDD 0 {vdd}
-VA VA 0 {vdd}
-VBODY BODY 0 0.9
+VDD VDD VDD_RAMP 0
+VBODY BODY BODY_RAMP 0
 VSP CP BODY SIN(0 2m 20)
 VSN CN BODY SIN(0 -2m 20)
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
@@ -13,9 +13,10 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 .save v(outp) v(outn) v(holdp) v(holdn)
 
 .control
-* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
-optran 1 0 0 2u 2m 100u
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
+* the operating point comes from a 1.2 ms power-up from a discharged circuit (Newton
+* skipped), the supplies and body rising through the RC of operating_point.spice.
+optran 0 0 0 2u 1.2m 0
 * Gear integration: the trapezoidal rule rings at the clock edges by about 1 mV
 option method=gear
 tran 5u 100m 0 5u

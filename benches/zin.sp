@@ -1,11 +1,11 @@
 atrial-front input impedance at 50 Hz, per lead at the preamplifier's pins
 
 .include fixtures.spice
+.include operating_point.spice
 .include ../cells/af_preamp.spice
 
-VDD VDD 0 {vdd}
-VA VA 0 {vdd}
-VBODY BODY 0 dc 0.9 ac 0
+VDD VDD VDD_RAMP 0
+VBODY BODY BODY_RAMP dc 0 ac 0
 VSP CP BODY dc 0 ac 0.5
 VSN CN BODY dc 0 ac -0.5
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
@@ -15,10 +15,10 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 * so its current is the current into INP or INN.
 save xbench.inp xbench.inn vsp#branch vsn#branch
 
-* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes,
-* so the operating point comes from a 2 ms power-up, the way the circuit finds it.
-* A second power-up in one session finds no state, so the common-mode run starts from reset.
-optran 1 0 0 2u 2m 100u
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
+* each analysis takes its operating point from a 1.2 ms power-up from a discharged circuit
+* (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
+optran 0 0 0 2u 1.2m 0
 ac lin 1 50 50
 let current_p = mag(i(vsp))
 let current_n = mag(i(vsn))
@@ -32,11 +32,9 @@ let zin_50hz_mohm = min(zin_p_50hz_mohm, zin_n_50hz_mohm)
 print zin_p_50hz_mohm zin_n_50hz_mohm zin_50hz_mohm
 
 * common mode
-reset
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 alter @vbody[acmag] = 1
-optran 1 0 0 2u 2m 100u
 ac lin 1 50 50
 let current_p = mag(i(vsp))
 let current_n = mag(i(vsn))
