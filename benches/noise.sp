@@ -72,15 +72,24 @@ end
 
 * Gate offset at DC, from the balance at each gate. The power-up leaves the gates where FS
 * released them, and they reach their DC point only over minutes, through the stacks and
-* the off switches. Newton does not converge here, so each gate's DC voltage is the one
-* that balances its stack (to the opposite output) against its switch (to VREF), at the
-* two resistances above. Nothing else passes DC into a gate: the kit's FET models carry
-* no gate current (igcmod = igbmod = 0) and Cin, Cf and the wires are capacitors.
-let gate_p_dc = (v(outn) / r_stack_p + vref_v / r_switch_p) / (1 / r_stack_p + 1 / r_switch_p)
-let gate_n_dc = (v(outp) / r_stack_n + vref_v / r_switch_n) / (1 / r_stack_n + 1 / r_switch_n)
+* the off switches. Newton does not converge here, so each gate takes one Newton step of
+* its own from the operating point: the net DC current into it, over the conductance of
+* its stack and switch above. The stack's middle nodes are still settling at the end of
+* the power-up, so its DC current is its voltage over its resistance. The switch has no
+* inner node, so its current is read as it stands, drain current less drain junction
+* current, and a leak in it shows. Nothing else passes DC into a gate: the kit's FET models
+* carry no gate current (igcmod = igbmod = 0) and Cin, Cf and the wires are capacitors.
+let vgp = v(xbench.xdut.xcore.gp)
+let vgn = v(xbench.xdut.xcore.gn)
+let i_gate_p = (v(outn) - vgp) / r_stack_p + @m.{$fbnet}.xmsp.{$pcl}[id] - @m.{$fbnet}.xmsp.{$pcl}[ibd]
+let i_gate_n = (v(outp) - vgn) / r_stack_n + @m.{$fbnet}.xmsn.{$pcl}[id] - @m.{$fbnet}.xmsn.{$pcl}[ibd]
+let gate_p_dc = vgp + i_gate_p / (1 / r_stack_p + 1 / r_switch_p)
+let gate_n_dc = vgn + i_gate_n / (1 / r_stack_n + 1 / r_switch_n)
 let gate_offset_mv = 1000 * ((gate_p_dc + gate_n_dc) / 2 - vocm_op_v)
-let gate_offset_powerup_mv = 1000 * ((v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2 - vocm_op_v)
-print gate_offset_mv gate_offset_powerup_mv
+let gate_offset_powerup_mv = 1000 * ((vgp + vgn) / 2 - vocm_op_v)
+let i_gate_p_aa = i_gate_p * 1e18
+let i_gate_n_aa = i_gate_n * 1e18
+print i_gate_p_aa i_gate_n_aa gate_offset_mv gate_offset_powerup_mv
 
 * Zero-bias terms at the resistances above. Their contributions come out of the same run
 * by name, so the kit's models alone are the rest of the total.
