@@ -2,13 +2,17 @@
 
 * optran keeps its own time, so a PWL source holds its t = 0 value through the op
 * transient, and its ramp argument only empties the starting state: it scales no source
-* there. These sources rise through an RC instead, so the op transient is a power-up from
-* a discharged circuit like startup's, with VDD, VA and the body rising together.
-* 33 us reaches 95% at 100 us. The resistor is noiseless and carries no current, so the
-* sources are exact at DC and add nothing to .noise.
+* there. These sources rise through two RC stages instead, so the op transient is a
+* power-up from a discharged circuit like startup's, with VDD, VA and the body rising
+* together. Two stages of 15 us start with zero slope and reach 99% at 100 us. A single
+* 33 us stage started too abruptly: the ac deck's power-up at ss_cold took 98,000 Newton
+* iterations with it and 11,000 with these. The resistors are noiseless and carry no
+* current, so the sources are exact at DC and add nothing to .noise.
 VRAMP SUPPLY_SET 0 {vdd}
-RRAMP SUPPLY_SET SUPPLY_RAMP 1k noisy=0
-CRAMP SUPPLY_RAMP 0 33n
+RRAMP1 SUPPLY_SET SUPPLY_MID 1k noisy=0
+CRAMP1 SUPPLY_MID 0 15n
+RRAMP2 SUPPLY_MID SUPPLY_RAMP 1k noisy=0
+CRAMP2 SUPPLY_RAMP 0 15n
 
 * VDD_RAMP and BODY_RAMP feed each deck's own VDD and VBODY sources
 ESUPPLY VDD_RAMP 0 SUPPLY_RAMP 0 1
