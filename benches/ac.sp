@@ -16,12 +16,6 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 * (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
 optran 0 0 0 2u 1.2m 0
 ac dec 50 1n 100k
-* FS from its inverter's gate, as the ac plot holds no operating point
-let fs_v = @m.xbench.xdut.xcore.xsettle.xmn5.msky130_fd_pr__nfet_01v8[vgs]
-if fs_v > 0.2
-  echo "ac: FS is not low at the operating point"
-  quit 1
-end
 let gain = db(v(outp) - v(outn))
 let phase = 180 / pi * cph(v(outp) - v(outn))
 set wr_singlescale

@@ -3,11 +3,11 @@ atrial-front model fit: af_ota in open loop, loaded by its closed-loop neighbour
 * af_ota and af_cmfb run from af_bias and af_vref. Each output carries the ADC's sampling
 * load and af_fbnet, whose gate nodes float on Cin to the electrode's AC ground, so the
 * output sees Cf in series with Cin as in the closed loop. FS is held low.
-VDD VDD 0 {vdd}
-VA VA 0 {vdd}
-VBODY BODY 0 0.9
+.include ../operating_point.spice
+VDD VDD VDD_RAMP 0
+VBODY BODY BODY_RAMP 0
 VFS FS 0 0
-VFSB FSB 0 {vdd}
+VFSB FSB VDD_RAMP 0
 XREF VDD IBIAS af_bias_ref
 xbias VDD 0 IBIAS IB_OTA_N IB_OTA_P IB_CMFB IB_SET 0 af_bias
 xvref VDD 0 VREF VLOOP VLOOP 0 af_vref
@@ -24,9 +24,11 @@ EGP GP VREF VOL='0.5*(V(AC)-0.01*V(OUTP,OUTN))'
 EGN GN VREF VOL='-0.5*(V(AC)-0.01*V(OUTP,OUTN))'
 
 .control
-* The operating point comes from the power-up alone. A first Newton iteration converged at
-* ff_hot to a state whose small-signal matrix had the input pair off, and the ac gain read zero.
-optran 0 0 0 2u 2m 100u
+* The operating point comes from the power-up alone, 1.2 ms from a discharged circuit with
+* the supplies rising through the RC of operating_point.spice. A first Newton iteration
+* converged at ff_hot to a state whose small-signal matrix had the input pair off, and the
+* ac gain read zero.
+optran 0 0 0 2u 1.2m 0
 op
 let vocm_v = (v(outp) + v(outn)) / 2
 let vgate_v = v(gp)

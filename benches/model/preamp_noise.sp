@@ -1,9 +1,9 @@
 atrial-front model fit: input-referred noise of the preamplifier alone, the kit's models only
 
 * inputs from the sources directly, so the spectrum holds the amplifier's own noise only
-VDD VDD 0 {vdd}
-VA VA 0 {vdd}
-VBODY BODY 0 0.9
+.include ../operating_point.spice
+VDD VDD VDD_RAMP 0
+VBODY BODY BODY_RAMP 0
 VSP INP BODY dc 0 ac 1
 VSN INN BODY dc 0
 XREF VDD IBIAS af_bias_ref
@@ -13,7 +13,10 @@ XADC OUTP OUTN HOLDP HOLDN VA 0 af_adc
 
 * keep the default sparse solver: KLU breaks .noise
 .control
-optran 1 0 0 2u 2m 100u
+* Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
+* each analysis takes its operating point from a 1.2 ms power-up from a discharged circuit
+* (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
+optran 0 0 0 2u 1.2m 0
 op
 let idd_ua = i(vidd) * 1e6
 let vocm_v = (v(outp) + v(outn)) / 2
