@@ -161,3 +161,11 @@ A new inverter's output was named NA, the name of the Schmitt inverter's interna
 ## Entering power-down left the core replica on
 
 The core replica's PNP emitter kept its charge when PD rose from operation, so 50 nA ran through its load and pair (powerdown at tt, scratch copy). MOV empties the emitter in power-down.
+
+## The transient operating point stalled at the typical corner
+
+The noise bench took 959 s at tt against 56 s at ff_hot on commit b57ee46, nearly all of it in `optran 1 0 0 2u 2m 100u`. That command first runs Newton, which fails here, and then a 2 ms op transient. ngspice keeps the op transient's time to itself, so every PWL or PULSE source holds its t = 0 value, and its ramp argument only empties the starting state: the source factor it ramps is applied to voltage sources in the transient operating point alone, never in optran's transient. A scratch RC deck (1 MOhm, 1 nF, 1 V) with a 100 us ramp read exactly the step response after 2 ms. So every bench's operating point was a power-up from a supply step, which the circuit was never designed for and which is slow at tt: the same deck from the same discharged start took 51 s over 1.2 ms with the supplies stepped and 14 s with them rising through an RC (scratch decks at tt on branch ops). The ramp factor is also left at zero after 20 half periods of its raised cosine, so the next analysis's Newton solved a circuit with every source at zero; that was the dead circuit behind the `reset` before each further run.
+
+Every bench now includes benches/operating_point.spice, whose supplies and body ramp linearly over 100 us as a circuit, and takes `optran 0 0 0 2u 1.2m 0`: Newton skipped, a 1.2 ms power-up from a discharged circuit for each analysis, with no reset between runs. The noise bench went to 42 s at tt (commit 0176b2d). RC ramps gave the same figures but were erratic in time: a single 33 us stage took 98,000 Newton iterations in the ac deck's power-up at ss_cold, two 15 us stages 26,000 in the noise deck's at tt, and the linear ramp 9,300 and 8,700.
+
+Newton from a `.nodeset` of a 2 ms power-up's end state (written by `wrnodev`) still fails at tt: the gates and every stack node swing between two iterates 9 mV apart for as many iterations as it is given (scratch deck, itl1 = 2000). gate_offset is therefore the DC balance at each gate, computed at the operating point in the noise bench.
