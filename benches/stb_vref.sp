@@ -18,8 +18,8 @@ IINJP 0 YP dc 0 ac 0
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
 * each analysis takes its operating point from a power-up from a discharged circuit
 * (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
-* FS low: 1.2 ms into the power-up. FS high: 0.3 ms into it, while the gates sit on VREF
-* and the supply is within 0.2 mV of its value.
+* FS low: 1.2 ms into the power-up. FS high: 0.3 ms into it, 0.2 ms after the supply
+* ramp ends, while the gates sit on VREF.
 set wr_singlescale
 set wr_vecnames
 
