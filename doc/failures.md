@@ -179,3 +179,11 @@ The first cut of the start-up bench's margins read the core replica at -0.35% at
 recover at tt took 38.6 s of CPU on commit b57ee46 against 15.6 s with af_settle as it stood at 9c72657, the same tree otherwise (each run folder's deck rerun under /usr/bin/time with ngspice's `rusage`, two runs side by side on a shared machine, so the seconds move by about 15% from run to run). The number of time points hardly changed (3106 against 3021), but the Newton iterations rose from 10786 to 17753, and 6676 of the 6967 extra ones fall in the first 0.2 ms, where the supply ramp ends and the bias comes up. Saving every node of af_settle there showed the inner nodes of its nanoampere stacks (RGATE's MRD, MRA and MRE, the core replica's load MRC, and the bias-good reference MBR) jumping by up to 2 V from one step to the next, some to -1.8 V. At a few picoamperes and with gmin at 1e-18 S such a node is held by almost nothing, so Newton can place it almost anywhere within its current tolerance, and the stacks' neighbours then fail to converge. Taking out all four new groups (replicas, bias-good, ramp detector) brought the first 0.2 ms back to 2142 iterations, against 2088 with the old af_settle.
 
 We tried building the pfet stacks on RGATE and MRC of L=20 units, the longest the kit's models take (L=40 finds no model), at the same width and total length, which halves their inner nodes and keeps every ratio. Without af_pdin the run fell to 14308 iterations. With af_pdin in place it rose to 20782, against 18217 with the stacks as they were (commits 5659dbc and c21a187, side by side), so the count follows small changes of the power-up's path more than the number of nodes, and the stacks are back in L=10 units. Moving MBS below MBR, so that MBR's channels hold its inner nodes at VDD once released, cut the first 0.3 ms by 12% but added iterations over the whole run, and was left out too. This finding stays open: a fix must give these nodes a real conductance or fewer of them without moving any ratio, and it should be judged by ngspice's iteration count over several benches, as one bench's count moves by 15% with unrelated changes.
+
+## The transient operating point stalled at the typical corner
+
+The noise bench took 959 s at tt against 56 s at ff_hot on commit b57ee46, nearly all of it in `optran 1 0 0 2u 2m 100u`. That command first runs Newton, which fails here, and then a 2 ms op transient. ngspice keeps the op transient's time to itself, so every PWL or PULSE source holds its t = 0 value, and its ramp argument only empties the starting state: the source factor it ramps is applied to voltage sources in the transient operating point alone, never in optran's transient. A scratch RC deck (1 MOhm, 1 nF, 1 V) with a 100 us ramp read exactly the step response after 2 ms. So every bench's operating point was a power-up from a supply step, which the circuit was never designed for and which is slow at tt: the same deck from the same discharged start took 51 s over 1.2 ms with the supplies stepped and 14 s with them rising through an RC (scratch decks at tt on branch ops). The ramp factor is also left at zero after 20 half periods of its raised cosine, so the next analysis's Newton solved a circuit with every source at zero; that was the dead circuit behind the `reset` before each further run.
+
+Every bench now includes benches/operating_point.spice, whose supplies and body ramp linearly over 100 us as a circuit, and takes `optran 0 0 0 2u 1.2m 0`: Newton skipped, a 1.2 ms power-up from a discharged circuit for each analysis, with no reset between runs. The noise bench went to 42 s at tt (commit 0176b2d). RC ramps gave the same figures but were erratic in time: a single 33 us stage took 98,000 Newton iterations in the ac deck's power-up at ss_cold, two 15 us stages 26,000 in the noise deck's at tt, and the linear ramp 9,300 and 8,700.
+
+Newton from a `.nodeset` of a 2 ms power-up's end state (written by `wrnodev`) still fails at tt: the gates and every stack node swing between two iterates 9 mV apart for as many iterations as it is given (scratch deck, itl1 = 2000). gate_offset is therefore the DC balance at each gate, computed at the operating point in the noise bench.
