@@ -21,7 +21,11 @@ XBENCH VDD CP CN OUTP OUTN af_bench_plain
 * Gear integration: with the trapezoidal rule the shorted outputs ring from step to step while
 * FS is high, and a restore released on a ringing step stored 144 mV (ff, 1.9 V, 0 C)
 option method=gear
-tran 10u 2.4 0 100u uic
+* KLU solves this circuit about a quarter faster than the default sparse solver
+option klu
+* The beats set no breakpoints, so the step follows the wave. At 800 us the run stopped at
+* 1.996 s with a time step too small, so 400 us leaves a factor of two.
+tran 40u 2.4 0 400u uic
 set wr_singlescale
 set wr_vecnames
 let vdm = v(outp) - v(outn)

@@ -20,7 +20,11 @@ XBENCH VDD CP CN OUTP OUTN af_bench_plain
 * Gear integration: with the trapezoidal rule the shorted outputs ring from step to step while
 * FS is high, and a restore released on a ringing step stored 144 mV (ff, 1.9 V, 0 C)
 option method=gear
-tran 10u 1.25 0 100u uic
+* KLU solves this circuit about a quarter faster than the default sparse solver
+option klu
+* The beats set no breakpoints, so the step follows the wave. The R-wave gain read 39.9864 dB,
+* 39.9869 dB and 39.9799 dB at a maximum step of 200 us, 400 us and 800 us (tt).
+tran 40u 1.25 0 400u uic
 set wr_singlescale
 set wr_vecnames
 let vdm = v(outp) - v(outn)

@@ -14,6 +14,10 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 .save v(outp) v(outn) v(xbench.xdut.xcore.gp) v(xbench.xdut.xcore.gn) v(xbench.xdut.xcore.fs)
 
 .control
+* KLU solves this circuit about a quarter faster than the default sparse solver
+option klu
+* A longer maximum step costs more Newton iterations than it saves steps (10 us took 10%
+* longer, 50 us 26%), as the clock's edges force short steps anyway.
 tran 2u 10m 0 5u uic
 set wr_singlescale
 set wr_vecnames

@@ -18,7 +18,11 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 optran 1 0 0 2u 2m 100u
 * Gear integration: the trapezoidal rule rings at the clock edges by about 1 mV
 option method=gear
-tran 5u 100m 0 5u
+* KLU solves this circuit about a quarter faster than the default sparse solver
+option klu
+* Only the last sine period is read, and 10 ms before it are enough. A 100 ms run gave the same
+* gain, phase and hold error within 1e-4 dB, 1e-4 deg and 1e-7 %.
+tran 5u 60m 0 5u
 set wr_singlescale
 set wr_vecnames
 let vdm = v(outp) - v(outn)
