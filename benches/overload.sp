@@ -18,6 +18,10 @@ XBENCH VDD CP CN OUTP OUTN af_bench_plain
 * Gear integration: with the trapezoidal rule the shorted outputs ring from step to step while
 * FS is high, and a restore released on a ringing step stored 144 mV (ff, 1.9 V, 0 C)
 option method=gear
+* KLU solves this circuit about a quarter faster than the default sparse solver
+option klu
+* Steps of 100 us to 400 us took as long, as Newton then needs more iterations a step, and
+* the value before the step needs two points in its last 100 us.
 tran 10u 302m 0 50u uic
 set wr_singlescale
 set wr_vecnames

@@ -226,7 +226,7 @@ Planted circuit faults
 Each is a patch that ``signoff run`` applies to a copy of the project; the product never carries it.
 
 * ``fault_cf_two_units`` (tests/faults/cf_two_units.patch): each Cf is two units. gain_20hz failed at every corner, 33.98 dB against 39.5 dB to 40.5 dB.
-* ``fault_cf_two_units_model``, the same patch against the model's gain row: the model reads Cf from the patched netlist, and model_gain failed at every corner, 33.976 dB to 33.977 dB against 39.5 dB to 40.5 dB.
+* ``fault_cf_two_units_model``, the same patch against the model's gain row: the model reads Cf from the patched netlist, and model_gain failed at every corner, 33.976 dB to 33.977 dB against 39.5 dB to 40.5 dB. The fault now reads the model_midband bench's own row (model_midband_gain, the same limits), which runs the model with af_fbnet's Cin and Cf and every other parameter at its default, in about 2 s a corner instead of the whole model bench. With the patch applied in a scratch copy of commit f3a9f0c (`signoff sim signoff/atrial_front.toml model_midband --corner tt,ss_cold,ff_hot`) it read 33.972 dB at every corner, and 39.982 dB without it at tt.
 * ``fault_cmfb_polarity`` (tests/faults/cmfb_polarity.patch): the common-mode error amplifier's inputs are swapped, so the common-mode loop is positive feedback. vocm failed at every corner, with the output common mode near 0 V against 0.77 V to 0.83 V.
 * ``af_ota``'s layout fault (tests/faults/layout_strap.patch, in signoff/af_ota.toml): one stage-1 load unit's drain strap crossed to the opposite output; LVS failed.
 * The placement test (tests/test_layout_matching.py) applies tests/cases/layout_swap.patch, which swaps two units of the input pair, and requires the matching check to fail.

@@ -161,3 +161,11 @@ A new inverter's output was named NA, the name of the Schmitt inverter's interna
 ## Entering power-down left the core replica on
 
 The core replica's PNP emitter kept its charge when PD rose from operation, so 50 nA ran through its load and pair (powerdown at tt, scratch copy). MOV empties the emitter in power-down.
+
+## No-false-restore run stopped at an 800 us step
+
+With the synthetic ECG as a B source, which sets no breakpoints, no_false_restore at tt with KLU ran through at a maximum step of 200 us and 400 us, with the same FS count (0) and the largest output after the step within 0.1 mV (1199.4 mV and 1199.3 mV). At 800 us it stopped at 1.996 s, just before the third R wave, with "Timestep too small" (scratch runs of the deck that signoff composes, working tree after commit f3a9f0c). The bench runs at 400 us, which leaves a factor of two to that failure.
+
+## Overload bench read nothing before the step at 100 us steps
+
+overload at tt with a maximum step of 100 us, 200 us or 400 us stopped in its post script with "too little of the run before the step", as the reference value needs two points in the last 100 us before the electrode step (scratch runs, working tree after commit 2830bdb). Those runs were no faster anyway (40 s to 51 s against 48 s at 50 us), because Newton needed more iterations a step. The bench stays at 50 us.
