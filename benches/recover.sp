@@ -16,8 +16,8 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 .control
 * KLU solves this circuit about a quarter faster than the default sparse solver
 option klu
-* A longer maximum step costs more Newton iterations than it saves steps (10 us took 10%
-* longer, 50 us 26%), as the clock's edges force short steps anyway.
+* A longer maximum step costs more Newton iterations than it saves steps (10 us took 4%
+* longer, 50 us 24%), as the clock's edges force short steps anyway.
 tran 2u 10m 0 5u uic
 set wr_singlescale
 set wr_vecnames

@@ -21,8 +21,10 @@ option method=gear
 * KLU solves this circuit about a quarter faster than the default sparse solver
 option klu
 * Only the last sine period is read, and 10 ms before it are enough. A 100 ms run gave the same
-* gain, phase and hold error within 1e-4 dB, 1e-4 deg and 1e-7 %.
-tran 5u 60m 0 5u
+* gain, phase and hold error within 1e-4 dB, 1e-4 deg and 1e-7 %. The clock's edges force short
+* steps around every sample, so a maximum step of 2.5 us, 5 us, 10 us or 20 us gives the same
+* figures to five digits (tt), and 10 us takes 20% less time than 5 us.
+tran 10u 60m 0 10u
 set wr_singlescale
 set wr_vecnames
 let vdm = v(outp) - v(outn)

@@ -169,3 +169,7 @@ With the synthetic ECG as a B source, which sets no breakpoints, no_false_restor
 ## Overload bench read nothing before the step at 100 us steps
 
 overload at tt with a maximum step of 100 us, 200 us or 400 us stopped in its post script with "too little of the run before the step", as the reference value needs two points in the last 100 us before the electrode step (scratch runs, working tree after commit 2830bdb). Those runs were no faster anyway (40 s to 51 s against 48 s at 50 us), because Newton needed more iterations a step. The bench stays at 50 us.
+
+## Power-down bench crawled on KLU
+
+With `option klu`, the powerdown bench's first run (PD held high through the power-up, 8 ms) was still inside its transient after 280 s at tt, where the whole bench with the default sparse solver takes about 150 s in CI (scratch runs, working tree after commit 550f5dc; stopped by hand). The other long transients ran about a quarter faster on KLU with the same figures. In power-down most nodes float on femtoamperes, the case that made this bench crawl before (see "Power-down bench at ff_hot did not finish"), and KLU's pivoting evidently copes worse there. The powerdown bench keeps the sparse solver.
