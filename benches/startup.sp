@@ -16,8 +16,8 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 + v(xbench.xdut.xcore.vref) v(xbench.xdut.xcore.fs)
 
 .control
-* KLU solves this circuit about a quarter faster than the default sparse solver
-option klu
+* KLU would be about a quarter faster, but it stopped at ff_hot with a time step too small at an
+* ADC reset edge, and on the planted CMFB fault at tt, so the start-up keeps the sparse solver.
 * Newton in the power-up's first 300 us takes most of the time, whatever the step. A maximum
 * step of 2.5 us or 10 us gives the same figures as 5 us.
 tran 2u 5m 0 5u uic

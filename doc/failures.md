@@ -172,4 +172,8 @@ overload at tt with a maximum step of 100 us, 200 us or 400 us stopped in its po
 
 ## Power-down bench crawled on KLU
 
-With `option klu`, the powerdown bench's first run (PD held high through the power-up, 8 ms) was still inside its transient after 280 s at tt, where the whole bench with the default sparse solver takes about 150 s in CI (scratch runs, working tree after commit 550f5dc; stopped by hand). The other long transients ran about a quarter faster on KLU with the same figures. In power-down most nodes float on femtoamperes, the case that made this bench crawl before (see "Power-down bench at ff_hot did not finish"), and KLU's pivoting evidently copes worse there. The powerdown bench keeps the sparse solver.
+With `option klu`, the powerdown bench's first run (PD held high through the power-up, 8 ms) was still inside its transient after 280 s at tt, where the whole bench with the default sparse solver takes about 150 s in CI (scratch runs, working tree after commit 550f5dc; stopped by hand). The other long transients ran about a quarter faster on KLU with the same figures. In power-down most nodes float on femtoamperes, the case that made this bench crawl before (see "Power-down bench at ff_hot did not finish"), and KLU's pivoting evidently copes worse there. The model bench's settle_timing deck, af_settle and af_bias alone, did the same on KLU: more than 290 s against 31 s with the sparse solver (model bench at tt, working tree after commit ee7c2b2). The powerdown bench and the model bench's af_settle deck keep the sparse solver.
+
+## Start-up bench stopped on KLU at ff_hot
+
+With `option klu`, the start-up bench at ff_hot stopped at 4.95 ms, on the ADC's reset edge, with "Timestep too small" and af_vref's PNP Q1 named as the trouble (`signoff sim signoff/atrial_front.toml startup ... --corner ss_cold,ff_hot --samples 0`, working tree after commit ee7c2b2). At tt, all 30 mismatch samples and the nominal run gave the same figures as the sparse solver (settle equal, output common mode within 1 uV, FS release within 4.1 us), and ss_cold ran through. With the planted CMFB fault applied, the KLU run stopped at 160 us at tt, where the sparse solver reads the output common mode at 0.15 uV and so catches the fault with a measured value. The start-up bench keeps the sparse solver.
