@@ -19,9 +19,8 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 + v(xbench.xdut.xcore.vref) v(xbench.xdut.xcore.fs)
 
 .control
-* KLU solves this circuit about a quarter faster than the default sparse solver. A reset
-* restores the deck's options, so each run sets it again.
-option klu
+* KLU stopped with a time step too small at ff_hot, on af_vref's PNP 108 us into the 10 us
+* ramp, so the bench keeps the default sparse solver.
 set wr_singlescale
 set wr_vecnames
 
@@ -39,7 +38,6 @@ wrdata powerup_fast.dat ocm gcm vref idd supply fs
 alterparam tramp = 1m
 alterparam tdip = 1
 reset
-option klu
 tran 2u 5m 0 5u uic
 let ocm = (v(outp) + v(outn)) / 2
 let gcm = (v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2
@@ -52,7 +50,6 @@ wrdata powerup_1ms.dat ocm gcm vref idd supply fs
 * 10 ms ramp
 alterparam tramp = 10m
 reset
-option klu
 tran 2u 14m 0 5u uic
 let ocm = (v(outp) + v(outn)) / 2
 let gcm = (v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2

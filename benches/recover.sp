@@ -14,8 +14,8 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 .save v(outp) v(outn) v(xbench.xdut.xcore.gp) v(xbench.xdut.xcore.gn) v(xbench.xdut.xcore.fs)
 
 .control
-* KLU solves this circuit about a quarter faster than the default sparse solver
-option klu
+* KLU stopped with a time step too small in the start-up and powerup benches' power-up at
+* ff_hot, so this power-up keeps the default sparse solver too.
 * A longer maximum step costs more Newton iterations than it saves steps (10 us took 4%
 * longer, 50 us 24%), as the clock's edges force short steps anyway.
 tran 2u 10m 0 5u uic
