@@ -19,6 +19,8 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 + v(xbench.xdut.xcore.vref) v(xbench.xdut.xcore.fs)
 
 .control
+* KLU stopped with a time step too small at ff_hot, on af_vref's PNP 108 us into the 10 us
+* ramp, so the bench keeps the default sparse solver.
 set wr_singlescale
 set wr_vecnames
 

@@ -22,6 +22,10 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 + v(xbench.xdut.xcore.xsettle.core_ok) v(xbench.xdut.xcore.xsettle.stage_ok)
 
 .control
+* KLU would be about a quarter faster, but it stopped at ff_hot with a time step too small at an
+* ADC reset edge, and on the planted CMFB fault at tt, so the start-up keeps the sparse solver.
+* Newton in the power-up's first 300 us takes most of the time, whatever the step. A maximum
+* step of 2.5 us or 10 us gives the same figures as 5 us.
 tran 2u 5m 0 5u uic
 set wr_singlescale
 set wr_vecnames

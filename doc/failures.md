@@ -187,3 +187,19 @@ The noise bench took 959 s at tt against 56 s at ff_hot on commit b57ee46, nearl
 Every bench now includes benches/operating_point.spice, whose supplies and body ramp linearly over 100 us as a circuit, and takes `optran 0 0 0 2u 1.2m 0`: Newton skipped, a 1.2 ms power-up from a discharged circuit for each analysis, with no reset between runs. The noise bench went to 42 s at tt (commit 0176b2d). RC ramps gave the same figures but were erratic in time: a single 33 us stage took 98,000 Newton iterations in the ac deck's power-up at ss_cold, two 15 us stages 26,000 in the noise deck's at tt, and the linear ramp 9,300 and 8,700.
 
 Newton from a `.nodeset` of a 2 ms power-up's end state (written by `wrnodev`) still fails at tt: the gates and every stack node swing between two iterates 9 mV apart for as many iterations as it is given (scratch deck, itl1 = 2000). gate_offset is therefore the DC balance at each gate, computed at the operating point in the noise bench.
+
+## No-false-restore run stopped at an 800 us step
+
+With the synthetic ECG as a B source, which sets no breakpoints, no_false_restore at tt with KLU ran through at a maximum step of 200 us and 400 us, with the same FS count (0) and the largest output after the step within 0.1 mV (1199.4 mV and 1199.3 mV). At 800 us it stopped at 1.996 s, just before the third R wave, with "Timestep too small" (scratch runs of the deck that signoff composes, working tree after commit f3a9f0c). The bench runs at 400 us, which leaves a factor of two to that failure.
+
+## Overload bench read nothing before the step at 100 us steps
+
+overload at tt with a maximum step of 100 us, 200 us or 400 us stopped in its post script with "too little of the run before the step", as the reference value needs two points in the last 100 us before the electrode step (scratch runs, working tree after commit 2830bdb). Those runs were no faster anyway (40 s to 51 s against 48 s at 50 us), because Newton needed more iterations a step. The bench stays at 50 us.
+
+## Power-down bench crawled on KLU
+
+With `option klu`, the powerdown bench's first run (PD held high through the power-up, 8 ms) was still inside its transient after 280 s at tt, where the whole bench with the default sparse solver takes about 150 s in CI (scratch runs, working tree after commit 550f5dc; stopped by hand). The recover and overload benches ran about a quarter faster on KLU with the same figures. In power-down most nodes float on femtoamperes, the case that made this bench crawl before (see "Power-down bench at ff_hot did not finish"), and KLU's pivoting evidently copes worse there. The model bench's settle_timing deck, af_settle and af_bias alone, did the same on KLU: more than 290 s against 31 s with the sparse solver (model bench at tt, working tree after commit ee7c2b2). The powerdown bench and the model bench's af_settle deck keep the sparse solver.
+
+## Start-up bench stopped on KLU at ff_hot
+
+With `option klu`, the start-up bench at ff_hot stopped at 4.95 ms, on the ADC's reset edge, with "Timestep too small" and af_vref's PNP Q1 named as the trouble (`signoff sim signoff/atrial_front.toml startup ... --corner ss_cold,ff_hot --samples 0`, working tree after commit ee7c2b2). At tt, all 30 mismatch samples and the nominal run gave the same figures as the sparse solver (settle equal, output common mode within 1 uV, FS release within 4.1 us), and ss_cold ran through. With the planted CMFB fault applied, the KLU run stopped at 160 us at tt, where the sparse solver reads the output common mode at 0.15 uV and so catches the fault with a measured value. The powerup bench on KLU stopped the same way at ff_hot, 108 us into the 10 us ramp on af_vref's Q1 and at 551 us of the 1 ms ramp on af_settle's QR (same run). The start-up, powerup and recover benches, which power up with the ADC's clock, keep the sparse solver. KLU stays in tran and ecg (operating point from optran) and in the plain-load overload benches, which ran through at all three corners.
