@@ -14,7 +14,7 @@ class TimesError(Exception):
 
 def birth_time(path):
     """Creation time of a file, from statx; 0 means the file system does not keep it."""
-    done = subprocess.run(["stat", "-c", "%W", str(path)], capture_output=True, text=True)
+    done = subprocess.run(["stat", "-c", "%.9W", str(path)], capture_output=True, text=True)
     try:
         value = float(done.stdout.strip())
     except ValueError:
