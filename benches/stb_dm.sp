@@ -1,20 +1,9 @@
-atrial-front differential and common-mode loops, double injection at the OTA output break
+atrial-front differential loop, double injection at the OTA output break, in antiphase
 
 .include fixtures.spice
 .include operating_point.spice
 .include ../cells/af_preamp.spice
-
-VDD VDD VDD_RAMP 0
-VBODY BODY BODY_RAMP 0
-VSP CP BODY 0
-VSN CN BODY 0
-XBENCH VDD VA CP CN XP XN YP YN O1P O1N O1P O1N VLOOP VLOOP HOLDP HOLDN af_bench_core
-
-* probes: drive side XP/XN, load side YP/YN
-VINJP YP XP dc 0 ac 1
-VINJN YN XN dc 0 ac -1
-IINJP 0 YP dc 0 ac 0
-IINJN 0 YN dc 0 ac 0
+.include stb_loop.spice
 
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
@@ -24,7 +13,7 @@ optran 0 0 0 2u 1.2m 0
 set wr_singlescale
 set wr_vecnames
 
-* differential: antiphase
+* voltage injection
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = -1
 alter @iinjp[acmag] = 0
@@ -33,29 +22,17 @@ ac dec 20 0.1 100meg
 * FS from its inverter's gate, as the ac plot holds no operating point
 let fs_v = @m.xbench.xcore.xsettle.xmn5.msky130_fd_pr__nfet_01v8[vgs]
 if fs_v > 0.2
-  echo "stb_out: FS is not low at the operating point"
+  echo "stb_dm: FS is not low at the operating point"
   quit 1
 end
 wrdata dm_v.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
+
+* current injection
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = -1
 ac dec 20 0.1 100meg
 wrdata dm_i.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
-
-* common mode: in phase
-alter @vinjp[acmag] = 1
-alter @vinjn[acmag] = 1
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
-ac dec 20 0.1 100meg
-wrdata cm_v.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @iinjp[acmag] = 1
-alter @iinjn[acmag] = 1
-ac dec 20 0.1 100meg
-wrdata cm_i.dat v(xp) v(xn) v(yp) v(yn) i(vinjp) i(vinjn)
 .endc
 .end
