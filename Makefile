@@ -48,7 +48,7 @@ layout:
 	$(PYTHON_EXE) tools/layout_png.py build/af_ota.gds doc/af_ota_layout.png
 
 # every bench that a typical-corner row reads, then the table
-TT_BENCHES := ac noise cmrr stb_dm stb_cm stb_miller stb_vref pr_iv headroom startup powerup powerdown recover tran ecg overload overload_ecg no_false_restore model
+TT_BENCHES := ac noise cmrr stb_dm stb_cm stb_miller stb_vref pr_iv headroom startup powerup powerdown recover tran ecg overload overload_ecg no_false_restore model model_midband
 tt: all
 	@set -o pipefail; status=0; \
 	signoff sim signoff/atrial_front.toml $(TT_BENCHES) --corner tt | tee build/tt.log || status=$$?; \
@@ -69,7 +69,7 @@ clean:
 
 # datasheet benches at the three corners, then supply rejection under mismatch at typical
 # (no row reads them, so neither CI nor the tt target runs them)
-DATASHEET_BENCHES := psrr zin offset thd pd_ecg gate_drift
+DATASHEET_BENCHES := psrr zin offset thd pd_ecg gate_drift pdin
 datasheet: all
 	signoff sim signoff/atrial_front.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot -j3 --out build/signoff/datasheet
 	signoff sim signoff/atrial_front.toml psrr --corner tt --samples 30 -j3 --out build/signoff/datasheet_psrr_mismatch

@@ -11,7 +11,8 @@ VSP CP BODY 0
 VSN CN BODY 0
 XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 
-.save v(outp) v(outn) v(xbench.xdut.xcore.gp) v(xbench.xdut.xcore.gn) v(xbench.xdut.xcore.fs)
+.save v(outp) v(outn) v(vdd) v(xbench.xdut.xcore.gp) v(xbench.xdut.xcore.gn) v(xbench.xdut.xcore.fs)
++ v(xbench.xdut.xcore.vref)
 
 .control
 * KLU stopped with a time step too small in the start-up and powerup benches' power-up at
@@ -24,6 +25,8 @@ set wr_vecnames
 let ocm = (v(outp) + v(outn)) / 2
 let gcm = (v(xbench.xdut.xcore.gp) + v(xbench.xdut.xcore.gn)) / 2
 let fs = v(xbench.xdut.xcore.fs)
-wrdata recover.dat ocm gcm fs
+let vref = v(xbench.xdut.xcore.vref)
+let supply = v(vdd)
+wrdata recover.dat ocm gcm fs vref supply
 .endc
 .end

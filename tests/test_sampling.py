@@ -183,10 +183,30 @@ class EventTest(unittest.TestCase):
 
 
 class RecoverTest(unittest.TestCase):
-    def waves(self, back_at, level=1.7, stop=10e-3):
+    def waves(self, back_at, level=1.7, stop=10e-3, gate_offset=0.0, pulses=()):
         time = np.linspace(0, stop, 20001)
         vocm = np.where((time > 3e-3) & (time < back_at), level, 0.8)
-        return {"time": time, "ocm": vocm}
+        fs = np.zeros_like(time)
+        for start, end in pulses:
+            fs = np.where((time >= start) & (time < end), 1.8, fs)
+        vref = np.full_like(time, 0.8)
+        return {"time": time, "ocm": vocm, "gcm": vref + gate_offset, "vref": vref, "fs": fs,
+                "supply": np.full_like(time, 1.8)}
+
+    def test_gates_and_pulses_after_the_step(self):
+        figures = sampling.recover(self.waves(4.2e-3, gate_offset=0.429, pulses=((1e-3, 2e-3), (3.5e-3, 4e-3))),
+                                   "x", 3e-3)
+        self.assertAlmostEqual(figures["gate_vref_end_mv"], 429.0, places=6)
+        self.assertEqual(figures["fs_pulses_after_step"], 1)
+        below = sampling.recover(self.waves(4.2e-3, gate_offset=-0.002), "x", 3e-3)
+        self.assertAlmostEqual(below["gate_vref_end_mv"], -2.0, places=6)
+        self.assertEqual(below["fs_pulses_after_step"], 0)
+
+    def test_missing_vref_fails(self):
+        waves = self.waves(4.2e-3)
+        del waves["vref"]
+        with self.assertRaises(WaveError):
+            sampling.recover(waves, "x", 3e-3)
 
     def test_recovery_time_from_the_step(self):
         figures = sampling.recover(self.waves(4.2e-3), "x", 3e-3)

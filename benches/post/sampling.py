@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from overload import count_pulses
 from waves import WaveError, need, read_wrdata, print_figures
 
 CLOCK_PERIOD = 1e-3
@@ -163,8 +164,13 @@ def powerdown(runs):
 
 
 def recover(waves, path, step):
+    """Recovery of the output common mode after a body step at the sampling instants, with
+    the gates' common mode against VREF at the run's end and the FS pulses after the step,
+    which the output common mode does not show."""
     time = need(waves, "time", path)
     vocm = need(waves, "ocm", path)
+    gcm, vref = need(waves, "gcm", path), need(waves, "vref", path)
+    fs, supply = need(waves, "fs", path), need(waves, "supply", path)
     instants = opening_instants(step, time[-1])
     if len(instants) < 2:
         raise WaveError("fewer than two sampling instants after the step")
@@ -178,7 +184,9 @@ def recover(waves, path, step):
     return {"recover_us": (back - step) * 1e6,
             "recovered_in_run": int(settled[-1]),
             "vocm_end_v": samples[-1],
-            "vocm_worst_v": samples[np.argmax(np.abs(samples - VOCM_TARGET))]}
+            "vocm_worst_v": samples[np.argmax(np.abs(samples - VOCM_TARGET))],
+            "gate_vref_end_mv": float(gcm[-1] - vref[-1]) * 1e3,
+            "fs_pulses_after_step": count_pulses(time, fs, supply, step)}
 
 
 def held_samples(waves, path, start):
