@@ -14,10 +14,10 @@ import bench_times  # noqa: E402
 START = 1000.0
 
 
-def make_run(spec, bench, run, seconds, wait=0.0):
+def make_run(spec, bench, run, seconds, wait=0.0, log="run.log"):
     path = Path(spec) / bench / run
     path.mkdir(parents=True)
-    for name, when in (("run.sp", START), ("run.log", START + wait + seconds / 2),
+    for name, when in (("run.sp", START), (log, START + wait + seconds / 2),
                        ("post.log", START + wait + seconds)):
         (path / name).write_text(f"{START + wait}")
         os.utime(path / name, (when, when))
@@ -35,6 +35,7 @@ class BenchTimesTest(unittest.TestCase):
             make_run(spec, "ac", "tt", 10)
             make_run(spec, "ac", "ff_hot", 30, wait=500)
             make_run(spec, "cmrr", "tt", 5)
+            make_run(spec, "model", "tt", 7, wait=30, log="command.log")
             make_run(spec, "cmrr", "tt_sample_1", 60, wait=100)
             make_run(spec, "cmrr", "tt_sample_2", 90)
             fault = Path(folder) / "faults" / "fault_x" / "run" / "spec"
@@ -44,15 +45,16 @@ class BenchTimesTest(unittest.TestCase):
             text, rows_total, faults_total = bench_times.table(rows, faults)
         # a run that waited 500 s for a core still counts 30 s
         self.assertEqual(rows["ac"], {"tt": 10, "ff_hot": 30})
+        self.assertEqual(rows["model"], {"tt": 7})
         self.assertEqual(faults["fault_x"]["ac"], {"tt": 12, "ss_cold": 20})
         lines = text.splitlines()
         # cmrr (155 s) comes before ac (40 s)
         self.assertEqual(lines[2], "| cmrr | 5 |  |  | 2 | 150 | 90 | 155 |")
         self.assertEqual(lines[3], "| ac | 10 |  | 30 |  |  |  | 40 |")
-        self.assertIn("| rows' benches | | | | | | | 195 |", text)
+        self.assertIn("| rows' benches | | | | | | | 202 |", text)
         self.assertIn("| fault_x | ac | 12 | 20 |  | 32 |", text)
         self.assertIn("| faults' reruns | | | | | 32 |", text)
-        self.assertEqual((rows_total, faults_total), (195, 32))
+        self.assertEqual((rows_total, faults_total), (202, 32))
 
     def test_real_file_has_a_creation_time(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -73,6 +75,13 @@ class BenchTimesTest(unittest.TestCase):
         result = subprocess.run([sys.executable, str(ROOT / "tools" / "bench_times.py"), "/nonexistent"],
                                 capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
+
+    def test_two_logs_in_one_run_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            make_run(Path(folder) / "spec", "ac", "tt", 10)
+            (Path(folder) / "spec" / "ac" / "tt" / "command.log").write_text(f"{START}")
+            with self.assertRaises(bench_times.TimesError):
+                bench_times.bench_times(folder, born)
 
     def test_unknown_run_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -6,6 +6,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# a deck's run writes run.log, a command bench's command.log
+LOGS = ("run.log", "command.log")
 
 
 class TimesError(Exception):
@@ -27,10 +29,11 @@ def birth_time(path):
 def run_seconds(folder, born=birth_time):
     """A run's time from when its log was opened to its last file written. signoff lays out
     every run folder before the run starts, so the folder's first files overstate a run that
-    waited for a core; the log is opened when ngspice starts."""
-    log = folder / "run.log"
-    if not log.is_file():
-        raise TimesError(f"{folder}: no run.log")
+    waited for a core; the log is opened when the run starts."""
+    logs = [folder / name for name in LOGS if (folder / name).is_file()]
+    if len(logs) != 1:
+        raise TimesError(f"{folder}: not exactly one of {', '.join(LOGS)}")
+    log = logs[0]
     end = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
     seconds = end - born(log)
     if seconds < 0:
