@@ -70,7 +70,7 @@ From the CI run (.ci/run) of commit cd44a81 on 2026-12-25, in a fresh clone with
 | INP, INN | input | electrodes, AC coupled |
 | OUTP, OUTN | output | to the ADC, 0.8 V common mode; pulled to VSS in power-down |
 | IBIAS | input | 1 uA into the pin; held at VSS through a switch in power-down |
-| PD | input | high for power-down; a CMOS level in the VDD domain, never left floating |
+| PD | input | high for power-down; a CMOS level in the VDD domain through a Schmitt input (rises at about 60% of VDD, falls at about 40%), never left floating |
 | VDD, VSS | supply | 1.7 V to 1.9 V, ground |
 
 ## Modes
@@ -102,12 +102,12 @@ Run the tests (the command that CI runs):
 
     python3 -m unittest discover -s tests
 
-`.ci/run` installs the Python packages, builds the netlists and the layout, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints its time. Three longer runs stay outside CI, and their results are recorded in the docs:
+`.ci/run` installs the Python packages, builds the netlists and the layout, runs the tests, runs `signoff run` on every configuration in `signoff/`, and prints each simulation run's time (the planted faults' reruns included, from `tools/bench_times.py`) and its own. Three longer runs stay outside CI, and their results are recorded in the docs:
 
 | Target | What it runs |
 |---|---|
 | `make crossings` | the short benches at the crossings of the supply, temperature, process and passive ranges (table in the design review) |
-| `make datasheet` | supply rejection, input impedance, electrode offset range, THD and PD raised for 10 ms in a heartbeat, on transistors at the three corners, and supply rejection over 30 mismatch samples |
+| `make datasheet` | supply rejection, input impedance, electrode offset range, THD, PD raised for 10 ms in a heartbeat, the PD input stage alone, and the gates against VREF after a body step and after slow supply ramps, on transistors at the three corners, and supply rejection over 30 mismatch samples |
 | `make records` | the model fitted at each corner, then THD against amplitude, recovery against electrode step and the noise at the ADC's samples on it (`build/records/CORNER`) |
 
 ## Behavioural model

@@ -14,8 +14,9 @@ Every figure names where it comes from:
 | RC | the records of the same `make records` run, on the fitted model |
 | L | af_ota's layout from `make layout` |
 | PI | `signoff sim signoff/atrial_front.toml pdin --corner tt,ss_cold,ff_hot` on commit c21a187: af_pdin alone, PD raised and lowered over 1 ms each, on transistors |
+| GD | `signoff sim signoff/atrial_front.toml gate_drift --corner tt,ss_cold,ff_hot` (one of `make datasheet`'s benches) on the tree of commit 70ad344: the whole preamplifier on transistors with plain 2 pF loads, from a discharged circuit |
 
-In every transistor run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and af_bias, af_vref, af_settle, af_cmfb and af_fbnet from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). Min and max are over those corners unless a line names a mismatch run.
+In every transistor run af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and af_pdin, af_bias, af_vref, af_settle, af_cmfb and af_fbnet from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). Min and max are over those corners unless a line names a mismatch run.
 
 ## Pins
 
@@ -95,7 +96,7 @@ FS falls 544 us to 635 us after the start of a 100 us supply ramp from a dischar
 | 10 ms ramp | 500 | 500 | 500 |
 | dip to 1.0 V for 100 us, after the dip's end | 1380 | 1380 | 1380 |
 
-(us, CI, powerup bench.) Ramps slower than about 15 ms (below about 0.12 V/ms) are not covered: the ramp detector may then release FS while the body is still ramping.
+(us, CI, powerup bench.) The self-start is specified for supply ramps of up to 10 ms, the slowest that the powerup bench runs. The ramp detector holds FS only while VDD rises faster than about 0.12 V/ms, so on a slower ramp FS can fall while the body, which follows the supply, is still moving the gates through Cin. For slower ramps the SoC must hold PD high until VDD is within 1.7 V to 1.9 V. PD falling then runs the same power-up sequence (see Power-down). What a 30 ms or 100 ms ramp leaves behind without that is in the table under Overload and body step.
 
 Three detectors retrigger the same reset:
 
@@ -133,7 +134,15 @@ A lasting electrode step larger than about 16 mV drives the differential output 
 
 (ms, back within 10 mV for good in a 400 ms run, RC; 50 mV, 100 mV and 200 mV fall between these.) The model's times are within 5 ms of the transistors' 50 mV figures at tt and ff_hot and 16 ms shorter at ss_cold. Its timer is fitted to af_settle alone with a 1.6 V step, and it leaves out the common-mode detector.
 
-A lasting upward step of the body potential lifts the gates with it. The common-mode detector catches it: after a 0.5 V body step the output common mode is back within 0.8 V +- 30 mV in 500 us (CI, recover row).
+A lasting upward step of the body potential lifts the gates with it. The common-mode detector catches it: after a 0.5 V body step the output common mode is back within 0.8 V +- 30 mV in 500 us (CI, recover row). The gates are not restored with it. af_cmfb holds the output common mode at 0.8 V, so the output-side detectors see nothing, and at tt and ff_hot no FS pulse follows. The gates then sit above VREF and creep back only through the pseudo-resistors, over minutes. The gain is unchanged within 0.02 dB. At ss_cold the common-mode detector does fire once and the gates come back to VREF. A slow supply ramp with the body at half the supply leaves a similar offset.
+
+| Gates' common mode minus VREF | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 75 ms after a lasting 0.5 V body step (body 0.9 V to 1.4 V) | 429 | 0.5 | 306 |
+| 20 ms after the end of a 30 ms supply ramp | 142 | 19 | 243 |
+| 20 ms after the end of a 100 ms supply ramp | 149 | 29 | 246 |
+
+(mV, GD.) FS pulses after the body step: 0, 1 and 0; one FS pulse, the power-up's own, during each ramp. The gain of a 4 mV, 20 Hz sine that starts at those instants is 39.975 dB, 39.990 dB and 39.976 dB after the body step and 39.986 dB to 39.991 dB after either ramp (GD), against 39.990 dB to 39.994 dB in normal operation (CI, function row). The recover bench prints the gates against VREF at its end, 7 ms after the step, beside its row (README results).
 
 ## Curves
 

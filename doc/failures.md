@@ -198,7 +198,7 @@ overload at tt with a maximum step of 100 us, 200 us or 400 us stopped in its po
 
 ## Power-down bench crawled on KLU
 
-With `option klu`, the powerdown bench's first run (PD held high through the power-up, 8 ms) was still inside its transient after 280 s at tt, where the whole bench with the default sparse solver takes about 150 s in CI (scratch runs, working tree after commit 550f5dc; stopped by hand). The recover and overload benches ran about a quarter faster on KLU with the same figures. In power-down most nodes float on femtoamperes, the case that made this bench crawl before (see "Power-down bench at ff_hot did not finish"), and KLU's pivoting evidently copes worse there. The model bench's settle_timing deck, af_settle and af_bias alone, did the same on KLU: more than 290 s against 31 s with the sparse solver (model bench at tt, working tree after commit ee7c2b2). The powerdown bench and the model bench's af_settle deck keep the sparse solver.
+With `option klu`, the powerdown bench's first run (PD held high through the power-up, 8 ms) was still inside its transient after 280 s at tt, where the whole bench with the default sparse solver takes about 150 s in CI (scratch runs, working tree after commit 550f5dc; the run was ended there). The recover and overload benches ran about a quarter faster on KLU with the same figures. In power-down most nodes float on femtoamperes, the case that made this bench crawl before (see "Power-down bench at ff_hot did not finish"), and KLU's pivoting evidently copes worse there. The model bench's settle_timing deck, af_settle and af_bias alone, did the same on KLU: more than 290 s against 31 s with the sparse solver (model bench at tt, working tree after commit ee7c2b2). The powerdown bench and the model bench's af_settle deck keep the sparse solver.
 
 ## Start-up bench stopped on KLU at ff_hot
 
