@@ -121,7 +121,7 @@ The review of the first landing (atrial-front design review of the plan, "Review
 Modes and power-up repairs
 --------------------------
 
-The review of main f107436 and of the plan for modes (atrial-front design review of the plan, third table) found the cases below. The figures come from the CI run named in the README unless a line says otherwise.
+The review of main f107436 and of the plan for modes (atrial-front design review of the plan, third table) found the cases below. The figures come from the CI run of commit cd44a81 (green in 53 min 4 s) unless a line says otherwise; the rows of the next section changed some of them, and the README's table has the current ones.
 
 .. list-table::
    :header-rows: 1
@@ -168,44 +168,101 @@ The review of main f107436 and of the plan for modes (atrial-front design review
      - gate_offset reads the noise bench's operating point, which comes from a transient power-up followed by Newton at full supply.
      - noise, every corner: -1.82 mV to +0.17 mV.
 
+Review of b57ee46: CI time, operating points and modes
+--------------------------------------------------------
+
+The review of main b57ee46 (atrial-front design review of the plan, "Review of main b57ee46") found the cases below. Unless a line says otherwise, the figures come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 29
+     - CI took 62 min on 8 cores and about 5.3 core-hours, the faults' reruns included, so a 2-core machine could not land it within 120 minutes.
+     - blocking
+     - The operating points and the long transients below. stb_dm and stb_cm each run only their own loop (benches/stb_dm.sp and stb_cm.sp on one circuit, stb_loop.spice). The planted Cf fault on the model reads the new model_midband row, which runs the Verilog-A model with af_fbnet's Cin and Cf and no fit in about 2 s a corner; model_gain stays on the whole model bench. The other faults already sat on their shortest benches (ac, startup and powerdown). ``tools/bench_times.py`` now times each run from when its log was opened and covers the faults' reruns and af_ota's configuration.
+     - The bench-time table below: the CI run of commit 06cc8cb took 17 min 58 s on 8 cores and 6,098 s of simulation (1.69 core-hours: 5,621 s in the rows' benches and 477 s in the faults' reruns), against 62 min and about 5.3 core-hours for b57ee46.
+   * - 30
+     - Every operating point came from ``optran 1 0 0 2u 2m 100u``, which stalled at tt (the noise bench 959 s at tt against 56 s at ff_hot).
+     - serious
+     - optran keeps its own time, so PWL and PULSE sources hold their t = 0 values through the op transient, and its ramp argument scales no source there. Each op was a power-up from a supply step, which is slow at tt, and the ramp factor left at zero afterwards made the next analysis's Newton solve a dead circuit, which is why every later analysis needed ``reset``. benches/operating_point.spice now ramps VDD, the ADC's supply and the body linearly over 100 us as a circuit, exact at DC, and each analysis takes ``optran 0 0 0 2u 1.2m 0``: a 1.2 ms power-up from a discharged circuit, FS falling by about 0.66 ms at every corner and sample.
+     - noise alone at tt: 42 s (``signoff sim signoff/atrial_front.toml noise --corner tt`` on commit 0176b2d, noise 1.893 uVrms as before). In the CI run: the noise bench took 47 s, 47 s and 40 s (tt, ss_cold, ff_hot), and the cmrr samples 27 s to 53 s each. cmrr, stb_dm, stb_cm and stb_vref fail if FS is not low at their operating point.
+   * - 31
+     - The long transients ran at a 5 us maximum step throughout.
+     - serious
+     - The synthetic ECG is now a B source on a pwl table, which sets no breakpoints (the PWL source forced a step at each of its 2,000 corners a second), so overload_ecg and no_false_restore run at a 400 us maximum step. tran, ecg, overload, overload_ecg and no_false_restore run on KLU. tran runs 60 ms, of which its figures read the last sine period, at 10 us. The power-ups (startup, powerup, powerdown, recover) keep the sparse solver and 5 us: on KLU, startup and powerup stopped with a time step too small at ff_hot and powerdown crawled, and a longer step costs more Newton iterations than it saves, as the ADC clock's edges force about 80 steps a millisecond anyway.
+     - Halving and doubling at tt (scratch runs of each deck on commits 2830bdb to ee7c2b2, schematic with af_ota extracted): tran 39.9928 dB and a hold error of 0.0177851% at 2.5 us, 5 us, 10 us and 20 us; overload_ecg 39.9864 dB, 39.9869 dB and 39.9799 dB at 200 us, 400 us and 800 us; ecg 39.9885 dB at 10 us and 20 us, 39.9886 dB at 40 us (it runs at 20 us); overload 38.287 ms and 38.289 ms at 25 us and 50 us; no_false_restore 0 pulses at 200 us and 400 us, and at 800 us a time step too small at 1.996 s; startup FS release 591.4 us, 590.1 us and 589.0 us at 2.5 us, 5 us and 10 us with settle unchanged; recover 500 us from 2.5 us to 50 us; powerup and powerdown unchanged from 2.5 us to 10 us.
+   * - 32
+     - Nothing watched the gates' common mode once FS had fallen: after a lasting 0.5 V body step or a 30 ms to 100 ms supply ramp the gates sat up to 0.43 V above VREF with no FS pulse, while the output common mode, held by af_cmfb, showed nothing.
+     - moderate
+     - The recover bench prints the gates against VREF at its end (gate_vref_end_mv) and the FS pulses after the step (fs_pulses_after_step) beside its row. The gate_drift bench (``make datasheet``) records the gates against VREF, the FS pulses and the gain of a 4 mV, 20 Hz sine after the body step and after 30 ms and 100 ms ramps with the body at half the supply. The datasheet states the self-start for supply ramps up to 10 ms and asks the SoC to hold PD high through slower ones.
+     - recover in the CI run: the gates sit 480 mV, 0.5 mV and 398 mV above VREF at the run's end, 7 ms after the step (tt, ss_cold, ff_hot), with 0, 1 and 0 FS pulses after the step. gate_drift (datasheet, Overload and body step): 429 mV, 0.5 mV and 306 mV after the body step (tt, ss_cold, ff_hot), gain 39.975 dB to 39.990 dB.
+   * - 33
+     - The core replica's trip margin rests on two mirror chains, about 11% by design values, and was not on record.
+     - minor
+     - The start-up bench prints each supply-good replica's margin at full supply as a share of its trip level (replica_core_margin_pct, replica_stage_margin_pct). The source side is MRD's current scaled by the design ratios, and each sink is taken back along its gds to half the supply, so the figures are estimates that leave out MRE's and MRA's own mismatch.
+     - startup in the CI run: core replica 17.5%, 15.8% and 18.9% (tt, ss_cold, ff_hot) and 10.4% to 21.7% over the 30 samples at tt (sigma 2.7%); output-stage replica 29.3%, 29.0% and 28.9%, and 24.3% to 34.0% over the samples (sigma 2.4%). FS fell in every sample.
+   * - 34
+     - Sixteen gates across four leaves read PD directly, some through inverters near half the supply and some against nanoampere nodes, so a PD a few hundred millivolts up acted on some blocks and not others.
+     - minor
+     - PD enters through af_pdin, a Schmitt inverter and a buffer, whose output drives every one of those gates and the leaves' own inverters.
+     - pdin bench alone (datasheet, Power-down): rising at 59% to 60% of the supply, falling at 39% to 40%, 320 mV to 352 mV of hysteresis. idd_pd in the CI run: 0.34 nA, 0.37 nA and 1.49 nA (tt, ss_cold, ff_hot). fault_vref_pd_switch still caught.
+   * - 35
+     - gate_offset read the gates 2 ms after FS released them, not their DC point, so a leak into a gate would not show.
+     - minor
+     - Newton does not converge on this circuit, even from a ``.nodeset`` of the power-up's end state (the gates and stack nodes swing between two iterates 9 mV apart). The noise deck therefore gives each gate one Newton step of its own from the operating point: the net DC current into the gate (the stack's voltage over its resistance, and the switch's drain current less its drain-junction current as read, so that a leak in it shows) over the conductance of stack and switch. The deck says so, and prints the power-up's value beside it.
+     - noise in the CI run: gate_offset -0.55 mV, +0.08 mV and -1.42 mV (tt, ss_cold, ff_hot) against -0.71 mV, +0.13 mV and -1.88 mV read straight off the power-up. The net DC current into each gate is 0.6 aA at tt and 184 aA at ff_hot.
+
 CI time
 -------
 
-The CI run of commit cd44a81 (fresh clone, empty HOME, 8 cores) was green in 53 min 4 s. Per bench, from its run folders (``python3 tools/bench_times.py build/signoff/atrial_front``; each run is one ngspice thread, so its wall time is its CPU time):
+The CI run of commit 06cc8cb (fresh clone, empty HOME, 8 cores) was green in 17 min 58 s: about 1 minute of build and tests, 819 s for the rows and 237 s for the faults. Each run's time below is from when its log was opened to its last file, as ``tools/bench_times.py`` prints it in CI; each run is one ngspice thread. af_ota's own configuration adds 3 s.
 
 .. code-block:: text
 
-   | Run | Bench | Runs | Total (s) | Longest (s) |
-   |---|---|---|---|---|
-   | atrial_front | cmrr, mismatch samples | 30 | 1965 | 147 |
-   | atrial_front | ecg | 1 | 1765 | 1765 |
-   | atrial_front | tran | 3 | 1264 | 805 |
-   | atrial_front | noise | 3 | 952 | 823 |
-   | atrial_front | startup, mismatch samples | 30 | 907 | 38 |
-   | atrial_front | model | 3 | 722 | 298 |
-   | atrial_front | no_false_restore | 3 | 587 | 206 |
-   | atrial_front | stb_vref | 3 | 480 | 312 |
-   | atrial_front | stb_dm | 3 | 416 | 255 |
-   | atrial_front | stb_cm | 3 | 377 | 225 |
-   | atrial_front | overload_ecg | 3 | 350 | 136 |
-   | atrial_front | powerup | 3 | 324 | 123 |
-   | atrial_front | powerdown | 3 | 232 | 90 |
-   | atrial_front | overload | 3 | 185 | 67 |
-   | atrial_front | ac | 3 | 136 | 84 |
-   | atrial_front | stb_miller | 3 | 125 | 50 |
-   | atrial_front | recover | 3 | 115 | 51 |
-   | atrial_front | headroom | 3 | 105 | 47 |
-   | atrial_front | startup | 3 | 82 | 33 |
-   | atrial_front | pr_iv | 3 | 7 | 3 |
-   | atrial_front | all | 112 | 11095 | |
-   | all runs | | | 11095 (3.08 core-hours) | |
+   | Bench | tt | ss_cold | ff_hot | Samples | Samples (s) | Longest sample (s) | Total (s) |
+   |---|---|---|---|---|---|---|---|
+   | cmrr |  |  |  | 30 | 1238 | 53 | 1238 |
+   | startup | 33 | 45 | 29 | 30 | 925 | 45 | 1033 |
+   | model | 225 | 229 | 196 |  |  |  | 649 |
+   | powerup | 109 | 151 | 105 |  |  |  | 364 |
+   | powerdown | 96 | 120 | 77 |  |  |  | 293 |
+   | tran | 93 | 92 | 88 |  |  |  | 273 |
+   | stb_vref | 80 | 91 | 58 |  |  |  | 229 |
+   | overload | 64 | 72 | 54 |  |  |  | 191 |
+   | overload_ecg | 66 | 58 | 46 |  |  |  | 171 |
+   | no_false_restore | 56 | 72 | 40 |  |  |  | 168 |
+   | recover | 47 | 72 | 44 |  |  |  | 163 |
+   | ecg | 157 |  |  |  |  |  | 157 |
+   | noise | 47 | 47 | 40 |  |  |  | 133 |
+   | stb_cm | 44 | 46 | 38 |  |  |  | 127 |
+   | stb_dm | 49 | 46 | 30 |  |  |  | 125 |
+   | stb_miller | 39 | 47 | 32 |  |  |  | 118 |
+   | headroom | 32 | 38 | 26 |  |  |  | 97 |
+   | ac | 30 | 25 | 25 |  |  |  | 79 |
+   | pr_iv | 3 | 3 | 0 |  |  |  | 6 |
+   | model_midband | 1 | 1 | 1 |  |  |  | 4 |
+   | rows' benches | | | | | | | 5618 |
 
-The planted faults' reruns added 2,587 s (0.72 core-hours), so the run used 3.80 core-hours against the aim of 3, and its wall time is set by the ecg bench (1,765 s alone at tt). This finding stays open. The power-ups from a discharged circuit removed the 15-minute transient operating point and made the start-up samples cheap (907 s for all 30), and the 2 ms transient operating points shortened every AC bench, but af_settle's new replicas and ramp detector about doubled the time of every long transient (recover at tt took 29 s of CPU against 13 s with the previous af_settle, the same tree otherwise). Most of that cost sat in the first 0.2 ms of each power-up, in Newton iterations on the inner nodes of the new nanoampere stacks,. Longer units in those stacks did not lower it reliably, and the finding stays open (Design failures, "af_settle's new stacks slow every power-up"). After this run the ecg bench was cut to the beat from after its P wave, which took 733 s alone at tt instead of 1,765 s; that saves about 17 minutes of the critical path, but a whole CI run with it was not made.
+   | Fault | Bench | tt | ss_cold | ff_hot | Total (s) |
+   |---|---|---|---|---|---|
+   | fault_cf_two_units | ac | 18 | 19 | 14 | 51 |
+   | fault_cf_two_units_model | model_midband | 1 | 1 | 1 | 3 |
+   | fault_cmfb_polarity | startup | 23 | 53 | 16 | 92 |
+   | fault_vref_pd_switch | powerdown | 173 | 100 | 58 | 331 |
+   | faults' reruns | | | | | 477 |
+
+The start-up and cmrr mismatch samples are now the largest items, at 31 s and 41 s a sample on average. Each is mostly power-up: a cmrr sample powers up twice, once for each ac run, because every analysis takes its own operating point. The faults' critical path is fault_vref_pd_switch, whose powerdown runs at the three corners took 331 s one after another.
 
 Power-down
 ----------
 
-PD high turns af_bias's input diode off and holds IBIAS at VSS, takes every mirror gate and af_ota's and af_settle's bias diodes to their off rails, holds af_vref's core and start-up branch off, and pulls both outputs to VSS while af_settle holds FS high. The powerdown bench runs two cases at every corner from a discharged circuit: PD held high through the power-up and released at 4 ms, and PD raised for 10 ms from operation. idd_pd reads the worse of the two, over the last clock period before PD falls, and wake_settle the slower wake-up. In the CI run named in the README, idd_pd read 0.32 nA (tt), 0.35 nA (ss_cold) and 1.19 nA (ff_hot) against 100 nA, and wake_settle 1500 us, 1500 us and 500 us against 2000 us. The pd_ecg bench (``make datasheet``, not in CI) raises PD for 10 ms in a heartbeat's flat segment; it was run only with af_settle's earlier cut, before power-down was built, so its figure is not a record yet.
+PD high turns af_bias's input diode off and holds IBIAS at VSS, takes every mirror gate and af_ota's and af_settle's bias diodes to their off rails, holds af_vref's core and start-up branch off, and pulls both outputs to VSS while af_settle holds FS high. The powerdown bench runs two cases at every corner from a discharged circuit: PD held high through the power-up and released at 4 ms, and PD raised for 10 ms from operation. idd_pd reads the worse of the two, over the last clock period before PD falls, and wake_settle the slower wake-up. In the CI run of commit cd44a81, before af_pdin, idd_pd read 0.32 nA (tt), 0.35 nA (ss_cold) and 1.19 nA (ff_hot) against 100 nA, and wake_settle 1500 us, 1500 us and 500 us against 2000 us. The pd_ecg bench (``make datasheet``, not in CI) raises PD for 10 ms in a heartbeat's flat segment; it was run only with af_settle's earlier cut, before power-down was built, so its figure is not a record yet.
 
 PD enters through af_pdin, a Schmitt inverter and a buffer, and the buffered level drives every gate that used to read the pin: af_bias's reference sink and stack clamps and its inverter, af_vref's start-up gates and its inverter, af_settle's bias-good reference and replica clamps, and af_fbnet's output pull-downs. So every block changes mode at one input level. Alone (``signoff sim signoff/atrial_front.toml pdin --corner tt,ss_cold,ff_hot``), the stage rises at 59% to 60% of the supply and falls at 39% to 40%, with 320 mV to 352 mV of hysteresis. It adds about 0.3 nA at ff_hot to the supply current in power-down: on commit c21a187 idd_pd read 0.34 nA, 0.37 nA and 1.49 nA (tt, ss_cold, ff_hot; ``signoff sim signoff/atrial_front.toml powerdown --corner C``), and wake_settle was unchanged.
 
@@ -304,5 +361,6 @@ Open
 ----
 
 * af_pdin, af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.
-* The start-up bench takes its power-up's initial point from a transient operating point at full supply (the circuit has a node that only capacitors hold, so Newton's operating point is singular). The supply then steps to 0 V at the start of the ramp, so the run does not begin from a cold, uncharged circuit: the gate common mode starts at 0.45 V to 0.75 V in the datasheet's start-up curve. The settle, fs_release and mismatch figures are from that start. In mismatch sample 26 that takes about 15 minutes. Starting the power-up from a zero state with ``uic`` was tried in a scratch copy and did not start from zero, so it was not adopted.
-* CI takes about 35 minutes (34 min 12 s in the CI run named above, 37 min 40 s for commit a90a9fd), over its 30-minute aim. Listing the start-up bench first in the configuration did not help, as signoff runs the mismatch samples after the nominal runs. Mismatch sample 26 of the start-up bench takes about 15 minutes alone; the model bench takes about 4 minutes at each corner and runs again under its planted fault.
+* Lead-off detection (af_leadoff, LOD, LOFFP and LOFFN) is not built.
+* CI's simulation is within its budget of 2 core-hours (table above), but the start-up mismatch samples and the cmrr samples still take about 35 s to 40 s each. Most of a power-up's Newton iterations fall in its first 0.3 ms, on the inner nodes of af_settle's nanoampere stacks (doc/failures.md, "af_settle's new stacks slow every power-up"). Longer units in those stacks did not lower it reliably, and no other fix has been tried.
+* Newton does not converge on the whole circuit at any corner, so every AC and noise bench takes its operating point from a power-up, and gate_offset is a one-step DC balance at each gate rather than a converged DC point.

@@ -19,48 +19,49 @@ atrial-front is a fully differential, capacitively coupled ECG preamplifier for 
 ## Results
 
 <!-- results: typed in by tools/readme_table.py -->
-From the CI run (.ci/run) of commit cd44a81 on 2026-12-25, in a fresh clone with an empty HOME (green, 53 min 4 s; both configurations SIGNOFF PASS). af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
+From the CI run (.ci/run) of commit 06cc8cb on 2026-12-26, in a fresh clone with an empty HOME (green, 17 min 58 s on 8 cores, 1.69 core-hours of simulation; both configurations SIGNOFF PASS). af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Midband gain at 20 Hz | at least 39.5, at most 40.5 | 39.99 | dB | ss_cold | 39.99 | 39.992 | met on the schematic |
-| Largest gain deviation from the 20 Hz gain, 1 Hz to 100 Hz | at most 1 | 0.17842 | dB | ss_cold | 0.14592 | 0.17842 | met on the schematic |
+| Largest gain deviation from the 20 Hz gain, 1 Hz to 100 Hz | at most 1 | 0.17841 | dB | ss_cold | 0.14592 | 0.17841 | met on the schematic |
 | Input-referred noise, 0.5 Hz to 100 Hz, from .noise with the electrode model in place | at most 5 | 2.0796 | uVrms | ff_hot | 1.8467 | 2.0796 | met on the schematic |
 | Phase margin of the differential loop | at least 60 | 90.78 | deg | ff_hot | 90.78 | 91.08 | met on the schematic |
 | Phase margin of the common-mode loop | at least 60 | 80.96 | deg | ff_hot | 80.96 | 85.35 | met on the schematic |
-| CMRR at 50 Hz, worst of the fixed-seed mismatch run at typical, untrimmed | at least 50 | 96.921 | dB | tt sample 7 | 96.921 | 124.66 | met on the schematic |
+| CMRR at 50 Hz, worst of the fixed-seed mismatch run at typical, untrimmed | at least 50 | 95.113 | dB | tt sample 5 | 95.113 | 125.52 | met on the schematic |
 | Output common mode at the operating point | at least 0.77, at most 0.83 | 0.79324 | V | ff_hot | 0.79324 | 0.80454 | met on the schematic |
 | Time from the start of the supply ramp until bias and output common mode have settled | at most 2000 | 1500 | us | tt | 1500 | 1500 | met on the schematic |
 | Supply current, idle, from a transient | at most 40 | 16.028 | uA | tt | 16.028 | 16.028 | met on the schematic |
 | Gain of a 4 mV, 20 Hz differential sine at the ADC's held samples | at least 39.5, at most 40.5 | 39.991 | dB | ss_cold | 39.991 | 39.994 | met on the schematic |
 | R-wave gain of a synthetic ECG at the ADC's held samples | at least 39.5, at most 40.5 | 39.989 | dB | tt | 39.989 | 39.989 | met on the schematic |
-| Model's upper -3 dB corner against the transistors' at the same corner | at most 10 | 0.14615 | % | ss_cold | 0.049499 | 0.14615 | met on the schematic |
-| Lower -3 dB corner, on the model | at most 0.1 | 0.037324 | Hz | ff_hot | 7.674e-06 | 0.037324 | met on the schematic (stretch) |
-| THD of a 4 mV, 10 Hz input, on the model | at most -60 | -100.14 | dB | ff_hot | -167.41 | -100.14 | met on the schematic (stretch) |
+| Model's upper -3 dB corner against the transistors' at the same corner | at most 10 | 0.14611 | % | ss_cold | 0.051331 | 0.14611 | met on the schematic |
+| Lower -3 dB corner, on the model | at most 0.1 | 0.037268 | Hz | ff_hot | 8.2178e-06 | 0.037268 | met on the schematic (stretch) |
+| THD of a 4 mV, 10 Hz input, on the model | at most -60 | -100.19 | dB | ff_hot | -167.15 | -100.19 | met on the schematic (stretch) |
 | Phase margin of the outer Miller loop, broken in its branch | at least 60 | 67.19 | deg | ff_hot | 67.19 | 73.65 | met on the schematic |
-| Phase margin of af_vref's loop, broken between its error amplifier and its mirror gates, FS low | at least 60 | 67.46 | deg | ss_cold | 67.46 | 69.69 | met on the schematic |
-| Phase margin of af_vref's loop while FS holds the gates on VREF | at least 60 | 67.85 | deg | ss_cold | 67.85 | 69.69 | met on the schematic |
+| Phase margin of af_vref's loop, broken between its error amplifier and its mirror gates, FS low | at least 60 | 67.51 | deg | ss_cold | 67.51 | 69.84 | met on the schematic |
+| Phase margin of af_vref's loop while FS holds the gates on VREF | at least 60 | 67.36 | deg | ss_cold | 67.36 | 71.45 | met on the schematic |
 | Pseudo-resistor stack alone at 0 V, gmin 1e-18 (the configuration's) against gmin 1e-21 | at most 5 | 0.050047 | % | ss_cold | 0.0039589 | 0.050047 | met on the schematic |
-| Lower -3 dB corner of the closed loop, set by the pseudo-resistor stack and Cf | at most 0.05 | 0.037304 | Hz | ff_hot | 2.6112e-06 | 0.037304 | met on the schematic |
+| Lower -3 dB corner of the closed loop, set by the pseudo-resistor stack and Cf | at most 0.05 | 0.037241 | Hz | ff_hot | 3.5195e-06 | 0.037241 | met on the schematic |
 | Least saturation margin, \|vds\| - \|vdsat\|, over every current source of af_vref and af_bias, at VDD 1.7 V and 1.9 V | at least 50 | 96.638 | mV | ss_cold | 96.638 | 120.09 | met on the schematic |
 | VREF at VDD 1.9 V minus VREF at 1.7 V. VREF sets the output common mode, and 5 mV of the vocm row's 30 mV leaves the rest to the reference's spread over the corners, the CMFB's offset and the mismatch | at least -5, at most 5 | 0.096 | mV | ss_cold | 0.076 | 0.096 | met on the schematic |
 | Output common mode back within 0.8 V +- 30 mV after a lasting 0.5 V upward body step | at most 3000 | 500 | us | tt | 500 | 500 | met on the schematic |
-| Time from the start of the supply ramp until FS falls for the last time | at most 1000 | 634.97 | us | ss_cold | 544.13 | 634.97 | met on the schematic |
-| Differential output back within 10 mV of its value before a lasting 50 mV step on one electrode, for good in a 300 ms run | at most 100 | 66.883 | ms | ss_cold | 31.382 | 66.883 | met on the schematic |
-| R-wave gain of a synthetic ECG on a lasting 14 mV electrode step, second beat after the step | at least 39.5, at most 40.5 | 39.968 | dB | ff_hot | 39.968 | 39.987 | met on the schematic |
+| Time from the start of the supply ramp until FS falls for the last time | at most 1000 | 634.93 | us | ss_cold | 541.63 | 634.93 | met on the schematic |
+| Differential output back within 10 mV of its value before a lasting 50 mV step on one electrode, for good in a 300 ms run | at most 100 | 66.883 | ms | ss_cold | 32.583 | 66.883 | met on the schematic |
+| R-wave gain of a synthetic ECG on a lasting 14 mV electrode step, second beat after the step | at least 39.5, at most 40.5 | 39.967 | dB | ff_hot | 39.967 | 39.985 | met on the schematic |
 | FS pulses over three beats of a synthetic ECG on a lasting 8 mV electrode step | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Gate common mode minus output common mode at the operating point | at least -5, at most 5 | -1.8249 | mV | ff_hot | -1.8249 | 0.16976 | met on the schematic |
+| Gate common mode minus output common mode at the operating point | at least -5, at most 5 | -1.4194 | mV | ff_hot | -1.4194 | 0.081557 | met on the schematic |
 | Held ADC samples against v(OUTP,OUTN) at the opening instants, share of the output amplitude | at most 0.1 | 0.017785 | % | tt | 0.017785 | 0.017785 | met on the schematic |
 | Settled after a 10 us supply ramp from a discharged circuit, counted from the ramp's end | at most 2000 | 1490 | us | tt | 490 | 1490 | met on the schematic |
 | Settled after a 1 ms supply ramp from a discharged circuit, counted from the ramp's end | at most 2000 | 500 | us | tt | 500 | 500 | met on the schematic |
 | Settled after a 10 ms supply ramp from a discharged circuit, counted from the ramp's end | at most 2000 | 500 | us | tt | 500 | 500 | met on the schematic |
 | Settled after a supply dip to 1.0 V for 100 us, counted from the dip's end | at most 2000 | 1380 | us | tt | 1380 | 1380 | met on the schematic |
-| af_preamp's own supply current with PD high, from a transient, worst of PD held through power-up and PD raised from operation | at most 100 | 1.1897 | nA | ff_hot | 0.32464 | 1.1897 | met on the schematic |
+| af_preamp's own supply current with PD high, from a transient, worst of PD held through power-up and PD raised from operation | at most 100 | 1.4882 | nA | ff_hot | 0.33534 | 1.4882 | met on the schematic |
 | Settled after PD falls, worst of PD held through power-up and a 10 ms PD pulse from operation | at most 2000 | 1500 | us | tt | 500 | 1500 | met on the schematic |
 | Midband gain of the Verilog-A model at 20 Hz, from the capacitors that af_fbnet holds | at least 39.5, at most 40.5 | 39.99 | dB | ss_cold | 39.99 | 39.993 | met on the schematic |
-| Output common mode at the operating point, every sample of the fixed-seed mismatch run at typical (af_vref and the common-mode loop's offsets together) | at least 0.77, at most 0.83 | 0.81328 | V | tt sample 7 | 0.78788 | 0.81328 | met on the schematic |
+| Midband gain of the Verilog-A model at 20 Hz with af_fbnet's Cin and Cf and every other parameter at the model's default | at least 39.5, at most 40.5 | 39.982 | dB | ff_hot | 39.982 | 39.982 | met on the schematic |
+| Output common mode at the operating point, every sample of the fixed-seed mismatch run at typical (af_vref and the common-mode loop's offsets together) | at least 0.77, at most 0.83 | 0.81151 | V | tt sample 9 | 0.78899 | 0.81151 | met on the schematic |
 | Settling after power-up, every sample of the fixed-seed mismatch run at typical (af_vref's start-up and the one-shot under mismatch) | at most 2000 | 1500 | us | tt sample 1 | 1500 | 1500 | met on the schematic |
-| FS release after power-up, every sample of the fixed-seed mismatch run at typical, so that the first settled ADC sample stays at 1.5 ms | at most 1000 | 657.24 | us | tt sample 6 | 559.51 | 657.24 | met on the schematic |
+| FS release after power-up, every sample of the fixed-seed mismatch run at typical, so that the first settled ADC sample stays at 1.5 ms | at most 1000 | 652.02 | us | tt sample 28 | 563.61 | 652.02 | met on the schematic |
 <!-- end of results -->
 
 ## Pins
@@ -118,13 +119,14 @@ The preamplifier has no digital logic: its reset timing is the analog one-shot i
 
 ## What is open
 
-In the CI run named under Results (commit cd44a81), both configurations end with SIGNOFF PASS and the pending list in `signoff/pending` is empty. That run took 53 min 4 s on 8 cores and 3.80 core-hours of simulation (3.08 in the rows' benches, 0.72 in the planted faults' reruns, summed from the run folders by `tools/bench_times.py`), over CI's aim of 30 minutes and 3 core-hours, though inside the 120-minute limit. The new af_settle's replicas roughly double the time of every long transient, and the ecg bench alone took 29.4 minutes at tt, just under its 30-minute limit. After that run the ecg bench was shortened to the beat from after its P wave (R wave at 150.5 ms instead of 400.5 ms); that shortened bench was run alone at tt (`signoff sim ... ecg --corner tt`, 12.2 minutes, R-wave gain 39.9885 dB as before), not in a whole CI run. The per-bench times are in the design review.
+In the CI run named under Results, both configurations end with SIGNOFF PASS and the pending list in `signoff/pending` is empty. That run took 17 min 58 s on 8 cores and 1.69 core-hours of simulation: 1.56 in the rows' benches and 0.13 in the planted faults' reruns, each run timed from when its log was opened by `tools/bench_times.py`, which CI prints. Both are inside CI's budget of 30 minutes and 2 core-hours, with about 0.3 core-hours left for the lead-off benches. The per-bench table is in the design review.
 
 Still open:
 
 - Lead-off detection (af_leadoff, LOD, LOFFP, LOFFN) is not built.
 - af_pdin, af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads. Only af_ota is drawn.
-- Supply ramps slower than about 15 ms are not covered by af_settle's ramp detector, and the detector's mismatch has not been run.
+- The start-up and cmrr mismatch samples cost about 35 s to 40 s each, most of it in the power-up's first 0.3 ms on af_settle's nanoampere stacks.
+- The self-start is specified for supply ramps up to 10 ms. After a slower ramp, or a lasting body step, the gates can sit up to about 0.25 V (ramps) or 0.48 V (body step) above VREF with the output common mode at 0.8 V and the gain unchanged; the datasheet gives the figures and asks the SoC to hold PD high through slow ramps.
 - The Verilog-A model has no power-down.
 
 The datasheet is in `doc/datasheet.md`, the review findings with the runs that cover them in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.

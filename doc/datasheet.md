@@ -8,7 +8,7 @@ Every figure names where it comes from:
 
 | Mark | Source |
 |---|---|
-| CI | the CI run (`.ci/run`) of commit cd44a81 on 2026-12-25 in a fresh clone with an empty HOME: `signoff run signoff/atrial_front.toml`, transistors. The start-up, power-down, CMRR, supply current, output common mode and overload rows are from this run. The other CI rows are from the CI run of ff2873c; in the new run's table (README) gain, flatness, noise and the lower corner differ from them by at most 0.001 dB, 0.001 dB, 0.001 uVrms and 0.01 mHz, and the differential offset under mismatch was not printed again |
+| CI | the CI run (`.ci/run`) of commit 06cc8cb on 2026-12-26 in a fresh clone with an empty HOME: `signoff run signoff/atrial_front.toml`, transistors. The differential offset under mismatch is from the CI run of ff2873c, as the start-up bench no longer prints it |
 | DS | `make datasheet` on commit 08a8fab: the psrr, zin, offset and thd benches on transistors, and psrr over 30 mismatch samples at tt |
 | MB | the model bench in `make records` on commit a90a9fd: block runs on transistors at each corner, and the Verilog-A model fitted to them |
 | RC | the records of the same `make records` run, on the fitted model |
@@ -49,17 +49,17 @@ An xschem symbol is in `cells/af_preamp.sym`.
 | Gain | 20 Hz, differential | 39.990 | 39.991 | 39.992 | dB | CI |
 | Gain flatness | largest deviation from the 20 Hz gain, 1 Hz to 100 Hz | 0.146 | 0.158 | 0.178 | dB | CI |
 | Upper -3 dB corner | | 463.8 | 493.9 | 513.3 | Hz | MB (transistors) |
-| Lower -3 dB corner | | 2.6e-6 | 3.2e-4 | 0.037 | Hz | CI |
+| Lower -3 dB corner | | 3.5e-6 | 3.2e-4 | 0.037 | Hz | CI |
 | Input-referred noise | 0.5 Hz to 100 Hz, electrode model in place, with the pseudo-resistors' and off switches' zero-bias thermal noise | 1.846 | 1.893 | 2.079 | uVrms | CI |
 | Input-referred noise, kit's models alone | same band, without that term | | | 1.98 | uVrms | CI (noise bench, ff_hot) |
 | Input-referred noise at the ADC's samples, estimate | all output noise up to 100 kHz folded into the samples, over the 40 dB gain, electrode not included | 3.09 | 3.28 | 3.57 | uVrms | MB (transistors' .noise) |
 | Same, with the 2 pF sampling capacitor's kT/C | | 3.15 | 3.35 | 3.64 | uVrms | RC |
-| CMRR | 50 Hz, 30 mismatch samples at tt, untrimmed | 96.92 | | | dB | CI |
+| CMRR | 50 Hz, 30 mismatch samples at tt, untrimmed | 95.11 | | | dB | CI |
 | PSRR, differential | 50 Hz, 30 mismatch samples at tt | 111.7 | | | dB | DS |
 | PSRR, output common mode | 50 Hz, supply to (OUTP + OUTN) / 2 against the differential gain | 97.0 | 99.1 | 104.3 | dB | DS |
 | Output common mode | operating point | 0.793 | 0.800 | 0.805 | V | CI |
-| Output common mode, mismatch | 30 samples at tt | 0.788 | | 0.813 | V | CI |
-| Differential output offset | DC operating point, 30 samples at tt | -90 | sigma 43 | +118 | mV | CI |
+| Output common mode, mismatch | 30 samples at tt | 0.789 | | 0.812 | V | CI |
+| Differential output offset | DC operating point, 30 samples at tt | -90 | sigma 43 | +118 | mV | CI run of ff2873c |
 | Output swing, differential | clipping level of the OTA's DC transfer | 1.602 | 1.604 | 1.605 | V | MB (transistors, ota_dc) |
 | Supply current | idle, averaged over the last ADC period of the power-up run | 15.5 | 16.0 | 16.7 | uA | CI |
 | Input impedance, differential | 50 Hz, per lead at INP | 57.2 | 64.5 | 73.3 | MOhm | DS |
@@ -68,10 +68,10 @@ An xschem symbol is in `cells/af_preamp.sym`.
 | THD, transistors | 4 mV, 10 Hz, plain 2 pF loads | | below -130 | -100.4 (ff_hot) | dB | DS |
 | THD, model | 4 mV, 10 Hz | | below -130 | -100.1 (ff_hot) | dB | MB |
 | Start-up | supply ramp start to settled at the ADC's samples | 1500 | 1500 | 1500 | us | CI |
-| FS release after power-up | | 544 | 590 | 635 | us | CI |
-| FS release, mismatch | 30 samples at tt | 560 | | 657 | us | CI |
-| Supply current, power-down | PD high | 0.32 | 0.32 | 1.19 | nA | CI |
-| Overload recovery | lasting 50 mV step on one electrode, back within 10 mV | 31.4 | 37.8 | 66.9 | ms | CI |
+| FS release after power-up | | 542 | 590 | 635 | us | CI |
+| FS release, mismatch | 30 samples at tt | 564 | | 652 | us | CI |
+| Supply current, power-down | PD high | 0.34 | 0.34 | 1.49 | nA | CI |
+| Overload recovery | lasting 50 mV step on one electrode, back within 10 mV | 32.6 | 37.5 | 66.9 | ms | CI |
 | Area of af_ota | drawn | | 449.6 x 390.4 | | um | L |
 
 Notes on the table:
@@ -85,9 +85,16 @@ Notes on the table:
 
 ## Reset and timing
 
-At power-up af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA (design values). While FS is high, both gates are tied to VREF and the outputs are shorted together, so both plates of every feedback capacitor start defined. The one-shot starts only once three things hold together: PD is low, af_settle's copy of the bias current is good, and two supply-good replicas have tripped (one of af_vref's error-amplifier pair, which needs no VREF, and one of af_vref's output stage). A ramp detector also holds FS while VDD is still rising faster than about 0.12 V/ms, so the gates are not released while the body, which ramps with the supply, is still moving them through Cin. The replicas trip at 1.52 V, 1.64 V and 1.42 V of VDD (tt, ss_cold, ff_hot, af_settle alone in scratch decks), where af_vref regulates within 3 mV.
+At power-up af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA (design values). While FS is high, both gates are tied to VREF and the outputs are shorted together, so both plates of every feedback capacitor start defined. The one-shot starts only once three things hold together: PD is low, af_settle's copy of the bias current is good, and two supply-good replicas have tripped (one of af_vref's error-amplifier pair, which needs no VREF, and one of af_vref's output stage). A ramp detector also holds FS while VDD is still rising faster than about 0.12 V/ms, so the gates are not released while the body, which ramps with the supply, is still moving them through Cin. The replicas trip at 1.52 V, 1.64 V and 1.42 V of VDD (tt, ss_cold, ff_hot, af_settle alone in scratch decks), where af_vref regulates within 3 mV. The start-up bench prints each replica's margin at full supply, as a share of its trip level:
 
-FS falls 544 us to 635 us after the start of a 100 us supply ramp from a discharged circuit (CI), and 560 us to 657 us over 30 mismatch samples at tt. The first ADC sample that meets the settle definition is the one at 1.5 ms at every corner and in every mismatch sample (CI). Settled means, at an ADC sampling instant: FS low, the output common mode within 0.8 V +- 30 mV, the gate common mode within 30 mV of VREF, and the supply current within 5% of its final value.
+| Replica | tt | ss_cold | ff_hot | 30 mismatch samples at tt |
+|---|---|---|---|---|
+| af_vref's error-amplifier pair (core) | 17.5 | 15.8 | 18.9 | 10.4 to 21.7, sigma 2.7 |
+| af_vref's output stage | 29.3 | 29.0 | 28.9 | 24.3 to 34.0, sigma 2.4 |
+
+(%, CI.) These are estimates: the source side of each comparison is the bias copy's current scaled by its design ratio, so the mismatch of the replica's own source devices is left out, and each sink is taken back along its output conductance to half the supply, the inverter's threshold. FS fell in every sample.
+
+FS falls 542 us to 635 us after the start of a 100 us supply ramp from a discharged circuit (CI), and 564 us to 652 us over 30 mismatch samples at tt. The first ADC sample that meets the settle definition is the one at 1.5 ms at every corner and in every mismatch sample (CI). Settled means, at an ADC sampling instant: FS low, the output common mode within 0.8 V +- 30 mV, the gate common mode within 30 mV of VREF, and the supply current within 5% of its final value.
 
 | Supply event, from a discharged circuit | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -106,7 +113,7 @@ Three detectors retrigger the same reset:
 | Output common mode high | the output common mode passes VREF by 45 mV to 59 mV (scratch DC sweeps of af_settle's schematic alone, noted in doc/failures.md) for about 0.17 ms (design value: 50 nA taking the timer node 0.7 V down) | the same restore |
 | Latch-up | the output common mode sits within about 0.5 V of VDD (design value of the detector, not measured alone) | FS retriggered directly |
 
-The overload detector ignores the ADC's kicks and the ECG itself. A synthetic ECG on a lasting 8 mV electrode step gave no FS pulse over three beats at any corner, and the R wave's gain on a lasting 14 mV step was 39.968 dB to 39.987 dB from the second beat after the step (CI).
+The overload detector ignores the ADC's kicks and the ECG itself. A synthetic ECG on a lasting 8 mV electrode step gave no FS pulse over three beats at any corner, and the R wave's gain on a lasting 14 mV step was 39.967 dB to 39.985 dB from the second beat after the step (CI).
 
 ## Power-down
 
@@ -114,7 +121,7 @@ PD enters through one Schmitt inverter (af_pdin), whose buffered output drives e
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| Supply current, PD high | worst of PD held through power-up and PD raised from operation, last clock period before PD falls | 0.32 | 0.35 | 1.19 | nA | CI |
+| Supply current, PD high | worst of PD held through power-up and PD raised from operation, last clock period before PD falls | 0.34 | 0.37 | 1.49 | nA | CI |
 | Settled after PD falls | ADC samples, settle definition above | 1500 | 1500 | 500 | us | CI |
 | PD rising trip point | af_pdin alone, PD raised over 1 ms | 1.064 | 1.022 | 1.085 | V | PI |
 | PD falling trip point | af_pdin alone, PD lowered over 1 ms | 0.728 | 0.670 | 0.765 | V | PI |
@@ -125,7 +132,7 @@ The Verilog-A model has no power-down yet: its af_preamp wrapper takes PD and le
 
 ## Overload and body step
 
-A lasting electrode step larger than about 16 mV drives the differential output to its clipping level (design review, finding R6). The overload detector then fires, the gates return to VREF with the new electrode offset stored on Cin, and the output comes back. On transistors a 50 mV step recovers in 31.4 ms to 66.9 ms (CI). On the model, steps from 20 mV to 300 mV recover in the same time at each corner, because the detector's timer, not the step's size, sets it:
+A lasting electrode step larger than about 16 mV drives the differential output to its clipping level (design review, finding R6). The overload detector then fires, the gates return to VREF with the new electrode offset stored on Cin, and the output comes back. On transistors a 50 mV step recovers in 32.6 ms to 66.9 ms (CI). On the model, steps from 20 mV to 300 mV recover in the same time at each corner, because the detector's timer, not the step's size, sets it:
 
 | Step on one lead | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -162,11 +169,11 @@ Recovery from a lasting 50 mV electrode step with FS (CI). Plain 2 pF loads stan
 
 ![Overload](overload.png)
 
-One synthetic heartbeat (R wave 4 mV) at tt as the ADC holds it (CI run of ff2873c). The ecg bench now runs the same beat from 250 ms on, after its P wave, up to the sample of its R wave.
+One synthetic heartbeat (R wave 4 mV) at tt as the ADC holds it, from after its P wave up to the sample of its R wave (CI).
 
 ![ECG](ecg.png)
 
-The same beat through the model against the transistors at tt, at the ADC's held samples (CI). The model runs five beats with R waves of 0.5 mV, 1 mV, 2 mV, 3 mV and 4 mV through the electrode model and the ADC; the fifth is drawn. Over all five, its held samples stay within 0.037% of the R wave's 0.4 V (0.15 mV) from 100 times the input filtered by the transistors' measured band edges (MB). Against the transistors' own beat, the model's held samples sit 0.055 mV to 0.075 mV lower (lower panel).
+The same beat through the model against the transistors at tt, at the ADC's held samples (CI). The model runs five beats with R waves of 0.5 mV, 1 mV, 2 mV, 3 mV and 4 mV through the electrode model and the ADC; the fifth is drawn. Over all five, its held samples stay within 0.037% of the R wave's 0.4 V (0.15 mV) from 100 times the input filtered by the transistors' measured band edges (MB). Against the transistors' own beat, the model's held samples sit 0.052 mV to 0.070 mV lower (lower panel).
 
 ![Model ECG](model_ecg.png)
 

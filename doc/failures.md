@@ -203,3 +203,7 @@ With `option klu`, the powerdown bench's first run (PD held high through the pow
 ## Start-up bench stopped on KLU at ff_hot
 
 With `option klu`, the start-up bench at ff_hot stopped at 4.95 ms, on the ADC's reset edge, with "Timestep too small" and af_vref's PNP Q1 named as the trouble (`signoff sim signoff/atrial_front.toml startup ... --corner ss_cold,ff_hot --samples 0`, working tree after commit ee7c2b2). At tt, all 30 mismatch samples and the nominal run gave the same figures as the sparse solver (settle equal, output common mode within 1 uV, FS release within 4.1 us), and ss_cold ran through. With the planted CMFB fault applied, the KLU run stopped at 160 us at tt, where the sparse solver reads the output common mode at 0.15 uV and so catches the fault with a measured value. The powerup bench on KLU stopped the same way at ff_hot, 108 us into the 10 us ramp on af_vref's Q1 and at 551 us of the 1 ms ramp on af_settle's QR (same run). The start-up, powerup and recover benches, which power up with the ADC's clock, keep the sparse solver. KLU stays in tran and ecg (operating point from optran) and in the plain-load overload benches, which ran through at all three corners.
+
+## Bench times stopped on the model bench's folder
+
+The first CI run with the new `tools/bench_times.py` (commit 70ad344, fresh clone) passed both sign-offs and then failed in its last step, because the model bench is a command and writes `command.log`, not `run.log`, and the script looked only for the latter. It now takes whichever of the two a run folder holds and fails on a folder with neither or both, and its test has a command bench's folder. The CI run of commit 06cc8cb printed the whole table.
