@@ -13,7 +13,7 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
 * each analysis takes its operating point from a 1.2 ms power-up from a discharged circuit
-* (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
+* (Newton skipped), the supplies and body rising along the ramp of operating_point.spice.
 optran 0 0 0 2u 1.2m 0
 ac lin 1 50 50
 let differential = mag(v(outp) - v(outn))

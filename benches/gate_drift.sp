@@ -10,6 +10,8 @@ VBODY BODY 0 PWL(0 0 {ramp} {body_share * vdd + body_fixed} {step_at} {body_shar
 + {step_at + 10u} {body_share * vdd + body_fixed + body_step})
 VSP CP BODY SIN(0 2m 20 {sine_at})
 VSN CN BODY SIN(0 -2m 20 {sine_at})
+* Plain 2 pF loads stand in for the ADC: no figure here is read at its sampling instants, and
+* its clock would force short steps through runs of 150 ms to 220 ms.
 XBENCH VDD CP CN OUTP OUTN af_bench_plain
 
 .save v(outp) v(outn) v(vdd) v(xbench.xdut.xcore.gp) v(xbench.xdut.xcore.gn)

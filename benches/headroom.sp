@@ -22,7 +22,7 @@ set nch = msky130_fd_pr__nfet_01v8
 * The whole preamplifier at each end of the supply range, at the corner's process and temperature.
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
 * each operating point comes from a 1.2 ms power-up from a discharged circuit (Newton
-* skipped), the supplies and body rising through the RC of operating_point.spice, whose
+* skipped), the supplies and body rising along the ramp of operating_point.spice, whose
 * parameters follow vdd after the reset. Parallel copies share their nodes,
 * so the first copy of each stands for all. A source built of units in series saturates when
 * its drain-side unit does, and extra drain voltage falls across that unit alone, so the

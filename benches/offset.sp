@@ -18,7 +18,7 @@ save outp outn
 
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
 * each analysis takes its operating point from a 1.2 ms power-up from a discharged circuit
-* (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
+* (Newton skipped), the supplies and body rising along the ramp of operating_point.spice.
 optran 0 0 0 2u 1.2m 0
 ac lin 1 20 20
 let gain_p300_db = db(v(outp) - v(outn))

@@ -6,6 +6,7 @@ atrial-front PD input stage alone: its two thresholds, hysteresis and static cur
 VDD VDD 0 {vdd}
 VPD PD 0 PWL(0 0 0.2m 0 1.2m {vdd} 1.4m {vdd} 2.4m 0 2.6m 0)
 XPDIN VDD 0 PD PD_BUF af_pdin
+* the power-down gates and inverters of the four leaves that PD_BUF drives, about 1 pF
 CL PD_BUF 0 1p
 
 .control

@@ -19,7 +19,7 @@ IINJN 0 YN dc 0 ac 0
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
 * each analysis takes its operating point from a 1.2 ms power-up from a discharged circuit
-* (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
+* (Newton skipped), the supplies and body rising along the ramp of operating_point.spice.
 optran 0 0 0 2u 1.2m 0
 set wr_singlescale
 set wr_vecnames

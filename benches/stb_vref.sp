@@ -17,7 +17,7 @@ IINJP 0 YP dc 0 ac 0
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
 * each analysis takes its operating point from a power-up from a discharged circuit
-* (Newton skipped), the supplies and body rising through the RC of operating_point.spice.
+* (Newton skipped), the supplies and body rising along the ramp of operating_point.spice.
 * FS low: 1.2 ms into the power-up. FS high: 0.3 ms into it, 0.2 ms after the supply
 * ramp ends, while the gates sit on VREF.
 set wr_singlescale

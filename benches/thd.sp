@@ -17,7 +17,7 @@ save outp outn
 
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
 * the operating point comes from a 1.2 ms power-up from a discharged circuit (Newton
-* skipped), the supplies and body rising through the RC of operating_point.spice.
+* skipped), the supplies and body rising along the ramp of operating_point.spice.
 optran 0 0 0 2u 1.2m 0
 
 * Gear with the step capped at 20 us leaves a numerical floor near -140 dB at tt,

@@ -15,7 +15,7 @@ XBENCH VDD VA CP CN OUTP OUTN HOLDP HOLDN af_bench
 .control
 * Newton cannot place the gates, which the pseudo-resistors hold with femtoamperes, so
 * the operating point comes from a 1.2 ms power-up from a discharged circuit (Newton
-* skipped), the supplies and body rising through the RC of operating_point.spice.
+* skipped), the supplies and body rising along the ramp of operating_point.spice.
 optran 0 0 0 2u 1.2m 0
 * Gear integration: the trapezoidal rule rings at the clock edges by about 1 mV
 option method=gear

@@ -25,7 +25,7 @@ EGN GN VREF VOL='-0.5*(V(AC)-0.01*V(OUTP,OUTN))'
 
 .control
 * The operating point comes from the power-up alone, 1.2 ms from a discharged circuit with
-* the supplies rising through the RC of operating_point.spice. A first Newton iteration
+* the supplies rising along the ramp of operating_point.spice. A first Newton iteration
 * converged at ff_hot to a state whose small-signal matrix had the input pair off, and the
 * ac gain read zero.
 optran 0 0 0 2u 1.2m 0

@@ -207,3 +207,7 @@ With `option klu`, the start-up bench at ff_hot stopped at 4.95 ms, on the ADC's
 ## Bench times stopped on the model bench's folder
 
 The first CI run with the new `tools/bench_times.py` (commit 70ad344, fresh clone) passed both sign-offs and then failed in its last step, because the model bench is a command and writes `command.log`, not `run.log`, and the script looked only for the latter. It now takes whichever of the two a run folder holds and fails on a folder with neither or both, and its test has a command bench's folder. The CI run of commit 06cc8cb printed the whole table.
+
+## Gate drift bench's ramp cases had a body PWL running backwards
+
+The first gate_drift deck kept the body step at 5 ms in every case, so in the 30 ms and 100 ms ramp cases the body's PWL went from the ramp's end back to 5 ms, and ngspice warned of non-increasing time points (`signoff sim signoff/atrial_front.toml gate_drift --corner tt`, working tree after commit a30ca58). The post script also refused an event at 0 s, as the first written time point is 0.1 us. Each case now places its (zero) step after its ramp, and the event may be anywhere from 0 s to the reading.
