@@ -257,7 +257,7 @@ The CI run of commit 06cc8cb (fresh clone, empty HOME, 8 cores) was green in 17 
    | fault_vref_pd_switch | powerdown | 173 | 100 | 58 | 331 |
    | faults' reruns | | | | | 477 |
 
-The start-up and cmrr mismatch samples are now the largest items, at 31 s and 41 s a sample on average. Each is mostly power-up: a cmrr sample powers up twice, once for each ac run, because every analysis takes its own operating point. The faults' critical path is fault_vref_pd_switch, whose powerdown runs at the three corners took 331 s one after another.
+The start-up and cmrr mismatch samples are now the largest items, at 31 s and 41 s a sample on average. Each is mostly power-up: a cmrr sample powers up twice, once for each ac run, because every analysis takes its own operating point. The faults' critical path is fault_vref_pd_switch, whose powerdown runs at the three corners took 331 s one after another. The ecg bench then moved to the ramped power-up for its operating point (R-wave gain 39.9885 dB at tt as before, 149 s alone). CI of that commit (93c92a1, fresh clone in a temporary folder with an empty HOME, no shared/ beside it) was green in 17 min 11 s with 5,691 s of simulation (1.58 core-hours: 5,182 s in the rows' benches with af_ota's 3 s, 510 s in the faults' reruns), the ecg bench taking 151 s, and printed the same results table.
 
 Power-down
 ----------

@@ -119,7 +119,7 @@ The preamplifier has no digital logic: its reset timing is the analog one-shot i
 
 ## What is open
 
-In the CI run named under Results, both configurations end with SIGNOFF PASS and the pending list in `signoff/pending` is empty. That run took 17 min 58 s on 8 cores and 1.69 core-hours of simulation: 1.56 in the rows' benches and 0.13 in the planted faults' reruns, each run timed from when its log was opened by `tools/bench_times.py`, which CI prints. Both are inside CI's budget of 30 minutes and 2 core-hours, with about 0.3 core-hours left for the lead-off benches. The per-bench table is in the design review.
+In the CI run named under Results, both configurations end with SIGNOFF PASS and the pending list in `signoff/pending` is empty. That run took 17 min 58 s on 8 cores and 1.69 core-hours of simulation: 1.56 in the rows' benches and 0.13 in the planted faults' reruns, each run timed from when its log was opened by `tools/bench_times.py`, which CI prints. Both are inside CI's budget of 30 minutes and 2 core-hours, with about 0.3 core-hours left for the lead-off benches. The per-bench table is in the design review. After that run the ecg bench took its operating point from the same ramped power-up as the other benches, and the docs changed. A whole `.ci/run` of that last commit (93c92a1), in a fresh clone in a temporary folder with an empty HOME, was green in 17 min 11 s with 1.58 core-hours of simulation and printed the same results table; shared/ was not beside that clone, so signoff could not compare the lock there, which it did in the run named under Results.
 
 Still open:
 
