@@ -126,7 +126,7 @@ Still open:
 - Lead-off detection (af_leadoff, LOD, LOFFP, LOFFN) is not built.
 - af_pdin, af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads. Only af_ota is drawn.
 - The start-up and cmrr mismatch samples cost about 35 s to 40 s each, most of it in the power-up's first 0.3 ms on af_settle's nanoampere stacks.
-- The self-start is specified for supply ramps up to 10 ms. After a slower ramp, or a lasting body step, the gates can sit up to about 0.25 V (ramps) or 0.48 V (body step) above VREF with the output common mode at 0.8 V and the gain unchanged; the datasheet gives the figures and asks the SoC to hold PD high through slow ramps.
+- The self-start is specified for supply ramps up to 10 ms at tt, ss_cold and ff_hot. At 1.7 V with fast transistors at 70 C, FS fell before the end of a 10 ms ramp, so there PD must be held high through a ramp that slow too, as through every slower one. After a slower ramp, or a lasting body step, the gates can sit up to about 0.25 V (ramps) or 0.48 V (body step) above VREF with the output common mode at 0.8 V. 75 ms after a body step the gain is within 0.02 dB of normal, and in the first milliseconds it is lower, below the midband gain row's 39.5 dB at 70 C. The datasheet gives the figures.
 - The Verilog-A model has no power-down.
 
 The datasheet is in `doc/datasheet.md`, the review findings with the runs that cover them in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.

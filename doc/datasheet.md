@@ -39,6 +39,7 @@ An xschem symbol is in `cells/af_preamp.sym`.
 | Supply VDD | 1.7 V | 1.9 V |
 | Temperature | 0 C | 70 C |
 | Reference current into IBIAS | 1 uA, through the bias block's own source impedance (50 MOhm, 1 pF in the benches) | |
+| IBIAS pin voltage, in operation | one gate-source voltage of af_bias's NMOS input mirror plus 0.19 V above VSS. The pin is the gate of the mirror's cascode, 1 uA through 186 kOhm above the mirror's gate (design values), so the chip's bias block must hold its 1 uA with its output at that voltage, VDD less that level from its supply | |
 | Load per output | the ADC's track-and-hold: kit transmission gate and 2 pF, tracking 0 to 500 us of each 1 ms, held to 950 us, reset to ground to 1 ms | |
 | Electrode, per lead | 51 kOhm in parallel with 47 nF, half-cell offset up to +-300 mV | |
 
@@ -85,7 +86,7 @@ Notes on the table:
 
 ## Reset and timing
 
-At power-up af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA (design values). While FS is high, both gates are tied to VREF and the outputs are shorted together, so both plates of every feedback capacitor start defined. The one-shot starts only once three things hold together: PD is low, af_settle's copy of the bias current is good, and two supply-good replicas have tripped (one of af_vref's error-amplifier pair, which needs no VREF, and one of af_vref's output stage). A ramp detector also holds FS while VDD is still rising faster than about 0.12 V/ms, so the gates are not released while the body, which ramps with the supply, is still moving them through Cin. The replicas trip at 1.52 V, 1.64 V and 1.42 V of VDD (tt, ss_cold, ff_hot, af_settle alone in scratch decks), where af_vref regulates within 3 mV. The start-up bench prints each replica's margin at full supply, as a share of its trip level:
+At power-up af_settle holds FS high while a 3.2 pF capacitor discharges through 10 nA (design values). While FS is high, both gates are tied to VREF and the outputs are shorted together, so both plates of every feedback capacitor start defined. The one-shot starts only once three things hold together: PD is low, af_settle's copy of the bias current is good, and two supply-good replicas have tripped (one of af_vref's error-amplifier pair, which needs no VREF, and one of af_vref's output stage). A ramp detector also holds FS while VDD is still rising faster than about 0.12 V/ms (typical, design value), so the gates are not released while the body, which ramps with the supply, is still moving them through Cin. The replicas trip at 1.52 V, 1.64 V and 1.42 V of VDD (tt, ss_cold, ff_hot, af_settle alone in scratch decks), where af_vref regulates within 3 mV. The start-up bench prints each replica's margin at full supply, as a share of its trip level:
 
 | Replica | tt | ss_cold | ff_hot | 30 mismatch samples at tt |
 |---|---|---|---|---|
@@ -103,13 +104,13 @@ FS falls 542 us to 635 us after the start of a 100 us supply ramp from a dischar
 | 10 ms ramp | 500 | 500 | 500 |
 | dip to 1.0 V for 100 us, after the dip's end | 1380 | 1380 | 1380 |
 
-(us, CI, powerup bench.) The self-start is specified for supply ramps of up to 10 ms, the slowest that the powerup bench runs. The ramp detector holds FS only while VDD rises faster than about 0.12 V/ms, so on a slower ramp FS can fall while the body, which follows the supply, is still moving the gates through Cin. For slower ramps the SoC must hold PD high until VDD is within 1.7 V to 1.9 V. PD falling then runs the same power-up sequence (see Power-down). What a 30 ms or 100 ms ramp leaves behind without that is in the table under Overload and body step.
+(us, CI, powerup bench.) The self-start is specified for supply ramps of up to 10 ms at tt, ss_cold and ff_hot, where the powerup bench runs them. On a slower ramp FS can fall while the body, which follows the supply, is still moving the gates through Cin. The detector's threshold moves with process, supply and temperature. At 1.7 V with fast transistors at 70 C and capacitors low, FS fell before the end of a 10 ms ramp and left the gates above VREF (a transistor run outside CI), so under those conditions a 10 ms ramp is already too slow. For slower ramps, and for a 10 ms ramp at 1.7 V where fast transistors at 70 C cannot be ruled out, the SoC must hold PD high until VDD is within 1.7 V to 1.9 V. PD falling then runs the same power-up sequence (see Power-down). What a 30 ms or 100 ms ramp leaves behind without that is in the table under Overload and body step.
 
 Three detectors retrigger the same reset:
 
 | Detector | Fires when | Reset |
 |---|---|---|
-| Overload | the differential output stays beyond about +-1.2 V (1.11 V to 1.18 V, MB) for 29 ms to 52 ms (MB, af_settle alone with a 1.6 V step) | FS high for 13 ms to 15 ms (MB), then the samples are valid again |
+| Overload | the differential output stays beyond about +-1.2 V (1.11 V to 1.18 V, MB) for 29 ms to 52 ms in af_settle alone with a 1.6 V step (MB). In the whole preamplifier a step that clips the output fires it sooner, because the outputs overshoot at the step's onset and lift the output common mode past the common-mode detector's trip for a moment, which takes the overload timer part of the way down before it starts. The overload recovery of 32.6 ms at ff_hot (CI), which contains the 13 ms to 15 ms reset, shows the shorter delay | FS high for 13 ms to 15 ms (MB), then the samples are valid again |
 | Output common mode high | the output common mode passes VREF by 45 mV to 59 mV (scratch DC sweeps of af_settle's schematic alone, noted in doc/failures.md) for about 0.17 ms (design value: 50 nA taking the timer node 0.7 V down) | the same restore |
 | Latch-up | the output common mode sits within about 0.5 V of VDD (design value of the detector, not measured alone) | FS retriggered directly |
 
@@ -141,7 +142,7 @@ A lasting electrode step larger than about 16 mV drives the differential output 
 
 (ms, back within 10 mV for good in a 400 ms run, RC; 50 mV, 100 mV and 200 mV fall between these.) The model's times are within 5 ms of the transistors' 50 mV figures at tt and ff_hot and 16 ms shorter at ss_cold. Its timer is fitted to af_settle alone with a 1.6 V step, and it leaves out the common-mode detector.
 
-A lasting upward step of the body potential lifts the gates with it. The common-mode detector catches it: after a 0.5 V body step the output common mode is back within 0.8 V +- 30 mV in 500 us (CI, recover row). The gates are not restored with it. af_cmfb holds the output common mode at 0.8 V, so the output-side detectors see nothing, and at tt and ff_hot no FS pulse follows. The gates then sit above VREF and creep back only through the pseudo-resistors, over minutes. The gain is unchanged within 0.02 dB. At ss_cold the common-mode detector does fire once and the gates come back to VREF. A slow supply ramp with the body at half the supply leaves a similar offset.
+A lasting upward step of the body potential lifts the gates with it. The common-mode detector catches it: after a 0.5 V body step the output common mode is back within 0.8 V +- 30 mV in 500 us (CI, recover row). The gates are not restored with it. af_cmfb holds the output common mode at 0.8 V, so the output-side detectors see nothing, and at tt and ff_hot no FS pulse follows. The gates then sit above VREF and creep back only through the pseudo-resistors, over minutes. 75 ms after the step the gain is within 0.02 dB of normal (GD, figures below). In the first milliseconds after the step, while the gates sit higher, the gain is lower, and at 70 C it fell below the 39.5 dB lower limit of the midband gain row (transistor runs outside CI, body stepped by 0.5 V from half the supply). At ss_cold the common-mode detector does fire once and the gates come back to VREF. A slow supply ramp with the body at half the supply leaves a similar offset.
 
 | Gates' common mode minus VREF | tt | ss_cold | ff_hot |
 |---|---|---|---|
