@@ -362,5 +362,5 @@ Open
 
 * af_pdin, af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.
 * Lead-off detection (af_leadoff, LOD, LOFFP and LOFFN) is not built.
-* CI's simulation is within its budget of 2 core-hours (table above), but the start-up mismatch samples and the cmrr samples still take about 35 s to 40 s each. Most of a power-up's Newton iterations fall in its first 0.3 ms, on the inner nodes of af_settle's nanoampere stacks (doc/failures.md, "af_settle's new stacks slow every power-up"). Longer units in those stacks did not lower it reliably, and no other fix has been tried.
+* CI's simulation was within its budget of 2 core-hours in the run of 06cc8cb (1.69 core-hours, table above), but the CI run of commit 6af0819, with the same benches but for the ecg bench's operating point, took 2.11 core-hours (each bench 1.05 to 1.38 times as long, the ecg bench 1.31 times), so the budget is not met with the margin that a slower machine needs. The start-up mismatch samples and the cmrr samples are the largest items, 44 s and 49 s each on average in that run. Most of a power-up's Newton iterations fall in its first 0.3 ms, on the inner nodes of af_settle's nanoampere stacks (doc/failures.md, "af_settle's new stacks slow every power-up"). Longer units in those stacks did not lower it reliably, and no other fix has been tried.
 * Newton does not converge on the whole circuit at any corner, so every AC and noise bench takes its operating point from a power-up, and gate_offset is a one-step DC balance at each gate rather than a converged DC point.

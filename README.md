@@ -19,7 +19,7 @@ atrial-front is a fully differential, capacitively coupled ECG preamplifier for 
 ## Results
 
 <!-- results: typed in by tools/readme_table.py -->
-From the CI run (.ci/run) of commit 06cc8cb on 2026-12-26, in a fresh clone with an empty HOME (green, 17 min 58 s on 8 cores, 1.69 core-hours of simulation; both configurations SIGNOFF PASS). af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
+From the CI run (.ci/run) of commit 6af0819 on 2026-12-26, in a fresh clone with an empty HOME (green, 23 min 34 s on 8 cores, 2.11 core-hours of simulation; both configurations SIGNOFF PASS). af_ota is simulated from its layout, extracted by Magic with its wiring capacitance, and every other block from its schematic. The rows on the model (the model's corner, gain, lower corner and THD) are figures of the Verilog-A model fitted in the same run, which signoff's status column calls schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -119,13 +119,13 @@ The preamplifier has no digital logic: its reset timing is the analog one-shot i
 
 ## What is open
 
-In the CI run named under Results, both configurations end with SIGNOFF PASS and the pending list in `signoff/pending` is empty. That run took 17 min 58 s on 8 cores and 1.69 core-hours of simulation: 1.56 in the rows' benches and 0.13 in the planted faults' reruns, each run timed from when its log was opened by `tools/bench_times.py`, which CI prints. Both are inside CI's budget of 30 minutes and 2 core-hours, with about 0.3 core-hours left for the lead-off benches. The per-bench table is in the design review. After that run the ecg bench took its operating point from the same ramped power-up as the other benches, and the docs changed. A whole `.ci/run` of that last commit (93c92a1), in a fresh clone in a temporary folder with an empty HOME, was green in 17 min 11 s with 1.58 core-hours of simulation and printed the same results table; shared/ was not beside that clone, so signoff could not compare the lock there, which it did in the run named under Results.
+In the CI run named under Results, both configurations end with SIGNOFF PASS and the pending list in `signoff/pending` is empty. That run took 23 min 34 s on 8 cores and 2.11 core-hours of simulation: 1.90 in the rows' benches and 0.21 in the planted faults' reruns, each run timed from when its log was opened by `tools/bench_times.py`, which CI prints. The wall time is inside CI's 30 minutes, but the simulation is over its budget of 2 core-hours. The benches are those of the CI run of commit 06cc8cb (17 min 58 s, 1.69 core-hours, per-bench table in the design review), but for the ecg bench's operating point, and in the later run each bench took 1.05 to 1.38 times as long, so the budget leaves no room for a slower machine or for the lead-off benches.
 
 Still open:
 
 - Lead-off detection (af_leadoff, LOD, LOFFP, LOFFN) is not built.
 - af_pdin, af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads. Only af_ota is drawn.
-- The start-up and cmrr mismatch samples cost about 35 s to 40 s each, most of it in the power-up's first 0.3 ms on af_settle's nanoampere stacks.
+- CI's simulation is over its 2 core-hour budget (above). The largest items are the cmrr and start-up mismatch samples, 49 s and 44 s a sample on average in the run named under Results, most of it in the power-up's first 0.3 ms on af_settle's nanoampere stacks. A cmrr sample powers up twice, once for each of its two ac analyses.
 - The self-start is specified for supply ramps up to 10 ms at tt, ss_cold and ff_hot. At 1.7 V with fast transistors at 70 C, FS fell before the end of a 10 ms ramp, so there PD must be held high through a ramp that slow too, as through every slower one. After a slower ramp, or a lasting body step, the gates can sit up to about 0.25 V (ramps) or 0.48 V (body step) above VREF with the output common mode at 0.8 V. 75 ms after a body step the gain is within 0.02 dB of normal, and in the first milliseconds it is lower, below the midband gain row's 39.5 dB at 70 C. The datasheet gives the figures.
 - The Verilog-A model has no power-down.
 
