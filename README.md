@@ -95,7 +95,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
 To place the preamplifier in an xschem schematic, add `cells` to `XSCHEM_LIBRARY_PATH` and place `af_preamp.sym` (picture in `doc/af_preamp_symbol.png`, remade by `make doc/af_preamp_symbol.png` with ImageMagick's `convert`). An instance netlists as `X<name> VDD VSS INP INN OUTP OUTN IBIAS PD af_preamp`, and the netlist includes `cells/af_preamp.spice`; the leaves' netlists, `build/af_*.spice` from `make`, are for the simulation to include.
 
-Simulate every bench that a row reads at the typical corner, with the 30 mismatch samples, and print the table (7 minutes on 8 cores in a fresh clone of commit 06cc8cb with an empty HOME):
+Simulate every bench that a row reads at the typical corner, with the 30 mismatch samples, and print the table (9 minutes on 8 cores in a fresh clone of commit aef5f3a with an empty HOME):
 
     make tt
 
