@@ -259,6 +259,42 @@ The CI run of commit 06cc8cb (fresh clone, empty HOME, 8 cores) was green in 17 
 
 The start-up and cmrr mismatch samples are now the largest items, at 31 s and 41 s a sample on average. Each is mostly power-up: a cmrr sample powers up twice, once for each ac run, because every analysis takes its own operating point. The faults' critical path is fault_vref_pd_switch, whose powerdown runs at the three corners took 331 s one after another. The ecg bench then moved to the ramped power-up for its operating point (R-wave gain 39.9885 dB at tt as before, 149 s alone). CI of that commit (93c92a1, fresh clone in a temporary folder with an empty HOME, no shared/ beside it) was green in 17 min 11 s with 5,691 s of simulation (1.58 core-hours: 5,182 s in the rows' benches with af_ota's 3 s, 510 s in the faults' reruns), the ecg bench taking 151 s, and printed the same results table.
 
+The CI run of commit 6af0819 (fresh clone, empty HOME, 8 cores), whose benches differ from 06cc8cb's only in the ecg bench's operating point, was green in 23 min 34 s with 7,607 s of simulation (2.11 core-hours: 6,857 s in the rows' benches with af_ota's 3 s, 750 s in the faults' reruns), over CI's budget of 2 core-hours. Every bench of more than 10 s took 1.05 to 1.38 times as long as in the run of 06cc8cb, and the results table was the same. Its table, as ``tools/bench_times.py`` printed it:
+
+.. code-block:: text
+
+   | Bench | tt | ss_cold | ff_hot | Samples | Samples (s) | Longest sample (s) | Total (s) |
+   |---|---|---|---|---|---|---|---|
+   | cmrr |  |  |  | 30 | 1461 | 63 | 1461 |
+   | startup | 40 | 46 | 32 | 30 | 1308 | 58 | 1427 |
+   | model | 239 | 237 | 206 |  |  |  | 682 |
+   | powerup | 141 | 178 | 131 |  |  |  | 450 |
+   | powerdown | 125 | 143 | 100 |  |  |  | 368 |
+   | tran | 108 | 106 | 115 |  |  |  | 329 |
+   | stb_vref | 85 | 103 | 69 |  |  |  | 257 |
+   | overload_ecg | 88 | 78 | 54 |  |  |  | 220 |
+   | overload | 68 | 83 | 65 |  |  |  | 215 |
+   | ecg | 206 |  |  |  |  |  | 206 |
+   | recover | 56 | 99 | 40 |  |  |  | 196 |
+   | no_false_restore | 62 | 67 | 57 |  |  |  | 186 |
+   | noise | 60 | 77 | 47 |  |  |  | 184 |
+   | stb_dm | 51 | 74 | 44 |  |  |  | 169 |
+   | stb_cm | 55 | 56 | 43 |  |  |  | 153 |
+   | stb_miller | 34 | 62 | 36 |  |  |  | 132 |
+   | headroom | 36 | 47 | 28 |  |  |  | 110 |
+   | ac | 35 | 31 | 30 |  |  |  | 96 |
+   | pr_iv | 5 | 4 | 1 |  |  |  | 9 |
+   | model_midband | 1 | 1 | 1 |  |  |  | 4 |
+   | rows' benches | | | | | | | 6854 |
+
+   | Fault | Bench | tt | ss_cold | ff_hot | Total (s) |
+   |---|---|---|---|---|---|
+   | fault_cf_two_units | ac | 26 | 28 | 21 | 75 |
+   | fault_cf_two_units_model | model_midband | 1 | 1 | 1 | 4 |
+   | fault_cmfb_polarity | startup | 99 | 47 | 38 | 185 |
+   | fault_vref_pd_switch | powerdown | 119 | 289 | 79 | 486 |
+   | faults' reruns | | | | | 750 |
+
 Power-down
 ----------
 
@@ -362,5 +398,5 @@ Open
 
 * af_pdin, af_bias, af_vref, af_settle, af_cmfb and af_fbnet are simulated from their schematics with estimated wire loads; they are not drawn yet.
 * Lead-off detection (af_leadoff, LOD, LOFFP and LOFFN) is not built.
-* CI's simulation was within its budget of 2 core-hours in the run of 06cc8cb (1.69 core-hours, table above), but the CI run of commit 6af0819, with the same benches but for the ecg bench's operating point, took 2.11 core-hours (each bench 1.05 to 1.38 times as long, the ecg bench 1.31 times), so the budget is not met with the margin that a slower machine needs. The start-up mismatch samples and the cmrr samples are the largest items, 44 s and 49 s each on average in that run. Most of a power-up's Newton iterations fall in its first 0.3 ms, on the inner nodes of af_settle's nanoampere stacks (doc/failures.md, "af_settle's new stacks slow every power-up"). Longer units in those stacks did not lower it reliably, and no other fix has been tried.
+* CI's simulation was within its budget of 2 core-hours in the run of 06cc8cb (1.69 core-hours, first table above), but the CI run of commit 6af0819, with the same benches but for the ecg bench's operating point, took 2.11 core-hours (every bench of more than 10 s took 1.05 to 1.38 times as long, the ecg bench 1.31 times), so the budget is not met with the margin that a slower machine needs. The start-up mismatch samples and the cmrr samples are the largest items, 44 s and 49 s each on average in that run. Most of a power-up's Newton iterations fall in its first 0.3 ms, on the inner nodes of af_settle's nanoampere stacks (doc/failures.md, "af_settle's new stacks slow every power-up"). Longer units in those stacks did not lower it reliably, and no other fix has been tried.
 * Newton does not converge on the whole circuit at any corner, so every AC and noise bench takes its operating point from a power-up, and gate_offset is a one-step DC balance at each gate rather than a converged DC point.

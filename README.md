@@ -119,7 +119,7 @@ The preamplifier has no digital logic: its reset timing is the analog one-shot i
 
 ## What is open
 
-In the CI run named under Results, both configurations end with SIGNOFF PASS and the pending list in `signoff/pending` is empty. That run took 23 min 34 s on 8 cores and 2.11 core-hours of simulation: 1.90 in the rows' benches and 0.21 in the planted faults' reruns, each run timed from when its log was opened by `tools/bench_times.py`, which CI prints. The wall time is inside CI's 30 minutes, but the simulation is over its budget of 2 core-hours. The benches are those of the CI run of commit 06cc8cb (17 min 58 s, 1.69 core-hours, per-bench table in the design review), but for the ecg bench's operating point, and in the later run each bench took 1.05 to 1.38 times as long, so the budget leaves no room for a slower machine or for the lead-off benches.
+In the CI run named under Results, both configurations end with SIGNOFF PASS and the pending list in `signoff/pending` is empty. That run took 23 min 34 s on 8 cores and 2.11 core-hours of simulation: 1.90 in the rows' benches and 0.21 in the planted faults' reruns, each run timed from when its log was opened by `tools/bench_times.py`, which CI prints. The wall time is inside CI's 30 minutes, but the simulation is over its budget of 2 core-hours. The benches are those of the CI run of commit 06cc8cb (17 min 58 s, 1.69 core-hours, per-bench table in the design review), but for the ecg bench's operating point, and in the later run each bench of more than 10 s took 1.05 to 1.38 times as long, so the budget leaves no room for a slower machine or for the lead-off benches.
 
 Still open:
 

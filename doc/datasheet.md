@@ -39,7 +39,7 @@ An xschem symbol is in `cells/af_preamp.sym`.
 | Supply VDD | 1.7 V | 1.9 V |
 | Temperature | 0 C | 70 C |
 | Reference current into IBIAS | 1 uA, through the bias block's own source impedance (50 MOhm, 1 pF in the benches) | |
-| IBIAS pin voltage, in operation | one gate-source voltage of af_bias's NMOS input mirror plus 0.19 V above VSS. The pin is the gate of the mirror's cascode, 1 uA through 186 kOhm above the mirror's gate (design values), so the chip's bias block must hold its 1 uA with its output at that voltage, VDD less that level from its supply | |
+| IBIAS pin voltage, in operation | one gate-source voltage of af_bias's NMOS input mirror plus 0.19 V above VSS. The pin is the gate of the mirror's cascode, 1 uA through 186 kOhm above the mirror's gate (design values), so the chip's bias block must still deliver its 1 uA with its output at that voltage, which leaves it VDD less that voltage of headroom | |
 | Load per output | the ADC's track-and-hold: kit transmission gate and 2 pF, tracking 0 to 500 us of each 1 ms, held to 950 us, reset to ground to 1 ms | |
 | Electrode, per lead | 51 kOhm in parallel with 47 nF, half-cell offset up to +-300 mV | |
 
@@ -104,7 +104,7 @@ FS falls 542 us to 635 us after the start of a 100 us supply ramp from a dischar
 | 10 ms ramp | 500 | 500 | 500 |
 | dip to 1.0 V for 100 us, after the dip's end | 1380 | 1380 | 1380 |
 
-(us, CI, powerup bench.) The self-start is specified for supply ramps of up to 10 ms at tt, ss_cold and ff_hot, where the powerup bench runs them. On a slower ramp FS can fall while the body, which follows the supply, is still moving the gates through Cin. The detector's threshold moves with process, supply and temperature. At 1.7 V with fast transistors at 70 C and capacitors low, FS fell before the end of a 10 ms ramp and left the gates above VREF (a transistor run outside CI), so under those conditions a 10 ms ramp is already too slow. For slower ramps, and for a 10 ms ramp at 1.7 V where fast transistors at 70 C cannot be ruled out, the SoC must hold PD high until VDD is within 1.7 V to 1.9 V. PD falling then runs the same power-up sequence (see Power-down). What a 30 ms or 100 ms ramp leaves behind without that is in the table under Overload and body step.
+(us, CI, powerup bench.) The self-start is specified for supply ramps of up to 10 ms at tt, ss_cold and ff_hot, where the powerup bench runs them. On a slower ramp FS can fall while the body, which follows the supply, is still moving the gates through Cin. The detector's threshold moves with process, supply and temperature. At 1.7 V with fast transistors at 70 C and capacitors low, FS fell before the end of a 10 ms ramp and left the gates above VREF (a transistor run outside CI and the make targets), so under those conditions a 10 ms ramp is already too slow. For slower ramps, and for a 10 ms ramp at 1.7 V where fast transistors at 70 C cannot be ruled out, the SoC must hold PD high until VDD is within 1.7 V to 1.9 V. PD falling then runs the same power-up sequence (see Power-down). What a 30 ms or 100 ms ramp leaves behind without that is in the table under Overload and body step.
 
 Three detectors retrigger the same reset:
 
@@ -142,7 +142,7 @@ A lasting electrode step larger than about 16 mV drives the differential output 
 
 (ms, back within 10 mV for good in a 400 ms run, RC; 50 mV, 100 mV and 200 mV fall between these.) The model's times are within 5 ms of the transistors' 50 mV figures at tt and ff_hot and 16 ms shorter at ss_cold. Its timer is fitted to af_settle alone with a 1.6 V step, and it leaves out the common-mode detector.
 
-A lasting upward step of the body potential lifts the gates with it. The common-mode detector catches it: after a 0.5 V body step the output common mode is back within 0.8 V +- 30 mV in 500 us (CI, recover row). The gates are not restored with it. af_cmfb holds the output common mode at 0.8 V, so the output-side detectors see nothing, and at tt and ff_hot no FS pulse follows. The gates then sit above VREF and creep back only through the pseudo-resistors, over minutes. 75 ms after the step the gain is within 0.02 dB of normal (GD, figures below). In the first milliseconds after the step, while the gates sit higher, the gain is lower, and at 70 C it fell below the 39.5 dB lower limit of the midband gain row (transistor runs outside CI, body stepped by 0.5 V from half the supply). At ss_cold the common-mode detector does fire once and the gates come back to VREF. A slow supply ramp with the body at half the supply leaves a similar offset.
+A lasting upward step of the body potential lifts the gates with it. The common-mode detector catches it: after a 0.5 V body step the output common mode is back within 0.8 V +- 30 mV in 500 us (CI, recover row). The gates are not restored with it. af_cmfb holds the output common mode at 0.8 V, so the output-side detectors see nothing, and at tt and ff_hot no FS pulse follows. The gates then sit above VREF and creep back only through the pseudo-resistors, over minutes. 75 ms after the step the gain is within 0.02 dB of normal (GD, figures below). In the first milliseconds after the step, while the gates sit higher, the gain is lower, and at 70 C it fell below the 39.5 dB lower limit of the midband gain row (transistor runs outside CI and the make targets, body stepped by 0.5 V from half the supply). At ss_cold the common-mode detector does fire once and the gates come back to VREF. A slow supply ramp with the body at half the supply leaves a similar offset.
 
 | Gates' common mode minus VREF | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -211,3 +211,7 @@ The first CI run with the new `tools/bench_times.py` (commit 70ad344, fresh clon
 ## Gate drift bench's ramp cases had a body PWL running backwards
 
 The first gate_drift deck kept the body step at 5 ms in every case, so in the 30 ms and 100 ms ramp cases the body's PWL went from the ramp's end back to 5 ms, and ngspice warned of non-increasing time points (`signoff sim signoff/atrial_front.toml gate_drift --corner tt`, working tree after commit a30ca58). The post script also refused an event at 0 s, as the first written time point is 0.1 us. Each case now places its (zero) step after its ramp, and the event may be anywhere from 0 s to the reading.
+
+## CI over its simulation budget on a slower machine
+
+The CI run of commit 6af0819 took 2.11 core-hours of simulation, against the 1.69 core-hours of 06cc8cb's run with the same benches but for the ecg bench's operating point, as every bench of more than 10 s ran 1.05 to 1.38 times as long on that machine. The 0.3 core-hours of margin left by 06cc8cb's run were less than the spread between machines. No fix is in yet. The cmrr and start-up mismatch samples (1,461 s and 1,308 s in that run) are the place to gain, and a cmrr sample powers up twice, once for each ac analysis.
